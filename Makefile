@@ -2,10 +2,11 @@
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    := lumen_amp lumen_bias lumen_sw lumen_rstsw lumen_sel lumen_caps lumen_buf
 NETLISTS  := $(LEAVES:%=build/netlist/%.spice)
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists clean
+.PHONY: all netlists clean test unit signoff pending frame
 
-all: netlists
+all: netlists cosim
 
 netlists: $(NETLISTS)
 
@@ -16,5 +17,39 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(dir $@) -N $(notdir $@) $< >$@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; cat $@.log; exit 1; }
 
+# TESTS
+unit:
+	tclsh tests/measure_test.tcl
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# The script's own tests run last, so that their count closes the log.
+test: all pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	tclsh tests/measure_test.tcl
+
 clean:
 	rm -rf build
+
+# SEQUENCER
+RTL := rtl/lumen_seq_cosim.sv rtl/lumen_seq.sv
+
+.PHONY: cosim lint
+
+cosim: build/cosim/lumen_seq_cosim.so
+
+# vlnggen takes the library's name from the first .v source, so the wrapper is linked in under that extension
+build/cosim/lumen_seq_cosim.so: $(RTL)
+	@rm -rf build/cosim && mkdir -p build/cosim
+	ln -s ../../rtl/lumen_seq_cosim.sv build/cosim/lumen_seq_cosim.v
+	cd build/cosim && ngspice vlnggen -- -sv --top-module lumen_seq_cosim lumen_seq_cosim.v ../../rtl/lumen_seq.sv >vlnggen.log 2>&1
+	@test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+lint:
+	verilator --lint-only -Wall rtl/lumen_seq.sv
+	verilator --lint-only -Wall --top-module lumen_seq_cosim $(RTL)

@@ -1,0 +1,50 @@
+lumen dark signal: dark frames of 1 ms and 40 us, and the kit photodiode's case
+
+.param tint=1e-3
+.param seq_tint=1000 seq_trim=0 seq_t3=50 seq_t5=15 seq_mask=1 seq_test=0
+
+.include channel_rig.spice
+.include sequencer.spice
+xpd1 pd1 0 lumen_pd iph=0
+xpd4 pd4 0 lumen_pd_kit iph=0
+vtestsrc vtest_src 0 0.8
+
+.option gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4
+
+.control
+save v(xdut.xcore.vo) v(xdut.cds) out trk1 trk2 clr rd xfer rst vdd
+
+* The fixed offset of the switches is taken out with a 40 us frame, and the
+* difference is scaled to 1 ms.
+alterparam seq_tint=40
+reset
+tran 0.2u $&seq_frame_end 0 0.5u
+.include measure_frame.spice
+set short_step = "$&step"
+set short_tint = "$&t2"
+set short_t1 = "$&t1"
+let dark_40us_mv = 1e3 * step
+echo "dark_40us_mv = $&dark_40us_mv"
+
+* BENCH PHOTODIODE, 1 MS
+alterparam seq_tint=1000
+reset
+tran 0.2u $&seq_frame_end 0 0.5u
+.include measure_frame.spice
+let scale = 1e-3 / ((t2 - t1) - ($short_tint - $short_t1))
+set scale = "$&scale"
+let signal = 1e3 * abs(step - $short_step) * scale
+let dark_1ms_mv = 1e3 * step
+echo "dark_1ms_mv = $&dark_1ms_mv"
+echo "signal_mv = $&signal"
+
+* KIT PHOTODIODE, 1 MS
+* The fourth input carries the kit's photodiode device.
+alterparam seq_mask=8
+reset
+tran 0.2u $&seq_frame_end 0 0.5u
+.include measure_frame.spice
+let kit = 1e3 * abs(step - $short_step) * $scale
+echo "kit_pd_mv = $&kit"
+.endc
+.end

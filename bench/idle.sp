@@ -1,0 +1,43 @@
+lumen supply current with the buffer off, and average power over a 1 ms frame with its read
+
+.param tint=1e-3
+.param seq_tint=1000 seq_trim=0 seq_t3=50 seq_t5=15 seq_mask=1 seq_test=0
+
+.include channel_rig.spice
+.include sequencer.spice
+xpd1 pd1 0 lumen_pd iph=0
+xpd4 pd4 0 lumen_pd iph=0
+vtestsrc vtest_src 0 0.8
+
+.option gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4
+
+.control
+save v(xdut.xcore.vo) v(xdut.cds) out trk1 trk2 clr rd xfer rst vdd i(vdd)
+* Run into the second frame to find its start.
+let idle_end = seq_frame_end + 14e-6
+tran 0.2u $&idle_end 0 0.5u
+.include measure_frame.spice
+let rst_rise = -1
+let rst_rise2 = -1
+meas tran rst_rise when v(rst)=$&half rise=1
+meas tran rst_rise2 when v(rst)=$&half rise=2
+if rst_rise2 < 0
+  echo "second_frame_missing = 1"
+  quit 1
+end
+
+* Phase 4 with the buffer off, clear of the edges at t1 and t2.
+let quiet_from = t1 + 100e-6
+let quiet_to = t2 - 100e-6
+meas tran idle_current avg i(vdd) from=$&quiet_from to=$&quiet_to
+let ivdd = -1e9 * idle_current
+echo "ivdd_na = $&ivdd"
+
+* One whole frame, from one rise of rst to the next.
+meas tran frame_current avg i(vdd) from=$&rst_rise to=$&rst_rise2
+let frame_power = -1e9 * frame_current * v(vdd)[0]
+let frame_us = 1e6 * (rst_rise2 - rst_rise)
+echo "frame_period_us = $&frame_us"
+echo "frame_power_nw = $&frame_power"
+.endc
+.end

@@ -1,0 +1,123 @@
+Design review of the channel
+============================
+
+The plan was reviewed before design work by reading it against the
+specification with the kit's model cards. The findings below are the ones
+that held, each with the case that breaks the plan, its severity, what was
+changed and the bench that covers it. Severity is *blocks* (a row cannot be
+met as planned) or *margin* (the row is met with less margin than budgeted).
+A covering run marked *later* belongs to a part that is not built yet and
+stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Light integrates through phase 3. With a long phase 3 and a bright
+       short frame, vo clips before t1 in both the normal and the doubled
+       run, so a settling figure alone would pass a clipped frame.
+     - blocks
+     - The frame rows take 5.8 and 58 pA at 40 us and 0.58 and 5.8 pA at
+       1 ms. Phase 3 is at most 60 us, beta at least 0.07 and the reset
+       step at vo under 10 mV. The frame bench prints settle_pct = 100
+       when vo comes within 0.1 V of its top limit before t2.
+     - frame bench (vo at t1 and t2, vo_peak_v, settle_pct) at every
+       corner
+   * - R2
+     - Switching the buffer on while cds floats puts its gate charge on
+       the stack and moves the result.
+     - blocks
+     - rd rises one clock after t2 and 5 clocks before clr falls, and
+       stays high until the read ends.
+     - frame bench (out_ref_v is read while clr still holds cds); the
+       sequencer's own order checks in the seq bench; the sequencer bench
+       with the model is later
+   * - R3
+     - A standard PMOS follower has no headroom at slow.
+     - blocks
+     - Follower on pfet_01v8_lvt with its body on its source and a
+       long-channel current source, vref 0.8 V.
+     - buffer bench (DC sweep of cds, gain and current-source Vsd) at
+       every corner; inl bench at slow
+   * - R4
+     - The gain budget missed the stack's floating nodes. Each fF on p2
+       costs 1% and each fF on cds 2%.
+     - blocks
+     - C2's bottom plate on p2, few large plates for C1 and C2, the
+       follower kept narrow. Its bottom-plate parasitic is carried in the
+       schematic as an estimate.
+     - testmode bench (stack_gain, follower_gain beside step_error_pct) at
+       every corner; after extraction later
+   * - R5
+     - C1 leaving vo at t1 adds C1/(beta gm) of integration time, about
+       12% at 40 us and 0.5% at 1 ms.
+     - margin
+     - The sequencer has a trim register. frame_gain is held at 1 ms.
+     - frame bench (gain_error_pct at 1 ms, gain_error_40us_pct for
+       information); the model's lag term is later
+   * - R6
+     - ngspice's default gmin puts picoamps on x, and analyses with Srst
+       open have no operating point.
+     - blocks
+     - gmin 1e-15 in every bench that holds charge. The noise and loop
+       benches close a noiseless DC path far below the band and print the
+       operating point.
+     - noise bench (x_op_v, vo_op_v, dcpath_change_pct with the path ten
+       times weaker); loop bench
+   * - R7
+     - The dark budget rests on an assumed photodiode leakage. The kit's
+       photodiode model leaks twelve times more.
+     - margin
+     - The bench photodiode keeps 5 fA at 27 C doubling every 8 C as a
+       stated assumption, and the kit device's case is printed.
+     - dark bench (signal_mv, kit_pd_mv) at fast
+   * - R8
+     - The noise budget left out the load, the mirror and the shot noise
+       of the leakage.
+     - margin
+     - Load in strong inversion, the mirror's gate line filtered.
+     - noise bench (t1_mv, t2_mv, load, mirror and shot shares) at every
+       corner
+   * - R9
+     - At fast cds falls to about 0.03 V after a bright 1 ms frame and clr
+       leaks into the held result.
+     - margin
+     - vref 0.8 V and clr as a stacked pair. The midpoint floats (see S2).
+     - frame bench at fast, 1 ms, 5.8 pA with phase 5 doubled (part of
+       settle_pct); the crossing at 1.7 V is later
+   * - R10
+     - Standard-Vt complementary switches have a dead zone near the top of
+       vo at 1.7 V.
+     - blocks
+     - The PMOS of every switch on a swinging node is low-Vt. The NMOS
+       stays standard-Vt, because it conducts at the low end and leaks
+       less.
+     - switch bench (on resistance over 0 to 1.4 V) at slow
+   * - S1
+     - C1 = C2 = 100 fF as ten small plates each puts about 4 fF of plate
+       parasitic on p2, and a 25 um follower about 2.5 fF of Cgd on cds,
+       together about 9% of gain against the 5% rows.
+     - blocks
+     - C1 and C2 from few large plates, the follower narrower and longer at
+       a lower current.
+     - testmode bench (stack_gain, follower_gain); the plate error shows
+       fully only after extraction, later
+   * - S2
+     - Holding the clr midpoint at vref puts the whole of cds - vref across
+       the inner switch, so the stack gives no benefit.
+     - margin
+     - The clr midpoint floats, and the switches' NMOS are standard-Vt.
+     - switch bench (clr_leak_fa) at fast; frame bench at fast
+   * - S3
+     - The idle row holds the buffer off only. A channel at 39 nA passes
+       it while the average with the read breaks 75 nW.
+     - margin
+     - The idle bench also prints frame_power_nw over a whole 1 ms frame
+       with its read, held to 75 nW at tt by a row of the project's own.
+     - idle bench (ivdd_na, frame_power_nw) at tt
