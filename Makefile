@@ -17,6 +17,14 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(dir $@) -N $(notdir $@) $< >$@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; cat $@.log; exit 1; }
 
+# MAIN JOB
+# One frame at typical, its figures printed, and doc/frame_tt.png drawn from it.
+FRAME_RUN := build/frame/spec/frame/tt_iph_5.8e-12_tint_0.001
+
+frame: all
+	signoff sim signoff/lumen.toml frame --corner tt --at tint=1e-3 --at iph=5.8e-12 --out build/frame
+	gnuplot -e "input='$(FRAME_RUN)/frame_wave.dat'; output='doc/frame_tt.png'" scripts/frame_plot.gp
+
 # TESTS
 unit:
 	tclsh tests/measure_test.tcl

@@ -33,6 +33,9 @@ repeat 2
   .include measure_frame.spice
   let ideal = iph * (t2 - t1) / cfb_nominal
   if $run = 0
+    set wr_singlescale
+    set wr_vecnames
+    wrdata frame_wave.dat v(xdut.xcore.vo) v(xdut.cds) v(out)
     set step_normal = "$&step"
     set peak_normal = "$&vo_peak"
     let tint_us = (t2 - t1) * 1e6

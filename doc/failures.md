@@ -1,0 +1,38 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix.
+
+## Buffer and its bias
+
+- **The buffer's bias tap took 20 us to settle.** The tap pulled the gate line of thirty current-source copies down from vdd with 10 nA, so out was still rising when clr let cds go, and the follower's gate capacitance dragged cds up by 0.36 V in a dark frame. The tap was replaced (see the next entries) and clr now falls 8 us after rd rises.
+- **A 100 nA tap mirrored from the cascode bias disturbed that bias.** Ten wide sink copies hung on the 5 nA diode node, and their drain step on every read kicked it. They were removed.
+- **Current sources on the amplifier's filtered gate line kicked it by 43 mV.** Ten pfet 0.5/20 devices switched at their drain changed their gate charge, and the filter took milliseconds to recover, so out drifted through the read. The current source is now one pfet 0.5/4 on vbp1 behind a series switch, which draws nothing between reads and barely moves vbp1. Its small area costs mismatch (see signoff/pending).
+- **A single wide current-source device gave a twelfth of its current.** A W = 15 um device does not scale from the W = 0.5 um diode, because the narrow-width models differ in threshold. Copies of one width are used wherever a ratio matters.
+- **The follower's gain missed 0.997.** The follower's and the current source's gds/gm ratios stay the same at any weak-inversion current, so lowering the current does not help. The gain is 0.995 at tt and is carried in the test-step and frame-gain figures.
+
+## Capacitor stack
+
+- **Halving C2 to speed up phase 3 cost 5% of gain.** With C2 at 50 fF the parasitics on cds count three times as much and trk2's level-dependent injection twice as much, and the test step missed 5%. C2 is back at 100 fF as one plate.
+- **C2's bottom plate took 1.8 to 2.3 fF from the gain.** Its plate-to-substrate capacitance sits on p2. It now faces a shield driven from the buffer's source, which moves with p2 during the transfer, and the stack gain rose from 0.960 to 0.972.
+
+## Switches and photodiode
+
+- **The reset pair left a 25 mV step at vo.** A gate-only compensation device on x (source and drain on the complement) with the main NMOS at W = 0.64 um cancels its charge.
+- **Short switch devices leaked picoamps.** A standard PMOS at L = 0.15 um leaked 1.8 pA into x and a low-Vt PMOS at L = 0.35 um leaked 24 pA at 1.55 V. They are now 0.5 and 0.8 um long.
+- **The shot-noise resistor made no noise.** A resistor whose value uses temper becomes a B source in ngspice. It is a fixed 2kT/(qI) resistor at 27 C, copied by a B source that rescales it to the simulator temperature.
+
+## Amplifier and bias
+
+- **The slow corner's operating point was NaN on every node.** The kit's combined models give negative Pclm for pfet_01v8 and nfet_01v8 at 0.42/20 at ss (and 7/8 at ff). Those widths were moved to 0.5 um and 5/8.
+- **The open-loop gain stuck near 78 dB.** A low-Vt NMOS cascode and a load stack left in triode limited the output resistance. The cascode is standard-Vt at L = 20 um and the stack has about 0.25 V.
+- **A cascode-bias copy carried twice its current.** After its diode was stacked, single copies no longer matched it. Every copy now mirrors the same diode.
+
+## Sequencer
+
+- **The phase 3 register could not hold a doubled phase 3.** d_cosim builds its masks from a 32-bit int, so the wrapper's input vector is full. The trim input was cut to 3 bits in the wrapper and t3 widened to 7 bits.
+- **vlnggen wrote a library named `.so`.** It takes the name from the first `.v` source, so the Makefile links the wrapper in as `.v`.
+
+## Benches
+
+- **The noise bench had no operating point.** With gmin at 1e-15 S the DC solution of the switch network does not converge, and a 1e14 Ohm DC path lost to junction leakage. An inductor now closes the amplifier loop at DC and the bench keeps ngspice's default gmin.
+- **ngspice gave the photodiode junction the shot noise of its gmin current.** At the default gmin that is a hundred times the dark current. The noise bench uses a linear junction capacitor computed from the same parameters.
