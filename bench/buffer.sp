@@ -26,6 +26,11 @@ rrd rdin rd 1k
 ibias ibias 0 10n
 xbias ibias vbp1 vbp2 vbn2 vdd vss lumen_bias
 
+* The current source's gate is held on a capacitor while rd is high. A
+* bench-only path gives it the level it samples, so that the static points
+* have an operating point.
+rbg x1.bg vbp1 1e11 noisy=0
+
 .ic v(out)=0.25
 
 .control

@@ -1,7 +1,7 @@
 lumen frame: one conversion through the sequencer, then again with phases 3 and 5 doubled
 
 .param tint=1e-3 iph=5.8e-12
-.param seq_tint={floor(tint*1e6+0.5)} seq_trim=0 seq_t3=50 seq_t5=15 seq_mask=1 seq_test=0
+.param seq_tint={floor(tint*1e6+0.5)} seq_trim=0 seq_t3=60 seq_t5=15 seq_mask=1 seq_test=0
 .param cfb_nominal=10f
 .param vo_headroom=0.44
 .csparam tint={tint} iph={iph} cfb_nominal={cfb_nominal} vo_headroom={vo_headroom}
@@ -24,7 +24,7 @@ save v(xdut.xcore.vo) v(xdut.cds) out trk1 trk2 clr rd xfer rst vdd
 set run = 0
 repeat 2
   if $run = 1
-    alterparam seq_t3=100
+    alterparam seq_t3=120
     alterparam seq_t5=30
     reset
   end

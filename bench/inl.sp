@@ -1,7 +1,7 @@
 lumen linearity: 1 ms frames over the output swing
 
 .param tint=1e-3 iph=0
-.param seq_tint=1000 seq_trim=0 seq_t3=50 seq_t5=15 seq_mask=1 seq_test=0
+.param seq_tint=1000 seq_trim=0 seq_t3=60 seq_t5=15 seq_mask=1 seq_test=0
 .param cfb_nominal=10f
 .csparam cfb_nominal={cfb_nominal}
 
@@ -27,6 +27,7 @@ foreach current 0 1.5e-12 3e-12 4.5e-12 6e-12 7.5e-12
   let ideal_step = $current * (t2 - t1) / cfb_nominal
   echo "$&ideal_step $&step" >> inl.dat
   echo "iph $current: ideal $&ideal_step step $&step vo_peak $&vo_peak"
+  destroy all
 end
 .endc
 .end

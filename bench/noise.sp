@@ -16,6 +16,7 @@ ldcamp xdut.xcore.vo xdut.xcore.x {ldc}
 rdcp1 xdut.xcore.p1 vref 1e12 noisy=0
 rdcp2 xdut.xcore.p2 vref 1e12 noisy=0
 rdccds xdut.cds vref 1e12 noisy=0
+rdcbg xdut.xbuf.bg xdut.vbp1 1e11 noisy=0
 
 * The noise bench holds no charge over time, and its levels come from the
 * paths above. With gmin at 1e-15 S the operating point of the switch network

@@ -1,7 +1,7 @@
 lumen test mode: vtest steps 0.3 V across Ct in phase 4, against a frame without the step
 
 .param tint=40e-6
-.param seq_tint={floor(tint*1e6+0.5)} seq_trim=0 seq_t3=50 seq_t5=15 seq_mask=0 seq_test=1
+.param seq_tint={floor(tint*1e6+0.5)} seq_trim=0 seq_t3=60 seq_t5=15 seq_mask=0 seq_test=1
 .param step_at={3.5e-6 + 30e-6 + seq_t3*1e-6 + 0.5*tint}
 .param step_size=0
 .csparam step_at={step_at}
