@@ -32,7 +32,7 @@ reset
 tran 0.2u $&seq_frame_end 0 0.5u
 .include measure_frame.spice
 let scale = 1e-3 / ((t2 - t1) - ($short_tint - $short_t1))
-set scale = "$&scale"
+set frame_scale = "$&scale"
 let signal = 1e3 * abs(step - $short_step) * scale
 let dark_1ms_mv = 1e3 * step
 echo "dark_1ms_mv = $&dark_1ms_mv"
@@ -44,7 +44,9 @@ alterparam seq_mask=8
 reset
 tran 0.2u $&seq_frame_end 0 0.5u
 .include measure_frame.spice
-let kit = 1e3 * abs(step - $short_step) * $scale
+let kit = 1e3 * abs(step - $short_step) * $frame_scale
 echo "kit_pd_mv = $&kit"
+* The kit model leaks picoamps at 70 C, so vo may reach its rail here.
+echo "kit_pd_vo_peak_v = $&vo_peak"
 .endc
 .end

@@ -2,12 +2,15 @@ Design review of the channel
 ============================
 
 The plan was reviewed before design work by reading it against the
-specification with the kit's model cards. The findings below are the ones
-that held, each with the case that breaks the plan, its severity, what was
-changed and the bench that covers it. Severity is *blocks* (a row cannot be
-met as planned) or *margin* (the row is met with less margin than budgeted).
-A covering run marked *later* belongs to a part that is not built yet and
-stands in signoff/pending.
+specification with the kit's model cards (R1 to R10), and a second
+reading of the plan gave the cases S1 to S3. Nothing was simulated in
+either. S4 is a change made while building the first cut. The table keeps
+the findings that held, each with the case that breaks the plan, its
+severity, what was changed and the bench that covers it. Severity is
+*blocks* (a row cannot be met as planned) or *margin* (the row is met with
+less margin than budgeted). A covering run marked *later* belongs to a part
+that is not built yet and stands in signoff/pending. The figures of the
+covering benches are in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -33,25 +36,26 @@ stands in signoff/pending.
      - Switching the buffer on while cds floats puts its gate charge on
        the stack and moves the result.
      - blocks
-     - rd rises one clock after t2 and 5 clocks before clr falls, and
-       stays high until the read ends.
+     - rd rises one clock after t2 and 8 clocks before clr falls, and
+       stays high until the read ends. The buffer's current-source gate is
+       sampled between reads, so it is biased the moment rd rises.
      - frame bench (out_ref_v is read while clr still holds cds); the
        sequencer's own order checks in the seq bench; the sequencer bench
        with the model is later
    * - R3
      - A standard PMOS follower has no headroom at slow.
      - blocks
-     - Follower on pfet_01v8_lvt with its body on its source and a
-       long-channel current source, vref 0.8 V.
+     - Follower on pfet_01v8_lvt (8/3.2) with its body on its source and a
+       pfet 3/8 current source, vref 0.8 V.
      - buffer bench (DC sweep of cds, gain and current-source Vsd) at
        every corner; inl bench at slow
    * - R4
      - The gain budget missed the stack's floating nodes. Each fF on p2
        costs 1% and each fF on cds 2%.
      - blocks
-     - C2's bottom plate on p2, few large plates for C1 and C2, the
-       follower kept narrow. Its bottom-plate parasitic is carried in the
-       schematic as an estimate.
+     - C2's bottom plate on p2, C1 as two plates and C2 as one, and a
+       shield under C2 driven from the buffer's source. The plate
+       parasitic is carried in the schematic as an estimate.
      - testmode bench (stack_gain, follower_gain beside step_error_pct) at
        every corner; after extraction later
    * - R5
@@ -69,7 +73,10 @@ stands in signoff/pending.
        benches close a noiseless DC path far below the band and print the
        operating point.
      - noise bench (x_op_v, vo_op_v, dcpath_change_pct with the path ten
-       times weaker); loop bench
+       times weaker); loop bench. The noise bench closes its DC path with
+       an inductor and keeps the default gmin, because its operating point
+       does not converge at 1e-15 S. The dark frame under both gmin
+       settings has not been run.
    * - R7
      - The dark budget rests on an assumed photodiode leakage. The kit's
        photodiode model leaks twelve times more.
@@ -104,8 +111,10 @@ stands in signoff/pending.
        parasitic on p2, and a 25 um follower about 2.5 fF of Cgd on cds,
        together about 9% of gain against the 5% rows.
      - blocks
-     - C1 and C2 from few large plates, the follower narrower and longer at
-       a lower current.
+     - C1 as two plates and C2 as one plate of 100 fF, C2's bottom plate
+       over a shield driven from the buffer's source, and the follower at
+       8/3.2 um and 0.23 uA (0.49 fF on cds). Halving C2 was tried and
+       cost 5% of gain.
      - testmode bench (stack_gain, follower_gain); the plate error shows
        fully only after extraction, later
    * - S2
@@ -121,3 +130,12 @@ stands in signoff/pending.
      - The idle bench also prints frame_power_nw over a whole 1 ms frame
        with its read, held to 75 nW at tt by a row of the project's own.
      - idle bench (ivdd_na, frame_power_nw) at tt
+   * - S4
+     - The first buffer bias switched a diode tap from vdd with 10 nA, so
+       out was still slewing 20 us after rd rose and the follower's gate
+       capacitance pulled the floating stack by 0.36 V.
+     - blocks
+     - The current source's gate samples vbp1 between reads and holds it on
+       a MOS capacitor during the read, behind a series switch. The tap
+       and its ports left lumen_bias.
+     - buffer bench (buf_settle_us) at every corner; frame bench (out_ref_v)

@@ -81,5 +81,62 @@ check "falling frequencies" {[fails {measure::plain_power {1 10 5} {1 1 1}}]}
 check "too few points" {[fails {measure::inl_pct {0 1} {0 1} 0.6}]}
 check "zero swing" {[fails {measure::inl_pct $inputs $line 0}]}
 
+# POST SCRIPTS ON SYNTHETIC RUNS
+proc write_table {path header rows} {
+    set handle [open $path w]
+    puts $handle $header
+    foreach row $rows { puts $handle $row }
+    close $handle
+}
+
+proc run_post {script args} {
+    global here
+    set code [catch {exec tclsh [file join $here .. scripts $script] {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+proc figure {output name} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} { return $value }
+    return ""
+}
+
+set run [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure_test_[pid]]
+file delete -force $run
+file mkdir $run
+
+write_table [file join $run inl.dat] "ideal step" {"0 0" "0.1 0.1" "0.2 0.206" "0.3 0.3" "0.6 0.6"}
+lassign [run_post inl_post.tcl $run] code output
+check "inl post, 1% bump" {$code == 0 && abs([figure $output inl_pct] - 1.0) < 1e-3}
+
+file delete [file join $run inl.dat]
+lassign [run_post inl_post.tcl $run] code output
+check "inl post, missing file fails" {$code != 0}
+
+# White spectra of 1 uV/rtHz from 1 Hz to 1 MHz: each plain integral is
+# 1e-12 * (1e6 - 1), and the CDS weight doubles it.
+set rows {}
+foreach f [log_grid 1.0 1e6 20] { lappend rows "$f 1e-6 1e-6 0 0 0" }
+write_table [file join $run t1.dat] "frequency total input load mirror shot" $rows
+write_table [file join $run t2.dat] "frequency total input load mirror shot" $rows
+set single {}
+foreach f [log_grid 1.0 1e6 20] { lappend single "$f 1e-6" }
+write_table [file join $run t2_dc10.dat] "frequency total" $single
+write_table [file join $run clr.dat] "frequency total" $single
+write_table [file join $run buf.dat] "frequency total" $single
+lassign [run_post noise_post.tcl 1e-3 $run] code output
+set plain [expr {1e-12 * (1e6 - 1.0)}]
+set cds [measure::cds_power [log_grid 1.0 1e6 20] [lmap f [log_grid 1.0 1e6 20] {expr {1e-6}}] 1e-3]
+set expected [expr {1e3 * sqrt($cds + 2.0 * $plain)}]
+check "noise post, white spectra" {$code == 0 && abs([figure $output out_mv] / $expected - 1.0) < 1e-3}
+check "noise post, one sample" {abs([figure $output t1_mv] / (1e3 * sqrt($plain)) - 1.0) < 1e-3}
+check "noise post, unchanged DC path" {[figure $output dcpath_change_pct] == 0}
+
+write_table [file join $run buf.dat] "frequency total" {"1 1e-6" "10 oops" "100 1e-6"}
+lassign [run_post noise_post.tcl 1e-3 $run] code output
+check "noise post, garbled spectrum fails" {$code != 0}
+lassign [run_post noise_post.tcl 0 $run] code output
+check "noise post, no integration time fails" {$code != 0}
+file delete -force $run
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

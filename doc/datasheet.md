@@ -45,11 +45,11 @@ lumen_seq runs frames back to back from a 1 MHz clock. Registers are loaded at t
 | 4 | tint - tint_trim | integration, C2 tracks vo until t2 |
 | 5 | t5 | rd rises 1 us after t2, clr falls 8 us later, xfer 1 us after that |
 
-The benches use t3 = 50 and t5 = 15.
+The benches use t3 = 60 and t5 = 15.
 
 ## Power
 
-The channel draws 30.4 nA from vdd at tt, 27 C with the buffer off, and averages 61 nW over a 1 ms frame with its read (fresh-clone CI run of 2026-12-22). The sequencer's clock power is digital and is not included.
+The channel draws 30.4 nA from vdd at tt, 27 C with the buffer off, and averages 62.9 nW over a 1 ms frame with its read (fresh-clone CI run of 2026-12-22). The sequencer's clock power is digital and is not included.
 
 ## Assumptions
 

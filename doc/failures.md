@@ -36,3 +36,13 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **The noise bench had no operating point.** With gmin at 1e-15 S the DC solution of the switch network does not converge, and a 1e14 Ohm DC path lost to junction leakage. An inductor now closes the amplifier loop at DC and the bench keeps ngspice's default gmin.
 - **ngspice gave the photodiode junction the shot noise of its gmin current.** At the default gmin that is a hundred times the dark current. The noise bench uses a linear junction capacitor computed from the same parameters.
+
+## Attempts on rows still open
+
+frame_settle_long at tt, 1 ms and 5.8 pA (limit 0.1% of 0.6 V):
+
+1. Phase 3 of 50 us, buffer biased from vbp1 through one pfet 0.5/4: 0.324%. Splitting the doubling showed 0.12% from phase 3 and 0.21% from the result still moving 5 us after xfer.
+2. The buffer's current-source gate sampled between reads, so the read no longer drifts with vbp1: 0.117%.
+3. Phase 3 of 60 us (doubled 120 us): 0.111%. The phase 3 part barely moved, because it comes from the level at which vo is sampled (trk1 and trk2 injection against level), not from an unsettled transient.
+
+frame_settle_short at 58 pA: with phase 3 at 50 us the normal run leaves the ramp-start transient unsettled (1.67% at tt), and with 60 us the doubled run brings vo within 0.1 V of its top, so no phase 3 length serves both with the present loop speed.

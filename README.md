@@ -1,0 +1,64 @@
+# dibble-lumen
+
+dibble-lumen is a photodiode readout channel for a point-of-care reader of lateral flow immunoassay strips, on SKY130 1.8 V devices. Four 20 um x 20 um photodiodes share one weak-inversion capacitive transimpedance amplifier at 10 nA. The same amplifier samples its output just after reset and at the end of integration onto two capacitors that are then stacked in series, so the reset noise and charge injection of the 10 fF integration capacitor cancel within the frame (same-frame correlated double sampling). A switched source follower reads the result into 1 pF. The main figure is 3 mV rms output noise at under 75 nW, from 1.7 to 1.9 V over 0 to 70 C.
+
+```
+ pd1..pd4 --[lumen_sel]x4--+-- x --+--[Cfb]--+
+ (bench models)            |       +--[Srst]-+
+ vtest/vref --[lumen_sel]--[Ct]    +--[lumen_amp]--+-- vo
+                                                   |
+                 +----------[trk1]-----------------+--------[trk2]--------+
+                 p1 --[C1]-- vref                               p2 --[C2]-- cds --[lumen_buf]-- out (1 pF)
+                 +----------------[xfer]----------------------+          |
+                                                                      [clr x2]-- vref
+ ibias --[lumen_bias]-- vbp1 vbp2 vbn2          lumen_seq (SystemVerilog) drives rst, sel, trk1, trk2, clr, xfer, rd, test
+```
+
+The leaf cells are xschem schematics in xschem/, the core and channel are SPICE in spice/, the benches are ngspice decks in bench/, and the sequencer is SystemVerilog in rtl/. doc/datasheet.md describes the channel for its users, doc/design_review.rst keeps the review of the plan and doc/failures.md the design failures met so far.
+
+## Results
+
+Every figure is from the schematic netlists at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 70 C, passives low), taken from the run named in the last column. No block has been drawn yet, so no figure is from an extracted layout, and nothing here is signed off.
+
+| Row | Limit | Figure | Where | Run |
+|---|---|---|---|---|
+| Output noise after CDS, dark, 1 ms (estimate from .noise) | at most 3 mV rms | 1.70 mV (1.06 to 1.70) | worst at fast | CI |
+| Output noise, stretch | at most 2 mV rms | 1.70 mV | fast | CI |
+| Dark output spread after CDS, 30 mismatch samples | sigma at most 3 mV | 2.35 mV | tt | CI |
+| Integral nonlinearity over 0.6 V at out | at most 1% | 0.28% | slow | CI |
+| Test-mode step against the unit ratio | at most 5% | 3.67% (3.48 to 3.67) | worst at slow | CI |
+| Dark signal over 1 ms | at most 100 mV | 11.3 mV | fast | CI |
+| Phase margin, transfer configuration | at least 60 deg | 88.1 deg (88.1 to 88.9) | worst at slow | CI |
+| Supply current, buffer off | at most 40 nA | 30.4 nA | tt | CI |
+| Frame gain, 1 ms and 5.8 pA | at most 5% | 1.48% | tt | CI |
+| Frame settling, 40 us, 5.8 and 58 pA | at most 0.1% | missed: 100 at 58 pA (vo near its top in the doubled run), 0.225% at fast and 5.8 pA | every corner | CI |
+| Frame settling, 1 ms, 0.58 and 5.8 pA | at most 0.1% | missed: 0.111% at tt and 0.168% at fast, 5.8 pA | every corner | CI |
+| Average power over a 1 ms frame with its read | at most 75 nW (own row) | 62.9 nW | tt | CI |
+| Bias start-up | at most 20 ms (own row) | 4.1 ms | worst at fast | CI |
+| Amplifier gain at the top of the range | at least 80 dB (own row) | missed: 69.0 dB | fast | CI |
+| Sampling switch on resistance, 0 to 1.4 V | at most 1 MOhm (own row) | 248 kOhm | slow | CI |
+| Reset switch leakage into x | at most 150 fA (own row) | 25 fA | tt | CI |
+| Select leakage into x, x at 0.35 V | at most 30 fA (own row) | missed: 42 fA | fast | CI |
+| Buffer current-source headroom | at least 0.1 V (own row) | 0.25 V | slow | CI |
+| Sequencer order in d_cosim (edges found, rd to clr, selection in reset) | own rows | 0 missing, 8 us, 0 | tt | CI |
+| Real-number model, sequencer bench, reset test, flow | locked rows | not built yet | | |
+
+CI is the fresh-clone run of .ci/run of 2026-12-22 on this first cut (`signoff run signoff/lumen.toml`, SIGNOFF OPEN). The dark bench also prints kit_pd_mv = 256 mV for the kit's own photodiode model at fast, where vo reaches its rail: that model leaks about 17 pA at 70 C.
+
+Rows that are not met, and every part not yet built, are listed with their reasons in signoff/pending, which CI prints.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The project also uses ngspice 45 with its vlnggen script, xschem, Verilator, Icarus Verilog and the sky130A PDK under $PDK_ROOT, which are on the machine, and make, tclsh, rsync and gnuplot from Debian's packages, which .ci/install installs.
+
+## Commands
+
+The main job, one frame at typical printed and drawn into doc/frame_tt.png (the committed plot is generated by this command and scripts/frame_plot.gp):
+
+    bash .ci/install && make frame
+
+The tests (the CI):
+
+    make test
+
+`make test` builds the netlists and the cosimulation library from source, prints signoff/pending, runs `signoff run` on each configuration in signoff/, and runs the tests of the measurement scripts. .ci/run installs the packages and then calls it.
