@@ -41,9 +41,7 @@ pending:
 	@cat signoff/pending
 
 # The script's own tests run last, so that their count closes the log.
-test: all pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	tclsh tests/measure_test.tcl
+test: pending signoff unit
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 lumen dark signal: dark frames of 1 ms and 40 us, and the kit photodiode's case
 
-.param tint=1e-3
 .param seq_tint=1000 seq_trim=0 seq_t3=60 seq_t5=15 seq_mask=1 seq_test=0
 
 .include channel_rig.spice

@@ -1,6 +1,5 @@
 lumen supply current with the buffer off, and average power over a 1 ms frame with its read
 
-.param tint=1e-3
 .param seq_tint=1000 seq_trim=0 seq_t3=60 seq_t5=15 seq_mask=1 seq_test=0
 
 .include channel_rig.spice

@@ -1,6 +1,6 @@
 lumen linearity: 1 ms frames over the output swing
 
-.param tint=1e-3 iph=0
+.param iph=0
 .param seq_tint=1000 seq_trim=0 seq_t3=60 seq_t5=15 seq_mask=1 seq_test=0
 .param cfb_nominal=10f
 .csparam cfb_nominal={cfb_nominal}

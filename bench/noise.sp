@@ -1,6 +1,6 @@
 lumen output noise after CDS, dark, one phase at a time
 
-.param iph=0 tint=1e-3 ldc=1e14
+.param iph=0 ldc=1e14
 .include channel_rig.spice
 .include controls_static.spice
 xpd1 pd1 0 lumen_pd_linear iph={iph}
@@ -10,7 +10,7 @@ vtestsrc vtest_src 0 dc 0.8 ac 1
 * BENCH-ONLY DC PATHS
 * Srst is open in every analysed phase, so x and vo have no DC level of their
 * own. An inductor from vo to x closes the loop at DC and resonates with Cfb
-* near 0.16 Hz, far under 1/tint, where the CDS weight is nil. The held
+* near 0.16 Hz, far under 1 kHz (1/tint), where the CDS weight is nil. The held
 * nodes get noiseless resistors, so that their operating point is defined.
 ldcamp xdut.xcore.vo xdut.xcore.x {ldc}
 rdcp1 xdut.xcore.p1 vref 1e12 noisy=0
@@ -29,7 +29,6 @@ set wr_vecnames
 option numdgt=7
 
 * PHASE 3, C1 TRACKING VO
-* The mirror is the reference stack, its cascode and the filter on vbp1.
 alterparam s_trk1=1
 alterparam s_trk2=1
 alterparam s_clr=1
@@ -42,26 +41,16 @@ let vo_op = v(xdut.xcore.vo)
 echo "x_op_v = $&x_op"
 echo "vo_op_v = $&vo_op"
 noise v(xdut.xcore.p1) vtestsrc dec 20 1 1e9 1
-setplot noise1
-let total = onoise_spectrum
-let input = onoise.m.xdut.xcore.xamp.xm1.msky130_fd_pr__nfet_01v8
-let load = sqrt(onoise.m.xdut.xcore.xamp.xm3.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xcore.xamp.xm4.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xcore.xamp.xm5.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xcore.xamp.xm6.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xcore.xamp.xm7.msky130_fd_pr__pfet_01v8^2)
-let shot = onoise_r.xpd1.xcurrent.rshot
-let mirror = sqrt(onoise.m.xdut.xbias.xm1.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xbias.xm2.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xbias.xm4.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xbias.xm5.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xbias.xm8.msky130_fd_pr__nfet_01v8^2)
-wrdata t1.dat total input load mirror shot
+set parts_file = t1.dat
+.include noise_parts.spice
 destroy all
 
 * PHASE 4, C2 TRACKING VO UNTIL T2
 alterparam s_trk1=0
 reset
 noise v(xdut.xcore.p2, xdut.cds) vtestsrc dec 20 1 1e9 1
-setplot noise1
-let total = onoise_spectrum
-let input = onoise.m.xdut.xcore.xamp.xm1.msky130_fd_pr__nfet_01v8
-let load = sqrt(onoise.m.xdut.xcore.xamp.xm3.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xcore.xamp.xm4.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xcore.xamp.xm5.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xcore.xamp.xm6.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xcore.xamp.xm7.msky130_fd_pr__pfet_01v8^2)
-let shot = onoise_r.xpd1.xcurrent.rshot
-let mirror = sqrt(onoise.m.xdut.xbias.xm1.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xbias.xm2.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xbias.xm4.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xbias.xm5.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xbias.xm8.msky130_fd_pr__nfet_01v8^2)
-wrdata t2.dat total input load mirror shot
+set parts_file = t2.dat
+.include noise_parts.spice
 destroy all
 
 * THE SAME WITH THE DC PATH TEN TIMES WEAKER

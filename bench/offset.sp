@@ -2,7 +2,6 @@ lumen dark output after CDS, 40 us, one mismatch sample
 
 * Draws the kit's mismatch models for each sample.
 .param mc_mm_switch=1
-.param tint=40e-6
 .param seq_tint=40 seq_trim=0 seq_t3=60 seq_t5=15 seq_mask=1 seq_test=0
 
 .include channel_rig.spice
