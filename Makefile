@@ -63,3 +63,25 @@ build/cosim/lumen_seq_cosim.so: $(RTL)
 lint:
 	verilator --lint-only -Wall rtl/lumen_seq.sv
 	verilator --lint-only -Wall --top-module lumen_seq_cosim $(RTL)
+
+# CROSSINGS
+# Each block's shortest bench once at every corner of crossings/lumen_crossings.toml,
+# outside CI. A run that misses a row still leaves its log, and the report lists it.
+CROSS_CONFIG  := crossings/lumen_crossings.toml
+CROSS_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSS_CONFIG) | grep -v crossings)
+CROSS_BENCHES := amp loop switch buffer frame
+CROSS_LOGS    := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),build/crossings/$(corner)/$(bench).log))
+CROSS_AT_frame := --at tint=1e-3 --at iph=5.8e-12
+
+.PHONY: crossings
+
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) -j4 $(CROSS_LOGS)
+	tclsh scripts/crossings.tcl build/crossings $(CROSS_CONFIG) $(CROSS_BENCHES) > doc/crossings.md
+
+build/crossings/%.log:
+	@mkdir -p $(dir $@)
+	-signoff sim $(CROSS_CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) $(CROSS_AT_$(notdir $*)) \
+	  --out build/crossings/$* > $@.part 2>&1; echo "exit = $$?" >> $@.part
+	mv $@.part $@

@@ -138,5 +138,26 @@ lassign [run_post noise_post.tcl 0 $run] code output
 check "noise post, no integration time fails" {$code != 0}
 file delete -force $run
 
+# CROSSINGS REPORT
+source [file join $here .. scripts crossings.tcl]
+set cases [file join $here cases crossings]
+set corners [crossings::corners [file join $cases crossings.toml]]
+check "crossings, corners in order" {[lmap corner $corners {dict get $corner name}] eq {corner_a corner_b}}
+check "crossings, corner keys" {[dict get [lindex $corners 0] vdd] == 1.7 && [dict get [lindex $corners 0] res] eq "low"}
+check "crossings, configuration without corners fails" {[fails {crossings::corners [file join $cases corner_a switch.log]}]}
+
+set run [crossings::read_log [file join $cases corner_a switch.log]]
+check "crossings, rows of a run" {[dict get $run rows] eq {reset_leakage met {20.9882 fA (at most 150) at corner_a} select_leakage missed {42.1 fA (at most 30) at corner_a}}}
+check "crossings, figures from the ngspice log" {[dict get [dict get $run figures] sel_leak_low_fa] == 42.1}
+check "crossings, a missed row still ran" {[dict get $run status] eq "ran" && [dict get $run exit] == 1}
+check "crossings, log without exit line fails" {[dict get [crossings::read_log [file join $cases corner_a amp.log]] status] eq "failed"}
+check "crossings, missing log fails" {[dict get [crossings::read_log [file join $cases corner_b switch.log]] why] eq "no log"}
+
+set report [crossings::report $cases [file join $cases crossings.toml] {switch amp}]
+check "crossings, missed row listed" {[string first "- select_leakage at corner_a (switch)" $report] >= 0}
+check "crossings, cut log listed as failed" {[string first "- amp at corner_a: log cut short" $report] >= 0}
+check "crossings, missing run listed as failed" {[string first "- switch at corner_b: no log" $report] >= 0}
+check "crossings, met row in the table" {[string first "| switch | corner_a | reset_leakage | met |" $report] >= 0}
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,74 @@
+lumen overload: a dark frame after a frame that drives vo to its rail, against a dark frame after a dark frame
+
+.param tint=40e-6
+.param seq_tint={floor(tint*1e6+0.5)} seq_trim=0 seq_t3=60 seq_t5=15 seq_mask=1 seq_test=0
+.param ibright=0
+.param frame_period={(30 + seq_t3 + seq_tint - seq_trim + seq_t5) * 1e-6}
+
+.include channel_rig.spice
+.include sequencer.spice
+xpd1 pd1 0 lumen_pd iph=0
+xpd4 pd4 0 lumen_pd iph=0
+vtestsrc vtest_src 0 0.8
+
+* Ten times the top photocurrent (58 pA) through the whole first frame. It
+* stops during the first frame's read, before the second frame resets.
+.param first_end={3.5e-6 + frame_period}
+.param light_off={first_end - 2e-6}
+ilight pd1 0 pwl(0 {ibright} {light_off} {ibright} {light_off + 1e-6} 0)
+
+.csparam second_end={first_end + frame_period + 2e-6}
+
+.option gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4
+
+.control
+save v(xdut.xcore.vo) out trk1 trk2 clr rd xfer rst vdd
+
+* SECOND FRAME OF A RUN
+* Each edge of the second frame is its control's second transition. A
+* missed edge keeps -1 and ends the run.
+set run = 0
+repeat 2
+  if $run = 1
+    alterparam ibright=580e-12
+    reset
+  end
+  tran 0.2u $&second_end 0 0.5u
+  let half = 0.5 * v(vdd)[0]
+  let rst_fall = -1
+  let t2_first = -1
+  let clr_fall = -1
+  let xfer_fall = -1
+  meas tran rst_fall when v(rst)=$&half fall=2
+  meas tran t2_first when v(trk2)=$&half fall=1
+  meas tran clr_fall when v(clr)=$&half fall=2
+  meas tran xfer_fall when v(xfer)=$&half fall=2
+  compose edges values rst_fall t2_first clr_fall xfer_fall
+  let missing = length(edges) * mean(edges lt 0)
+  if missing > 0
+    echo "overload_events_missing = $&missing"
+    quit 1
+  end
+  let at_ref = clr_fall - 0.1e-6
+  let at_result = xfer_fall - 0.2e-6
+  meas tran vo_peak max v(xdut.xcore.vo) from=0 to=$&t2_first
+  meas tran out_ref find v(out) at=$&at_ref
+  meas tran out_result find v(out) at=$&at_result
+  let step = out_ref - out_result
+  if $run = 0
+    set step_dark = "$&step"
+    echo "dark_after_dark_v = $&step"
+  else
+    let vo_rail_gap = v(vdd)[0] - vo_peak
+    echo "vo_peak_bright_v = $&vo_peak"
+    echo "vo_rail_gap_v = $&vo_rail_gap"
+    echo "dark_after_bright_v = $&step"
+  end
+  set run = 1
+end
+
+* RECOVERY
+let recovery = 100 * abs(step - $step_dark) / 0.6
+echo "recovery_pct = $&recovery"
+.endc
+.end
