@@ -63,3 +63,22 @@ build/cosim/lumen_seq_cosim.so: $(RTL)
 lint:
 	verilator --lint-only -Wall rtl/lumen_seq.sv
 	verilator --lint-only -Wall --top-module lumen_seq_cosim $(RTL)
+
+# LAYOUT
+# The drawn core and the netlist it is matched against: the core's own
+# level and the leaf cells it holds.
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := lumen_amp lumen_rstsw lumen_sel lumen_sw lumen_caps
+
+.PHONY: layout
+
+layout: build/layout/lumen_core.gds build/layout/lumen_core.spice
+
+build/layout/lumen_core.gds: layout/lumen_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lumen_core.tcl >build/layout/magic.log 2>&1 </dev/null
+	@grep -q '^drc_count = ' build/layout/magic.log && test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+build/layout/lumen_core.spice: spice/lumen_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
+	@mkdir -p build/layout
+	cat $(CORE_LEAVES:%=build/netlist/%.spice) spice/lumen_core.spice >$@

@@ -53,11 +53,3 @@ C {devices/lab_pin.sym} 780 200 0 0 {name=l_M7_g lab=vbp1}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l_M7_d lab=n2}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l_M7_b lab=vdd}
 T {series stack, long L for low gm} 860 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 200 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 170 0 0 {name=l_Cw1_p lab=vo}
-C {devices/lab_pin.sym} 1200 230 0 0 {name=l_Cw1_m lab=vss}
-T {estimated wire} 1260 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 400 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l_Cw2_p lab=x}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l_Cw2_m lab=vss}
-T {estimated wire} 60 390 0 0 0.2 0.2 {}

@@ -1,0 +1,444 @@
+# Batch Magic: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lumen_core.tcl
+# Writes build/layout/lumen_core.gds from the project's root.
+
+# DEVICE TABLE
+# One line a transistor: name, device, w, l, and the nets on its left
+# terminal, gate and right terminal. Cell pins are the names of the
+# schematic; other names are local to each copy.
+set device(sel) {
+    M6 nfet_01v8     0.42 0.15 selb sel vss
+    M5 pfet_01v8     0.42 0.15 selb sel vdd
+    M3 nfet_01v8     0.42 0.15 vref selb pd
+    M4 pfet_01v8     0.42 0.5  pd sel vref
+    M1 nfet_01v8     0.42 0.15 pd sel x
+    M2 pfet_01v8     0.42 0.5  x selb pd
+}
+set device(sw) {
+    M4 nfet_01v8     0.42 0.15 enb en vss
+    M3 pfet_01v8     0.42 0.15 enb en vdd
+    M1 nfet_01v8     0.42 0.15 a en b
+    M2 pfet_01v8_lvt 0.42 0.8  b enb a
+}
+set device(rstsw) {
+    M5 nfet_01v8     0.42 0.15 rstb rst vss
+    M4 pfet_01v8     0.42 0.15 rstb rst vdd
+    M2 pfet_01v8     0.42 0.5  x rstb vo
+    M1 nfet_01v8     0.64 0.15 vo rst x
+    M3 nfet_01v8     0.42 0.15 rstb x rstb
+}
+set device(amp) {
+    M1 nfet_01v8     3    2    vss x n1
+    M2 nfet_01v8     0.84 20   n1 vbn2 vo
+    M3 pfet_01v8     4    8    vo vbp2 n2
+    M7 pfet_01v8     0.5  20   n2 vbp1 s3
+    M6 pfet_01v8     0.5  20   s3 vbp1 s2
+    M5 pfet_01v8     0.5  20   s2 vbp1 s1
+    M4 pfet_01v8     0.5  20   s1 vbp1 vdd
+}
+
+# Capacitors: top plate, bottom plate, side of the square plate
+set capacitor(Cfb) {x vo 2.085}
+set capacitor(Ct)  {x drive 2.085}
+set capacitor(C1a) {p1 vref 4.85}
+set capacitor(C2)  {cds p2 6.9}
+set capacitor(C1b) {p1 vref 4.85}
+set capacitor(dummy) {shield shield 4.85}
+
+# PLACEMENT ORDER
+# Cells from left to right with their pin nets. A group places a row of
+# capacitors above the cells that follow it, and the plates' rises get
+# free columns in the rows below.
+set floorplan {
+    cell  drive sel   {pd drive x vtest vref vref sel test}
+    group feedback 0.0
+    cell  sel1  sel   {pd pd1 x x vref vref sel sel1}
+    cell  sel2  sel   {pd pd2 x x vref vref sel sel2}
+    cell  sel3  sel   {pd pd3 x x vref vref sel sel3}
+    cell  sel4  sel   {pd pd4 x x vref vref sel sel4}
+    cell  rst   rstsw {x x vo vo rst rst}
+    cell  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2}
+    cell  trk1  sw    {a vo b p1 en trk1}
+    group stack -4.0
+    cell  xfer  sw    {a p1 b p2 en xfer}
+    cell  trk2  sw    {a vo b p2 en trk2}
+    cell  clra  sw    {a cds b clrmid en clr}
+    cell  clrb  sw    {a clrmid b vref en clr}
+}
+
+# Tracks of the routing channel between the NMOS and PMOS rows, from the
+# bottom. Local nets share a track with other copies of their cell.
+set tracks {
+    {sel en rst test s1}
+    {selb enb rstb n1}
+    {vo}
+    {p1 s2}
+    {p2 s3}
+    {cds n2}
+    {clrmid vbn2 vtest}
+    {vbp2}
+    {vbp1 drive}
+    {pd}
+    {vref}
+    {x}
+}
+
+# GRID
+set track_y0 2.8                     ;# first track
+set track_pitch 0.7
+set nrow_y 0.0                       ;# NMOS centres
+set prow_y 13.6                      ;# PMOS centres
+set vss_y -2.75
+set vdd_y 16.6
+set drop_y 17.3                      ;# rises meet the plate drops here
+set cap_y 18.8                       ;# bottom edge of the bottom plates
+set column 0.6                       ;# stub pitch
+set plate_gap 1.2
+set c2_gap 4.5                       ;# keeps C2's plate and strap clear of C1 and its straps
+
+# DRAWING PRIMITIVES
+drc off
+units microns
+snap internal
+load lumen_core -force
+box values 0 0 0 0
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
+}
+
+proc via1 {x y} { square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13 }
+proc via2 {x y} { square m2 $x $y 0.185; square m3 $x $y 0.19; square via2 $x $y 0.14 }
+proc via3 {x y} { square m3 $x $y 0.19; square m4 $x $y 0.19; square via3 $x $y 0.16 }
+
+proc vwire {layer x y1 y2 {half 0.1}} { rect $layer [expr {$x-$half}] $y1 [expr {$x+$half}] $y2 }
+proc hwire {layer y x1 x2 {half 0.1}} { rect $layer $x1 [expr {$y-$half}] $x2 [expr {$y+$half}] }
+
+# Copies of one size reuse the first generated cell, because the MIM
+# generator returns no new instance for a size it has already made.
+set generated [dict create]
+proc place {inst type x y args} {
+    global generated
+    set key "$type $args"
+    if {[dict exists $generated $key]} {
+        set def [dict get $generated $key]
+    } else {
+        magic::gencell sky130::$type $inst {*}$args
+        set def [instance list celldef $inst]
+        if {$def eq ""} { error "no cell generated for $inst" }
+        dict set generated $key $def
+        select cell $inst
+        delete
+    }
+    getcell $def child 0 0 parent $x $y
+    identify $inst
+    select clear
+}
+
+proc pin_label {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# TRACK LOOK-UP
+set track_of [dict create]
+set index 0
+foreach names $tracks {
+    foreach name $names { dict set track_of $name $index }
+    incr index
+}
+
+# A net takes the track of its own name, or else that of the cell pin it
+# is wired to.
+set track_index [dict create]
+proc track_y {net {formal ""}} {
+    global track_of track_index track_y0 track_pitch
+    if {![dict exists $track_index $net]} {
+        set base [lindex [split $net .] end]
+        if {[dict exists $track_of $base]} {
+            dict set track_index $net [dict get $track_of $base]
+        } elseif {[dict exists $track_of $formal]} {
+            dict set track_index $net [dict get $track_of $formal]
+        } else {
+            error "net $net has no track"
+        }
+    }
+    return [expr {$track_y0 + $track_pitch * [dict get $track_index $net]}]
+}
+
+# Pins of every net, as stub columns that end on the net's track
+set pins [dict create]
+proc add_pin {net x} {
+    global pins
+    dict lappend pins $net $x
+}
+
+# TRANSISTORS
+# Each device has its gate contacts top and bottom, so its channel sits on
+# the placement origin. The drain, source and channel-side gate contact
+# are brought out sideways on metal1 to their own stub columns, so no two
+# stubs share a column anywhere in the block.
+proc transistor {inst type w l left gate right formals x} {
+    global nrow_y prow_y vss_y vdd_y column
+    set nmos [string match n* $type]
+    set y [expr {$nmos ? $nrow_y : $prow_y}]
+    set poly_to_contact [expr {$nmos ? 0.275 : 0.32}]
+    set half_contact [expr {$l / 2.0 + 0.145}]
+    set x0 [expr {$x + $half_contact + 0.45}]
+    place $inst sky130_fd_pr__$type $x0 $y w $w l $l guard 0 topc 1 botc 1
+
+    # source and drain
+    set xl [expr {$x0 - $half_contact}]
+    set xr [expr {$x0 + $half_contact}]
+    set sl [expr {$xl - 0.45}]
+    set sr [expr {$xr + 0.45}]
+    hwire m1 $y $sl $xl 0.115
+    hwire m1 $y $xr $sr 0.115
+    via1 $sl $y
+    via1 $sr $y
+
+    # gate, on the contact that faces the channel
+    set gy [expr {$nmos ? $y + $w / 2.0 + $poly_to_contact : $y - $w / 2.0 - $poly_to_contact}]
+    set sg [expr {$sr + $column}]
+    hwire m1 $gy $x0 [expr {$sg + 0.16}] 0.115
+    via1 $sg $gy
+    set unused_y [expr {2 * $y - $gy}]
+    hwire m1 $unused_y [expr {$x0 - 0.25}] [expr {$x0 + 0.25}] 0.115
+
+    foreach {net sx sy} [list $left $sl $y $gate $sg $gy $right $sr $y] formal $formals {
+        if {$net eq "vss"} {
+            vwire m2 $sx $vss_y $sy
+            via1 $sx $vss_y
+        } elseif {$net eq "vdd"} {
+            vwire m2 $sx $sy $vdd_y
+            via1 $sx $vdd_y
+        } else {
+            set ty [track_y $net $formal]
+            vwire m2 $sx $sy $ty
+            via2 $sx $ty
+            add_pin $net $sx
+        }
+    }
+    return [expr {$sg + $column + 0.1}]
+}
+
+# CAPACITORS
+# Magic's cap_mim_m3_1 places the capacitor square centred 0.73 um left of
+# the cell origin, with the bottom plate's via3 strap on its right.
+proc capacitor {inst x side} {
+    global cap_y
+    set y [expr {$cap_y + $side / 2.0 + 0.2}]
+    place $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $side l $side
+}
+
+proc plate_span {side} {
+    # bottom plate half-width, top plate centre offset and half-width
+    return [list [expr {$side / 2.0 + 0.93}] -0.73 [expr {$side / 2.0 - 0.195}]]
+}
+
+# Drop from a plate to its rise column: a metal4 strip from the top plate,
+# or from the bottom plate's via3 strap, down to a via stack 1.7 um below
+# the capacitors, clear of the MIM spacing to unrelated metal3.
+proc drop {plate x} {
+    global drop_y cap_y
+    set half [expr {$plate eq "top" ? 0.3 : 0.2}]
+    rect m4 [expr {$x - $half}] [expr {$drop_y - 0.25}] [expr {$x + $half}] [expr {$cap_y + 0.9}]
+    square m3 $x $drop_y 0.25
+    square m4 $x $drop_y 0.25
+    square via3 $x $drop_y 0.16
+    via2 $x $drop_y
+}
+
+# CAPACITOR ROWS
+# Feedback pair: Cfb and Ct, one unit each, side by side in the same
+# orientation. Stack: dummy, C1a, C2, C1b, dummy, with C1 and C2 sharing
+# their centroid and C2 spaced from C1 by c2_gap.
+proc row_origins {names gaps x} {
+    global capacitor
+    set origins [dict create]
+    set edge $x
+    foreach name $names gap $gaps {
+        set side [lindex $capacitor([string map {Dl dummy Dr dummy} $name]) 2]
+        set half [expr {$side / 2.0 + 0.93}]
+        set centre [expr {$edge + $half}]
+        dict set origins $name $centre
+        set edge [expr {$centre + $half + $gap}]
+    }
+    return $origins
+}
+
+# A transistor's three stub columns stay 0.7 um clear of every rise.
+proc clear_of_rises {cursor l} {
+    global rises column
+    set moved 1
+    while {$moved} {
+        set moved 0
+        set right [expr {$cursor + $l + 0.29 + 0.9}]
+        foreach column_x [list $cursor $right [expr {$right + $column}]] {
+            foreach rise $rises {
+                set x [lindex $rise 2]
+                if {abs($column_x - $x) < 0.7} {
+                    set cursor [expr {$x + 0.75}]
+                    set moved 1
+                }
+            }
+        }
+    }
+    return $cursor
+}
+
+# DRAW THE ROWS
+set cursor 0.0
+set groups [dict create]
+set rises {}
+set tokens $floorplan
+while {[llength $tokens] > 0} {
+    set kind [lindex $tokens 0]
+    if {$kind eq "cell"} {
+        lassign [lrange $tokens 1 3] copy template netmap
+        set tokens [lrange $tokens 4 end]
+        foreach {name type w l left gate right} $device($template) {
+            set nets {}
+            foreach net [list $left $gate $right] {
+                if {[dict exists $netmap $net]} {
+                    lappend nets [dict get $netmap $net]
+                } elseif {$net in {vdd vss}} {
+                    lappend nets $net
+                } else {
+                    lappend nets $copy.$net
+                }
+            }
+            set cursor [clear_of_rises $cursor $l]
+            set cursor [transistor ${copy}_$name $type $w $l {*}$nets [list $left $gate $right] $cursor]
+        }
+    } elseif {$kind eq "group"} {
+        lassign [lrange $tokens 1 2] name offset
+        set tokens [lrange $tokens 3 end]
+        if {$name eq "feedback"} {
+            set names {Cfb Ct}
+            set gaps [list $plate_gap 0]
+        } else {
+            set names {Dl C1a C2 C1b Dr}
+            set gaps [list $plate_gap $c2_gap $c2_gap $plate_gap 0]
+        }
+        set origins [row_origins $names $gaps [expr {$cursor + $offset}]]
+        dict set groups $name $origins
+        foreach cap $names {
+            if {$cap in {Dl Dr}} continue
+            set side [lindex $capacitor($cap) 2]
+            set x [dict get $origins $cap]
+            lassign $capacitor($cap) top bottom
+            lappend rises [list top $top [expr {$x - 0.73}]]
+            lappend rises [list bottom $bottom [expr {$x + $side / 2.0 + 0.67}]]
+        }
+    } else {
+        error "unknown floorplan entry $kind"
+    }
+}
+set width $cursor
+
+# Capacitors and their drops
+foreach {group names} {feedback {Cfb Ct} stack {Dl C1a C2 C1b Dr}} {
+    set origins [dict get $groups $group]
+    foreach name $names {
+        set side [lindex $capacitor([string map {Dl dummy Dr dummy} $name]) 2]
+        capacitor $name [dict get $origins $name] $side
+    }
+}
+foreach rise $rises {
+    lassign $rise plate net x
+    drop $plate $x
+    set ty [track_y $net]
+    vwire m2 $x $ty $drop_y
+    via2 $x $ty
+    add_pin $net $x
+}
+
+# TRACKS
+# Every net runs on its track from its first to its last stub. Nets that
+# share a track must not overlap.
+set used [dict create]
+dict for {net xs} $pins {
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $x1 + 1.0)}]
+    set index [dict get $track_index $net]
+    if {[dict exists $used $index]} {
+        foreach span [dict get $used $index] {
+            lassign $span other a b
+            if {$x1 < $b + 0.3 && $x2 > $a - 0.3} { error "nets $net and $other overlap on track $index" }
+        }
+    }
+    dict lappend used $index [list $net $x1 $x2]
+    hwire m3 [track_y $net] $x1 $x2 0.15
+}
+
+# SUPPLY RAILS AND SUBSTRATE TIES
+set left -1.0
+set right [expr {$width + 1.0}]
+foreach {y diff contact} [list $vss_y psd psc $vdd_y nsd nsc] {
+    rect $diff $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+    rect $contact [expr {$left + 0.2}] [expr {$y - 0.085}] [expr {$right - 0.2}] [expr {$y + 0.085}]
+    rect li $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    rect mcon [expr {$left + 0.2}] [expr {$y - 0.115}] [expr {$right - 0.2}] [expr {$y + 0.115}]
+    rect m1 $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+}
+rect nwell [expr {$left - 0.4}] [expr {$prow_y - 2.6}] [expr {$right + 0.4}] [expr {$vdd_y + 0.45}]
+
+# SHIELD
+# A metal1 plate under C2's bottom plate and under both dummies, joined by
+# a bus below the capacitor row. The dummies' plates are shorted together
+# and tied to it.
+set stack [dict get $groups stack]
+set bus_low [expr {$drop_y + 0.6}]
+rect m1 [expr {[dict get $stack Dl] - 3.4}] $bus_low [expr {[dict get $stack Dr] + 3.4}] [expr {$bus_low + 0.4}]
+foreach name {Dl C2 Dr} {
+    set side [lindex $capacitor([string map {Dl dummy Dr dummy} $name]) 2]
+    set x [dict get $stack $name]
+    set half [expr {$side / 2.0 + 0.93}]
+    rect m1 [expr {$x - $half}] $bus_low [expr {$x + $half}] [expr {$cap_y + $side + 0.4}]
+}
+foreach name {Dl Dr} {
+    set side [lindex $capacitor(dummy) 2]
+    set x [dict get $stack $name]
+    set y [expr {$cap_y + $side / 2.0 + 0.2}]
+    rect m4 [expr {$x - 0.73 + $side / 2.0 - 0.5}] [expr {$y - 0.5}] [expr {$x + $side / 2.0 + 0.6}] [expr {$y + 0.5}]
+    set xs [expr {$x + $side / 2.0}]
+    set ys [expr {$cap_y + 0.6}]
+    via2 $xs $ys
+    square m3 $xs $ys 0.25
+    via1 $xs $ys
+}
+
+# PORTS
+# Each port is labelled on its own track, rail or plate in the top cell.
+set order {pd1 pd2 pd3 pd4 vref vtest cds shield vbp1 vbp2 vbn2 rst sel1 sel2 sel3 sel4
+    trk1 trk2 clr xfer test vdd vss}
+foreach port $order {
+    if {$port eq "vdd" || $port eq "vss"} {
+        set y [set ${port}_y]
+        pin_label $port m1 $left [expr {$y - 0.25}] [expr {$left + 1.0}] [expr {$y + 0.25}]
+    } elseif {$port eq "shield"} {
+        set x [expr {[dict get $stack Dl] - 3.4}]
+        pin_label $port m1 $x $bus_low [expr {$x + 1.0}] [expr {$bus_low + 0.4}]
+    } else {
+        set x [tcl::mathfunc::min {*}[dict get $pins $port]]
+        set y [track_y $port]
+        pin_label $port m3 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.5}] [expr {$y + 0.15}]
+    }
+}
+
+# OUTPUT
+select top cell
+drc on
+drc check
+drc catchup
+puts "drc_count = [drc list count total]"
+foreach {why boxes} [drc listall why] { puts "drc: $why [lrange $boxes 0 3]" }
+file mkdir build/layout
+gds write build/layout/lumen_core.gds
+quit -noprompt
