@@ -49,12 +49,12 @@ set capacitor(dummy) {shield shield 4.85}
 # capacitors above the cells that follow it, and the plates' rises get
 # free columns in the rows below.
 set floorplan {
-    cell  drive sel   {pd drive x vtest vref vref sel test}
-    group feedback 0.0
     cell  sel1  sel   {pd pd1 x x vref vref sel sel1}
     cell  sel2  sel   {pd pd2 x x vref vref sel sel2}
     cell  sel3  sel   {pd pd3 x x vref vref sel sel3}
     cell  sel4  sel   {pd pd4 x x vref vref sel sel4}
+    cell  drive sel   {pd drive x vtest vref vref sel test}
+    group feedback 0.0
     cell  rst   rstsw {x x vo vo rst rst}
     cell  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2}
     cell  trk1  sw    {a vo b p1 en trk1}
@@ -72,14 +72,14 @@ set tracks {
     {selb enb rstb n1}
     {vo}
     {p1 s2}
-    {p2 s3}
-    {cds n2}
-    {clrmid vbn2 vtest}
+    {vref}
+    {clrmid n2}
+    {vbn2 vtest}
     {vbp2}
     {vbp1 drive}
-    {pd}
-    {vref}
-    {x}
+    {pd s3}
+    {p2}
+    {x cds}
 }
 
 # GRID
