@@ -70,7 +70,7 @@ lint:
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := lumen_amp lumen_rstsw lumen_sel lumen_sw lumen_caps
 
-.PHONY: layout
+.PHONY: layout plot
 
 layout: build/layout/lumen_core.gds build/layout/lumen_core.spice
 
@@ -82,3 +82,9 @@ build/layout/lumen_core.gds: layout/lumen_core.tcl
 build/layout/lumen_core.spice: spice/lumen_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
 	@mkdir -p build/layout
 	cat $(CORE_LEAVES:%=build/netlist/%.spice) spice/lumen_core.spice >$@
+
+# KLayout in batch draws the picture of the core from its GDS
+plot: doc/lumen_core.png
+
+doc/lumen_core.png: build/layout/lumen_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@

@@ -37,6 +37,12 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **The noise bench had no operating point.** With gmin at 1e-15 S the DC solution of the switch network does not converge, and a 1e14 Ohm DC path lost to junction leakage. An inductor now closes the amplifier loop at DC and the bench keeps ngspice's default gmin.
 - **ngspice gave the photodiode junction the shot noise of its gmin current.** At the default gmin that is a hundred times the dark current. The noise bench uses a linear junction capacitor computed from the same parameters.
 
+## Drawn core
+
+- **The MIM generator made no second copy of a size.** Called again with the same parameters it returns no new instance, so Ct, C1b and one dummy were missing and LVS found three capacitors. The layout script now keeps the first generated cell of each size and places copies of it.
+- **The first drawn core missed the test step by 22% at tt.** The extracted core gives 6.8 fF on p2 apart from the shield and C2, and 5.6 fF on cds apart from p2, against 1.5 and 0.5 fF, so the stack gain fell to 0.81 (unit ratio 0.97, follower 0.994). Every pin of p2 and cds reaches a shared routing channel through 10 um stubs and rises 7 um through the PMOS row to the capacitor row. Moving p2 and cds to the channel's top tracks, next only to each other, left the figure at 21.7% (tt), 19.6% (slow). The fix is a local arrangement under C2: trk2, xfer and clra beside its plate, their p2 and cds wiring over the shield plate, not in the channel.
+- **x coupled to vo by 2.05 fF outside Cfb.** With Cfb at the far end of the select cells, vo ran beside the whole x route and the unit ratio fell to 0.885. Cfb and Ct now stand beside the reset switch, and x to vo is 1.88 fF against 1.69 fF from x to drive (unit ratio 0.972).
+
 ## Attempts on rows still open
 
 frame_settle_long at tt, 1 ms and 5.8 pA (limit 0.1% of 0.6 V):
