@@ -57,11 +57,17 @@ set floorplan {
     group feedback 0.0
     cell  rst   rstsw {x x vo vo rst rst}
     cell  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2}
-    cell  trk1  sw    {a vo b p1 en trk1}
-    group stack -4.0
-    cell  xfer  sw    {a p1 b p2 en xfer}
-    cell  trk2  sw    {a vo b p2 en trk2}
-    cell  clra  sw    {a cds b clrmid en clr}
+    part  trk1  sw    {a vo b p1 en trk1} {M4 M3}
+    part  xfer  sw    {a p1 b p2 en xfer} {M4 M3}
+    part  trk2  sw    {a vo b p2 en trk2} {M4 M3}
+    part  clra  sw    {a cds b clrmid en clr} {M4 M3}
+    gap   left
+    group stack 0.0
+    island trk1 sw    {a vo b p1 en trk1} {M2 M1}
+    island xfer sw    {a p1 b p2 en xfer} {M1 M2}
+    island trk2 sw    {a vo b p2 en trk2} {M2 M1}
+    island clra sw    {a cds b clrmid en clr} {M1 M2}
+    gap   right
     cell  clrb  sw    {a clrmid b vref en clr}
 }
 
@@ -69,17 +75,17 @@ set floorplan {
 # bottom. Local nets share a track with other copies of their cell.
 set tracks {
     {sel en rst test s1}
-    {selb enb rstb n1}
+    {selb enb rstb n1 vdd_link}
     {vo}
-    {p1 s2}
     {vref}
+    {s2 trk1.enb}
     {clrmid n2}
-    {vbn2 vtest}
-    {vbp2}
-    {vbp1 drive}
-    {pd s3}
-    {p2}
-    {x cds}
+    {vbn2 vtest xfer.enb}
+    {vbp2 trk2.enb}
+    {vbp1 drive clra.enb}
+    {pd s3 xfer}
+    {trk2}
+    {x clr}
 }
 
 # GRID
@@ -90,7 +96,8 @@ set prow_y 13.6                      ;# PMOS centres
 set vss_y -2.75
 set vdd_y 16.6
 set drop_y 17.3                      ;# rises meet the plate drops here
-set cap_y 18.8                       ;# bottom edge of the bottom plates
+set island_y [dict create p1 17.4 p2 18.05 cds 18.7]
+set cap_y 20.1                       ;# bottom edge of the bottom plates, 1.34 um over the island's metal3
 set column 0.6                       ;# stub pitch
 set plate_gap 1.2
 set c2_gap 4.5                       ;# keeps C2's plate and strap clear of C1 and its straps
@@ -160,7 +167,9 @@ proc track_y {net {formal ""}} {
     global track_of track_index track_y0 track_pitch
     if {![dict exists $track_index $net]} {
         set base [lindex [split $net .] end]
-        if {[dict exists $track_of $base]} {
+        if {[dict exists $track_of $net]} {
+            dict set track_index $net [dict get $track_of $net]
+        } elseif {[dict exists $track_of $base]} {
             dict set track_index $net [dict get $track_of $base]
         } elseif {[dict exists $track_of $formal]} {
             dict set track_index $net [dict get $track_of $formal]
@@ -183,14 +192,25 @@ proc add_pin {net x} {
 # the placement origin. The drain, source and channel-side gate contact
 # are brought out sideways on metal1 to their own stub columns, so no two
 # stubs share a column anywhere in the block.
-proc transistor {inst type w l left gate right formals x} {
-    global nrow_y prow_y vss_y vdd_y column
+# Transistors of the island stand in the PMOS row, NMOS ones in a notch of
+# the n-well, and take their p2 and cds terminals straight up to the
+# island tracks under C2.
+set island_nets {p1 p2 cds}
+set island_pins [dict create]
+set notches {}
+proc transistor {inst type w l left gate right formals x {upper 0}} {
+    global nrow_y prow_y vss_y vdd_y column island_nets island_pins island_y notches
     set nmos [string match n* $type]
-    set y [expr {$nmos ? $nrow_y : $prow_y}]
+    set low [expr {$nmos && !$upper}]
+    set y [expr {$low ? $nrow_y : $prow_y}]
     set poly_to_contact [expr {$nmos ? 0.275 : 0.32}]
     set half_contact [expr {$l / 2.0 + 0.145}]
     set x0 [expr {$x + $half_contact + 0.45}]
     place $inst sky130_fd_pr__$type $x0 $y w $w l $l guard 0 topc 1 botc 1
+    if {$nmos && $upper} {
+        set half [expr {$l / 2.0 + 0.29 + 0.34}]
+        lappend notches [list [expr {$x0 - $half}] [expr {$x0 + $half}] [expr {$y + $w / 2.0 + 0.6}]]
+    }
 
     # source and drain
     set xl [expr {$x0 - $half_contact}]
@@ -203,7 +223,7 @@ proc transistor {inst type w l left gate right formals x} {
     via1 $sr $y
 
     # gate, on the contact that faces the channel
-    set gy [expr {$nmos ? $y + $w / 2.0 + $poly_to_contact : $y - $w / 2.0 - $poly_to_contact}]
+    set gy [expr {$low ? $y + $w / 2.0 + $poly_to_contact : $y - $w / 2.0 - $poly_to_contact}]
     set sg [expr {$sr + $column}]
     hwire m1 $gy $x0 [expr {$sg + 0.16}] 0.115
     via1 $sg $gy
@@ -217,6 +237,12 @@ proc transistor {inst type w l left gate right formals x} {
         } elseif {$net eq "vdd"} {
             vwire m2 $sx $sy $vdd_y
             via1 $sx $vdd_y
+        } elseif {$net in $island_nets} {
+            if {!$upper} { error "$inst has $net outside the island" }
+            set ty [dict get $island_y $net]
+            vwire m2 $sx $sy $ty
+            via2 $sx $ty
+            dict lappend island_pins $net $sx
         } else {
             set ty [track_y $net $formal]
             vwire m2 $sx $sy $ty
@@ -244,14 +270,14 @@ proc plate_span {side} {
 # Drop from a plate to its rise column: a metal4 strip from the top plate,
 # or from the bottom plate's via3 strap, down to a via stack 1.7 um below
 # the capacitors, clear of the MIM spacing to unrelated metal3.
-proc drop {plate x} {
-    global drop_y cap_y
+proc drop {plate x y} {
+    global cap_y
     set half [expr {$plate eq "top" ? 0.3 : 0.2}]
-    rect m4 [expr {$x - $half}] [expr {$drop_y - 0.25}] [expr {$x + $half}] [expr {$cap_y + 0.9}]
-    square m3 $x $drop_y 0.25
-    square m4 $x $drop_y 0.25
-    square via3 $x $drop_y 0.16
-    via2 $x $drop_y
+    rect m4 [expr {$x - $half}] [expr {$y - 0.25}] [expr {$x + $half}] [expr {$cap_y + 0.9}]
+    square m3 $x $y 0.25
+    square m4 $x $y 0.25
+    square via3 $x $y 0.16
+    via2 $x $y
 }
 
 # CAPACITOR ROWS
@@ -299,10 +325,20 @@ set rises {}
 set tokens $floorplan
 while {[llength $tokens] > 0} {
     set kind [lindex $tokens 0]
-    if {$kind eq "cell"} {
+    if {$kind in {cell part island}} {
         lassign [lrange $tokens 1 3] copy template netmap
-        set tokens [lrange $tokens 4 end]
-        foreach {name type w l left gate right} $device($template) {
+        if {$kind eq "cell"} {
+            set tokens [lrange $tokens 4 end]
+            set names [lmap {name type w l left gate right} $device($template) {set name}]
+        } else {
+            set names [lindex $tokens 4]
+            set tokens [lrange $tokens 5 end]
+        }
+        if {$kind eq "island" && ![info exists island_left]} { set island_left $cursor }
+        foreach name $names {
+            foreach {candidate type w l left gate right} $device($template) {
+                if {$candidate eq $name} break
+            }
             set nets {}
             foreach net [list $left $gate $right] {
                 if {[dict exists $netmap $net]} {
@@ -314,8 +350,14 @@ while {[llength $tokens] > 0} {
                 }
             }
             set cursor [clear_of_rises $cursor $l]
-            set cursor [transistor ${copy}_$name $type $w $l {*}$nets [list $left $gate $right] $cursor]
+            set cursor [transistor ${copy}_$name $type $w $l {*}$nets [list $left $gate $right] $cursor \
+                [expr {$kind eq "island"}]]
         }
+        if {$kind eq "island"} { set island_right $cursor }
+    } elseif {$kind eq "gap"} {
+        set link_x([lindex $tokens 1]) [expr {$cursor + 0.3}]
+        set tokens [lrange $tokens 2 end]
+        set cursor [expr {$cursor + 1.2}]
     } elseif {$kind eq "group"} {
         lassign [lrange $tokens 1 2] name offset
         set tokens [lrange $tokens 3 end]
@@ -329,12 +371,16 @@ while {[llength $tokens] > 0} {
         set origins [row_origins $names $gaps [expr {$cursor + $offset}]]
         dict set groups $name $origins
         foreach cap $names {
-            if {$cap in {Dl Dr}} continue
+            if {$cap in {Dl Dr C2}} continue
             set side [lindex $capacitor($cap) 2]
             set x [dict get $origins $cap]
             lassign $capacitor($cap) top bottom
-            lappend rises [list top $top [expr {$x - 0.73}]]
-            lappend rises [list bottom $bottom [expr {$x + $side / 2.0 + 0.67}]]
+            if {$name eq "feedback"} {
+                lappend rises [list top $top [expr {$x - 0.73}] $drop_y]
+                lappend rises [list bottom $bottom [expr {$x + $side / 2.0 + 0.67}] $drop_y]
+            } else {
+                lappend rises [list bottom $bottom [expr {$x + $side / 2.0 + 0.67}] $vdd_y]
+            }
         }
     } else {
         error "unknown floorplan entry $kind"
@@ -351,12 +397,41 @@ foreach {group names} {feedback {Cfb Ct} stack {Dl C1a C2 C1b Dr}} {
     }
 }
 foreach rise $rises {
-    lassign $rise plate net x
-    drop $plate $x
+    lassign $rise plate net x y
+    drop $plate $x $y
     set ty [track_y $net]
-    vwire m2 $x $ty $drop_y
+    vwire m2 $x $ty $y
     via2 $x $ty
     add_pin $net $x
+}
+
+# ISLAND UNDER THE STACK
+# p1, p2 and cds run on metal3 over the shield plane, from the island's
+# transistors to the top plates of C1a and C1b (p1), C2's strap (p2) and
+# C2's top plate (cds).
+set stack [dict get $groups stack]
+set side [lindex $capacitor(C2) 2]
+set x2 [dict get $stack C2]
+set top_half [expr {$side / 2.0 - 0.195 - 0.35}]
+set cds_pins [dict get $island_pins cds]
+set top_x [expr {min(max([tcl::mathfunc::min {*}$cds_pins], $x2 - 0.73 - $top_half), $x2 - 0.73 + $top_half)}]
+set plate_drops [list \
+    p1 [expr {[dict get $stack C1a] - 0.73}] 0.3 \
+    p1 [expr {[dict get $stack C1b] - 0.73}] 0.3 \
+    p2 [expr {$x2 + $side / 2.0 + 0.67}] 0.2 \
+    cds $top_x 0.3]
+set island_span [dict create]
+foreach {net x half} $plate_drops {
+    set y [dict get $island_y $net]
+    rect m4 [expr {$x - $half}] [expr {$y - 0.25}] [expr {$x + $half}] [expr {$cap_y + 0.9}]
+    square m4 $x $y 0.25
+    square via3 $x $y 0.16
+    square m3 $x $y 0.19
+    dict lappend island_pins $net $x
+}
+dict for {net xs} $island_pins {
+    set y [dict get $island_y $net]
+    hwire m3 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] 0.15
 }
 
 # TRACKS
@@ -380,28 +455,81 @@ dict for {net xs} $pins {
 # SUPPLY RAILS AND SUBSTRATE TIES
 set left -1.0
 set right [expr {$width + 1.0}]
-foreach {y diff contact} [list $vss_y psd psc $vdd_y nsd nsc] {
-    rect $diff $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
-    rect $contact [expr {$left + 0.2}] [expr {$y - 0.085}] [expr {$right - 0.2}] [expr {$y + 0.085}]
-    rect li $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
-    rect mcon [expr {$left + 0.2}] [expr {$y - 0.115}] [expr {$right - 0.2}] [expr {$y + 0.115}]
-    rect m1 $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+# The vdd rail is cut over the island, so that the shield plane runs
+# unbroken from the island's transistors to C2, and its two halves are
+# joined through the routing channel.
+set break_left [expr {$link_x(left) + 0.4}]
+set break_right [expr {$link_x(right) - 0.4}]
+foreach {y diff contact x1 x2} [list $vss_y psd psc $left $right \
+        $vdd_y nsd nsc $left $break_left $vdd_y nsd nsc $break_right $right] {
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect li $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.115}] [expr {$x2 - 0.2}] [expr {$y + 0.115}]
+    rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
 }
+set link_y [track_y vdd_link]
+foreach side {left right} {
+    vwire m2 $link_x($side) $link_y $vdd_y
+    via1 $link_x($side) $vdd_y
+    via2 $link_x($side) $link_y
+}
+hwire m3 $link_y [expr {$link_x(left) - 0.19}] [expr {$link_x(right) + 0.19}] 0.15
 rect nwell [expr {$left - 0.4}] [expr {$prow_y - 2.6}] [expr {$right + 0.4}] [expr {$vdd_y + 0.45}]
+# The island's NMOS get a substrate tie below them in their notch, because
+# the vss rail is more than 15 um away.
+foreach notch $notches {
+    lassign $notch x1 x2 top
+    box values $x1 [expr {$prow_y - 2.7}] $x2 $top
+    erase nwell
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yt [expr {$prow_y - 1.3}]
+    rect psd [expr {$xc - 0.3}] [expr {$yt - 0.25}] [expr {$xc + 0.3}] [expr {$yt + 0.25}]
+    rect li [expr {$xc - 0.3}] [expr {$yt - 0.15}] [expr {$xc + 0.3}] [expr {$yt + 0.15}]
+    square psc $xc $yt 0.085
+}
 
 # SHIELD
-# A metal1 plate under C2's bottom plate and under both dummies, joined by
-# a bus below the capacitor row. The dummies' plates are shorted together
-# and tied to it.
-set stack [dict get $groups stack]
-set bus_low [expr {$drop_y + 0.6}]
-rect m1 [expr {[dict get $stack Dl] - 3.4}] $bus_low [expr {[dict get $stack Dr] + 3.4}] [expr {$bus_low + 0.4}]
+# A metal1 plane under the whole capacitor row's drops and the island
+# tracks, under C2's bottom plate and both dummies, and a second plane
+# between the island's transistors and the vdd rail, joined by a link
+# column. The dummies' plates are shorted together and tied to it.
+set plane_low [expr {$vdd_y + 0.55}]
+set row_left [expr {[dict get $stack Dl] - 3.355}]
+set row_right [expr {[dict get $stack Dr] + 3.355}]
+rect m1 [expr {min($row_left, $break_left + 0.3)}] $plane_low [expr {max($row_right, $break_right - 0.3)}] $cap_y
 foreach name {Dl C2 Dr} {
     set side [lindex $capacitor([string map {Dl dummy Dr dummy} $name]) 2]
     set x [dict get $stack $name]
     set half [expr {$side / 2.0 + 0.93}]
-    rect m1 [expr {$x - $half}] $bus_low [expr {$x + $half}] [expr {$cap_y + $side + 0.4}]
+    rect m1 [expr {$x - $half}] $cap_y [expr {$x + $half}] [expr {$cap_y + $side + 0.4}]
 }
+set lower_low [expr {$prow_y + 1.0}]
+rect m1 [expr {$break_left + 0.3}] $lower_low [expr {$break_right - 0.3}] $plane_low
+
+# C-shaped shield ring around C2, on metal3 and metal4, open at the bottom
+# where the drops leave. It takes the sideways field of C2's plate, strap
+# and top plate, which would otherwise land on C1 and the dummies.
+set side [lindex $capacitor(C2) 2]
+set x2 [dict get $stack C2]
+set ring_left [expr {$x2 - 0.73 - $side / 2.0 - 1.34 - 0.4}]
+set ring_right [expr {$x2 + $side / 2.0 + 0.93 + 0.45 + 0.4}]
+set ring_top [expr {$cap_y + $side + 0.4 + 1.34 - 0.2}]
+set ring_bottom [expr {$cap_y + 0.3}]
+foreach layer {m3 m4} {
+    rect $layer $ring_left $ring_bottom [expr {$ring_left + 0.4}] [expr {$ring_top + 0.4}]
+    rect $layer [expr {$ring_right - 0.4}] $ring_bottom $ring_right [expr {$ring_top + 0.4}]
+    rect $layer $ring_left $ring_top $ring_right [expr {$ring_top + 0.4}]
+}
+rect m1 $ring_left $cap_y $ring_right [expr {$ring_top + 0.4}]
+foreach x [list [expr {$ring_left + 0.2}] [expr {$ring_right - 0.2}]] {
+    foreach y [list [expr {$ring_bottom + 0.3}] [expr {$ring_top + 0.2}]] {
+        square via3 $x $y 0.16
+        via2 $x $y
+        via1 $x $y
+    }
+}
+
 foreach name {Dl Dr} {
     set side [lindex $capacitor(dummy) 2]
     set x [dict get $stack $name]
@@ -423,8 +551,11 @@ foreach port $order {
         set y [set ${port}_y]
         pin_label $port m1 $left [expr {$y - 0.25}] [expr {$left + 1.0}] [expr {$y + 0.25}]
     } elseif {$port eq "shield"} {
-        set x [expr {[dict get $stack Dl] - 3.4}]
-        pin_label $port m1 $x $bus_low [expr {$x + 1.0}] [expr {$bus_low + 0.4}]
+        pin_label $port m1 $row_left $plane_low [expr {$row_left + 1.0}] [expr {$plane_low + 0.5}]
+    } elseif {$port eq "cds"} {
+        set x [tcl::mathfunc::min {*}[dict get $island_pins cds]]
+        set y [dict get $island_y cds]
+        pin_label $port m3 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.5}] [expr {$y + 0.15}]
     } else {
         set x [tcl::mathfunc::min {*}[dict get $pins $port]]
         set y [track_y $port]
