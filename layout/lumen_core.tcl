@@ -49,18 +49,15 @@ set capacitor(dummy) {shield shield 4.85}
 # capacitors above the cells that follow it, and the plates' rises get
 # free columns in the rows below.
 set floorplan {
+    part  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2} {M4 M5 M6 M7}
+    cell  drive sel   {pd drive x vtest vref vref sel test}
     cell  sel1  sel   {pd pd1 x x vref vref sel sel1}
     cell  sel2  sel   {pd pd2 x x vref vref sel sel2}
     cell  sel3  sel   {pd pd3 x x vref vref sel sel3}
     cell  sel4  sel   {pd pd4 x x vref vref sel sel4}
-    cell  drive sel   {pd drive x vtest vref vref sel test}
     group feedback 0.0
     cell  rst   rstsw {x x vo vo rst rst}
-    cell  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2}
-    part  trk1  sw    {a vo b p1 en trk1} {M4 M3}
-    part  xfer  sw    {a p1 b p2 en xfer} {M4 M3}
-    part  trk2  sw    {a vo b p2 en trk2} {M4 M3}
-    part  clra  sw    {a cds b clrmid en clr} {M4 M3}
+    part  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2} {M1 M2 M3}
     gap   left
     group stack 0.0
     island trk1 sw    {a vo b p1 en trk1} {M2 M1}
@@ -68,6 +65,10 @@ set floorplan {
     island trk2 sw    {a vo b p2 en trk2} {M2 M1}
     island clra sw    {a cds b clrmid en clr} {M1 M2}
     gap   right
+    part  trk1  sw    {a vo b p1 en trk1} {M4 M3}
+    part  xfer  sw    {a p1 b p2 en xfer} {M4 M3}
+    part  trk2  sw    {a vo b p2 en trk2} {M4 M3}
+    part  clra  sw    {a cds b clrmid en clr} {M4 M3}
     cell  clrb  sw    {a clrmid b vref en clr}
 }
 
@@ -77,8 +78,8 @@ set tracks {
     {sel en rst test s1}
     {selb enb rstb n1 vdd_link}
     {vo}
-    {vref}
     {s2 trk1.enb}
+    {vref}
     {clrmid n2}
     {vbn2 vtest xfer.enb}
     {vbp2 trk2.enb}
@@ -230,7 +231,16 @@ proc transistor {inst type w l left gate right formals x {upper 0}} {
     set unused_y [expr {2 * $y - $gy}]
     hwire m1 $unused_y [expr {$x0 - 0.25}] [expr {$x0 + 0.25}] 0.115
 
-    foreach {net sx sy} [list $left $sl $y $gate $sg $gy $right $sr $y] formal $formals {
+    # A device with both terminals on one net (the reset switch's charge
+    # compensator) joins them on metal2 and takes one stub, which keeps that
+    # net's stubs off the gate's.
+    set stubs [list $left $sl $y $gate $sg $gy $right $sr $y]
+    if {$left eq $right} {
+        hwire m2 $y $sl $sr 0.16
+        set stubs [lrange $stubs 0 5]
+        set formals [lrange $formals 0 1]
+    }
+    foreach {net sx sy} $stubs formal $formals {
         if {$net eq "vss"} {
             vwire m2 $sx $vss_y $sy
             via1 $sx $vss_y
