@@ -2,47 +2,44 @@
 # Writes build/layout/lumen_core.gds from the project's root.
 
 # DEVICE TABLE
-# One line a transistor: name, device, w, l, and the nets on its left
-# terminal, gate and right terminal. Cell pins are the names of the
-# schematic; other names are local to each copy.
-set device(sel) {
-    M6 nfet_01v8     0.42 0.15 selb sel vss
-    M5 pfet_01v8     0.42 0.15 selb sel vdd
-    M3 nfet_01v8     0.42 0.15 vref selb pd
-    M4 pfet_01v8     0.42 0.5  pd sel vref
-    M1 nfet_01v8     0.42 0.15 pd sel x
-    M2 pfet_01v8     0.42 0.5  x selb pd
+# One line a transistor: cell, name, device, w, l, and the nets on its left
+# terminal, gate and right terminal. Cell pins carry the names of the
+# schematic, other names are local to each copy. Sizes follow the leaf
+# schematics.
+proc transistor_row {cell name type w l left gate right} {
+    global device
+    lappend device($cell) $name $type $w $l $left $gate $right
 }
-set device(sw) {
-    M4 nfet_01v8     0.42 0.15 enb en vss
-    M3 pfet_01v8     0.42 0.15 enb en vdd
-    M1 nfet_01v8     0.42 0.15 a en b
-    M2 pfet_01v8_lvt 0.42 0.8  b enb a
-}
-set device(rstsw) {
-    M5 nfet_01v8     0.42 0.15 rstb rst vss
-    M4 pfet_01v8     0.42 0.15 rstb rst vdd
-    M2 pfet_01v8     0.42 0.5  x rstb vo
-    M1 nfet_01v8     0.64 0.15 vo rst x
-    M3 nfet_01v8     0.42 0.15 rstb x rstb
-}
-set device(amp) {
-    M1 nfet_01v8     3    2    vss x n1
-    M2 nfet_01v8     0.84 20   n1 vbn2 vo
-    M3 pfet_01v8     4    8    vo vbp2 n2
-    M7 pfet_01v8     0.5  20   n2 vbp1 s3
-    M6 pfet_01v8     0.5  20   s3 vbp1 s2
-    M5 pfet_01v8     0.5  20   s2 vbp1 s1
-    M4 pfet_01v8     0.5  20   s1 vbp1 vdd
-}
+transistor_row sel   M6 nfet_01v8     0.42 0.15 selb sel vss    ;# minimum size logic
+transistor_row sel   M5 pfet_01v8     0.42 0.15 selb sel vdd    ;# minimum size logic
+transistor_row sel   M3 nfet_01v8     0.42 0.15 vref selb pd    ;# minimum junction on pd
+transistor_row sel   M4 pfet_01v8     0.42 0.5  pd sel vref     ;# p junction offsets M3 on pd
+transistor_row sel   M1 nfet_01v8     0.42 0.15 pd sel x        ;# minimum junction on x
+transistor_row sel   M2 pfet_01v8     0.42 0.5  x selb pd       ;# p junction offsets M1 on x
+transistor_row sw    M4 nfet_01v8     0.42 0.15 enb en vss      ;# minimum size logic
+transistor_row sw    M3 pfet_01v8     0.42 0.15 enb en vdd      ;# minimum size logic
+transistor_row sw    M1 nfet_01v8     0.42 0.15 a en b          ;# minimum L keeps the halo Vt high
+transistor_row sw    M2 pfet_01v8_lvt 0.42 0.8  b enb a         ;# long L limits leakage near 1.55 V
+transistor_row rstsw M5 nfet_01v8     0.42 0.15 rstb rst vss    ;# minimum size logic
+transistor_row rstsw M4 pfet_01v8     0.42 0.15 rstb rst vdd    ;# minimum size logic
+transistor_row rstsw M2 pfet_01v8     0.42 0.5  x rstb vo       ;# long L blocks leakage from vo
+transistor_row rstsw M1 nfet_01v8     0.64 0.15 vo rst x        ;# W sets charge against M3
+transistor_row rstsw M3 nfet_01v8     0.42 0.15 rstb x rstb     ;# minimum gate for compensation
+transistor_row amp   M1 nfet_01v8     3    2    vss x n1        ;# input, flicker against gate load
+transistor_row amp   M2 nfet_01v8     0.84 20   n1 vbn2 vo      ;# long cascode, output resistance
+transistor_row amp   M3 pfet_01v8     4    8    vo vbp2 n2      ;# long cascode, output resistance
+transistor_row amp   M7 pfet_01v8     0.5  20   n2 vbp1 s3      ;# series load stack, low gm
+transistor_row amp   M6 pfet_01v8     0.5  20   s3 vbp1 s2      ;# series load stack, low gm
+transistor_row amp   M5 pfet_01v8     0.5  20   s2 vbp1 s1      ;# series load stack, low gm
+transistor_row amp   M4 pfet_01v8     0.5  20   s1 vbp1 vdd     ;# series load stack, low gm
 
 # Capacitors: top plate, bottom plate, side of the square plate
-set capacitor(Cfb) {x vo 2.085}
-set capacitor(Ct)  {x drive 2.085}
-set capacitor(C1a) {p1 vref 4.85}
-set capacitor(C2)  {cds p2 6.9}
-set capacitor(C1b) {p1 vref 4.85}
-set capacitor(dummy) {shield shield 4.85}
+set capacitor(Cfb) {x vo 2.085}                   ;# one 10 fF unit sets the gain
+set capacitor(Ct)  {x drive 2.085}                ;# same unit as Cfb
+set capacitor(C1a) {p1 vref 4.85}                 ;# half of C1
+set capacitor(C2)  {cds p2 6.9}                   ;# one plate, least perimeter on p2
+set capacitor(C1b) {p1 vref 4.85}                 ;# half of C1
+set capacitor(dummy) {shield shield 4.85}         ;# C1's plate, both plates on the shield
 
 # PLACEMENT ORDER
 # Cells from left to right with their pin nets. A group places a row of

@@ -40,8 +40,12 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Drawn core
 
 - **The MIM generator made no second copy of a size.** Called again with the same parameters it returns no new instance, so Ct, C1b and one dummy were missing and LVS found three capacitors. The layout script now keeps the first generated cell of each size and places copies of it.
-- **The first drawn core missed the test step by 22% at tt.** The extracted core gives 6.8 fF on p2 apart from the shield and C2, and 5.6 fF on cds apart from p2, against 1.5 and 0.5 fF, so the stack gain fell to 0.81 (unit ratio 0.97, follower 0.994). Every pin of p2 and cds reaches a shared routing channel through 10 um stubs and rises 7 um through the PMOS row to the capacitor row. Moving p2 and cds to the channel's top tracks, next only to each other, left the figure at 21.7% (tt), 19.6% (slow). The fix is a local arrangement under C2: trk2, xfer and clra beside its plate, their p2 and cds wiring over the shield plate, not in the channel.
-- **x coupled to vo by 2.05 fF outside Cfb.** With Cfb at the far end of the select cells, vo ran beside the whole x route and the unit ratio fell to 0.885. Cfb and Ct now stand beside the reset switch, and x to vo is 1.88 fF against 1.69 fF from x to drive (unit ratio 0.972).
+- **The first drawn core missed the test step by 30.6% at tt.** Every net ran through one routing channel between the NMOS and PMOS rows. The extracted core had 6.3 fF on p2 apart from the shield, C2 and p1, and 6.3 fF on cds apart from p2, so the stack gain fell to 0.789, and x coupled to vo by 2.05 fF outside Cfb, so the unit ratio fell to 0.885.
+- **Moving Cfb and Ct beside the reset switch** cut x to vo to 1.88 fF (unit ratio 0.972), and p2 and cds on the channel's top tracks left 6.8 and 5.6 fF. The test step was 21.7% at tt and 19.6% at slow.
+- **An island of the sampling, transfer and clear switches under the capacitor row** brought p2 to 2.15 fF and cds to 1.23 fF, and the test step to 12.9% at tt (stack gain 0.905). The island's NMOS stand in notches of the n-well, their p2 and cds terminals rise straight to metal3 tracks over a shield plane, the vdd rail is cut over the island, and a shield ring on metal3 and metal4 surrounds C2 on three sides.
+- **p1 floated on its coupling to vo after t1.** Its channel track lay beside vo, 3.8 fF, so the step in phase 4 pulled the first sample. With vref between them it was 1.23 fF (10.8% at tt, stack gain 0.928). p1 then moved into the island too, which left 0.13 fF, p2 at 1.55 fF and cds at 0.80 fF, and the test step at 8.4% at tt (stack gain 0.954).
+- **The unit ratio stayed at 0.965 because the loop had not settled at t2.** The step falls 20 us before t2, and 43 fF of wiring on vo and 28 fF on x, which cuts beta by about a fifth, stretched the loop's time constant to about 6 us by estimate. The amplifier's load chain moved to the left end and the switch inverters beyond the island, so vo no longer runs past the chain, and vref left the track beside vo. vo came down to 24 fF, and the test step is 3.92% at tt, 3.90% at slow and 4.62% at fast.
+- **The reset switch's wiring upset its charge balance.** Two stubs of rstb beside the x gate of the compensator gave 0.83 fF from x to rstb against 0.62 fF to rst, and vo started 34 mV lower than on the schematic. The compensator's shorted terminals now join on metal2 under one stub (0.65 fF).
 
 ## Attempts on rows still open
 
