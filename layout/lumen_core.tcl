@@ -42,9 +42,12 @@ set capacitor(C1b) {p1 vref 4.85}                 ;# half of C1
 set capacitor(dummy) {shield shield 4.85}         ;# C1's plate, both plates on the shield
 
 # PLACEMENT ORDER
-# Cells from left to right with their pin nets. A group places a row of
-# capacitors above the cells that follow it, and the plates' rises get
-# free columns in the rows below.
+# Cells from left to right with their pin nets; a part places some of a
+# cell's transistors. A group places a row of capacitors, starting at the
+# given offset from the cursor, and the plates' rises get free columns in
+# the rows below.
+# Island transistors stand under the stack's row. A gap leaves a free
+# column for the vdd link around the island.
 set floorplan {
     part  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2} {M4 M5 M6 M7}
     cell  drive sel   {pd drive x vtest vref vref sel test}
@@ -56,11 +59,11 @@ set floorplan {
     cell  rst   rstsw {x x vo vo rst rst}
     part  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2} {M1 M2 M3}
     gap   left
-    group stack 0.0
+    group stack -8.0
     island trk1 sw    {a vo b p1 en trk1} {M2 M1}
     island xfer sw    {a p1 b p2 en xfer} {M1 M2}
-    island trk2 sw    {a vo b p2 en trk2} {M2 M1}
     island clra sw    {a cds b clrmid en clr} {M1 M2}
+    island trk2 sw    {a vo b p2 en trk2} {M2 M1}
     gap   right
     part  trk1  sw    {a vo b p1 en trk1} {M4 M3}
     part  xfer  sw    {a p1 b p2 en xfer} {M4 M3}
@@ -94,7 +97,7 @@ set prow_y 13.6                      ;# PMOS centres
 set vss_y -2.75
 set vdd_y 16.6
 set drop_y 17.3                      ;# rises meet the plate drops here
-set island_y [dict create p1 17.4 p2 18.05 cds 18.7]
+set island_y [dict create p1 17.35 p2 18.05 cds 18.75]
 set cap_y 20.1                       ;# bottom edge of the bottom plates, 1.34 um over the island's metal3
 set column 0.6                       ;# stub pitch
 set plate_gap 1.2
@@ -118,7 +121,6 @@ proc square {layer x y half} {
 
 proc via1 {x y} { square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13 }
 proc via2 {x y} { square m2 $x $y 0.185; square m3 $x $y 0.19; square via2 $x $y 0.14 }
-proc via3 {x y} { square m3 $x $y 0.19; square m4 $x $y 0.19; square via3 $x $y 0.16 }
 
 proc vwire {layer x y1 y2 {half 0.1}} { rect $layer [expr {$x-$half}] $y1 [expr {$x+$half}] $y2 }
 proc hwire {layer y x1 x2 {half 0.1}} { rect $layer $x1 [expr {$y-$half}] $x2 [expr {$y+$half}] }
@@ -269,14 +271,9 @@ proc capacitor {inst x side} {
     place $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $side l $side
 }
 
-proc plate_span {side} {
-    # bottom plate half-width, top plate centre offset and half-width
-    return [list [expr {$side / 2.0 + 0.93}] -0.73 [expr {$side / 2.0 - 0.195}]]
-}
-
 # Drop from a plate to its rise column: a metal4 strip from the top plate,
-# or from the bottom plate's via3 strap, down to a via stack 1.7 um below
-# the capacitors, clear of the MIM spacing to unrelated metal3.
+# or from the bottom plate's via3 strap, down to a via stack that stays
+# 1.34 um clear of every MIM, the spacing to unrelated metal3.
 proc drop {plate x y} {
     global cap_y
     set half [expr {$plate eq "top" ? 0.3 : 0.2}]
@@ -341,7 +338,6 @@ while {[llength $tokens] > 0} {
             set names [lindex $tokens 4]
             set tokens [lrange $tokens 5 end]
         }
-        if {$kind eq "island" && ![info exists island_left]} { set island_left $cursor }
         foreach name $names {
             foreach {candidate type w l left gate right} $device($template) {
                 if {$candidate eq $name} break
@@ -438,7 +434,7 @@ foreach {net x half} $plate_drops {
 }
 dict for {net xs} $island_pins {
     set y [dict get $island_y $net]
-    hwire m3 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] 0.15
+    hwire m3 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] 0.19
 }
 
 # TRACKS
