@@ -566,6 +566,21 @@ foreach port $order {
     }
 }
 
+# Inner nets that the benches probe are labelled too, so that their names
+# survive a layout that no longer matches the schematic.
+foreach net {x vo} {
+    set x [tcl::mathfunc::min {*}[dict get $pins $net]]
+    set y [track_y $net]
+    box values [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.5}] [expr {$y + 0.15}]
+    label $net c m3
+}
+foreach net {p1 p2} {
+    set x [tcl::mathfunc::min {*}[dict get $island_pins $net]]
+    set y [dict get $island_y $net]
+    box values [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.5}] [expr {$y + 0.15}]
+    label $net c m3
+}
+
 # OUTPUT
 select top cell
 drc on
