@@ -6,7 +6,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists clean test unit signoff pending frame
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 

@@ -44,7 +44,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Moving Cfb and Ct beside the reset switch** cut x to vo to 1.88 fF (unit ratio 0.972), and p2 and cds on the channel's top tracks left 6.8 and 5.6 fF. The test step was 21.7% at tt and 19.6% at slow.
 - **An island of the sampling, transfer and clear switches under the capacitor row** brought p2 to 2.15 fF and cds to 1.23 fF, and the test step to 12.9% at tt (stack gain 0.905). The island's NMOS stand in notches of the n-well, their p2 and cds terminals rise straight to metal3 tracks over a shield plane, the vdd rail is cut over the island, and a shield ring on metal3 and metal4 surrounds C2 on three sides.
 - **p1 floated on its coupling to vo after t1.** Its channel track lay beside vo, 3.8 fF, so the step in phase 4 pulled the first sample. With vref between them it was 1.23 fF (10.8% at tt, stack gain 0.928). p1 then moved into the island too, which left 0.13 fF, p2 at 1.55 fF and cds at 0.80 fF, and the test step at 8.4% at tt (stack gain 0.954).
-- **The unit ratio stayed at 0.965 because the loop had not settled at t2.** The step falls 20 us before t2, and 43 fF of wiring on vo and 28 fF on x, which cuts beta by about a fifth, stretched the loop's time constant to about 6 us by estimate. The amplifier's load chain moved to the left end and the switch inverters beyond the island, so vo no longer runs past the chain, and vref left the track beside vo. vo came down to 24 fF, and the test step is 3.92% at tt, 3.90% at slow and 4.62% at fast.
+- **The unit ratio stayed at 0.965 because the loop had not settled at t2.** The step falls 20 us before t2, and 43 fF of wiring on vo and 28 fF on x, which cuts beta by about a fifth, stretched the loop's time constant to about 6 us by estimate. The amplifier's load chain moved to the left end and the switch inverters beyond the island, so vo no longer runs past the chain, and vref left the track beside vo. vo came down to 24 fF, and the test step was 3.92% at tt, 3.90% at slow and 4.62% at fast.
+- **p2 and cds still ran past their neighbours' pins in the island.** Shifting the stack row 8 um over the island and placing clra under C2's top plate, with trk2 under its strap, brought p2 to 1.21 fF and cds to 0.65 fF. The test step is now 3.46% at tt, 3.51% at slow and 4.10% at fast (stack gain 0.959, 0.961 and 0.957).
 - **The reset switch's wiring upset its charge balance.** Two stubs of rstb beside the x gate of the compensator gave 0.83 fF from x to rstb against 0.62 fF to rst, and vo started 34 mV lower than on the schematic. The compensator's shorted terminals now join on metal2 under one stub (0.65 fF).
 
 ## Attempts on rows still open
