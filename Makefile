@@ -6,7 +6,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists clean test unit signoff pending frame
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -85,3 +85,28 @@ build/crossings/%.log:
 	-signoff sim $(CROSS_CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) $(CROSS_AT_$(notdir $*)) \
 	  --out build/crossings/$* > $@.part 2>&1; echo "exit = $$?" >> $@.part
 	mv $@.part $@
+
+# LAYOUT
+# The drawn core and the netlist it is matched against: the core's own
+# level and the leaf cells it holds.
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := lumen_amp lumen_rstsw lumen_sel lumen_sw lumen_caps
+
+.PHONY: layout plot
+
+layout: build/layout/lumen_core.gds build/layout/lumen_core.spice
+
+build/layout/lumen_core.gds: layout/lumen_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lumen_core.tcl >build/layout/magic.log 2>&1 </dev/null
+	@grep -q '^drc_count = ' build/layout/magic.log && test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+build/layout/lumen_core.spice: spice/lumen_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
+	@mkdir -p build/layout
+	cat $(CORE_LEAVES:%=build/netlist/%.spice) spice/lumen_core.spice >$@
+
+# KLayout in batch draws the picture of the core from its GDS
+plot: doc/lumen_core.png
+
+doc/lumen_core.png: build/layout/lumen_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
