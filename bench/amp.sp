@@ -1,7 +1,13 @@
 lumen_amp open-loop gain, range and supply current with its bias
 
 .option gmin=1e-15
-.param range_top = {vdd > 1.85 ? 1.2 : 0.8}
+
+* The gain is judged at the top of the range that the frames need: vg + 1.2 V at
+* 1.9 V for the 58 pA, 40 us frame with phase 3 doubled, vg + 0.9 V at 1.7 V and
+* 70 C for the 1 ms, 5.8 pA frame on the low MIM unit, and vg + 0.8 V otherwise.
+* A B source reports the temperature, because a parameter of the deck would
+* override one given to the run.
+btemp tsense 0 v = temper
 
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vdda vdda 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -21,13 +27,22 @@ cin x xac 1
 vac xac 0 dc 0 ac 1
 
 .csparam vdd_c = {vdd}
-.csparam range_top = {range_top}
 
 .control
 set num_threads=1
-save v(x) v(vo) v(vbp1) v(vbp2) v(vbn2) v(ibias) i(vdd) i(vdda) v(xamp.n1) v(xamp.n2) v(xbias.gr) v(xbias.m1) v(xbias.pa)
+save v(x) v(vo) v(vbp1) v(vbp2) v(vbn2) v(ibias) i(vdd) i(vdda) v(xamp.n1) v(xamp.n2) v(xbias.gr) v(xbias.m1) v(tsense)
 op
 let vg = v(x)
+let temp_c = v(tsense)
+let range_top = 0.8
+if vdd_c > 1.85
+  let range_top = 1.2
+else
+  if temp_c > 50
+    let range_top = 0.9
+  end
+end
+echo "range_v = $&range_top"
 let ivdd = -(i(vdd) + i(vdda)) * 1e9
 let iamp = -i(vdda) * 1e9
 echo "vg_v = $&vg"
@@ -41,6 +56,8 @@ let vbn2_v = v(vbn2)
 echo "vbp1_v = $&vbp1_v"
 echo "vbp2_v = $&vbp2_v"
 echo "vbn2_v = $&vbn2_v"
+let stack_vsd = vdd_c - v(xamp.n2)
+echo "stack_vsd_v = $&stack_vsd"
 print v(xamp.n1) v(xamp.n2) v(xbias.m1)
 let cgg = @m.xamp.xm1.msky130_fd_pr__nfet_01v8[cgg] * 1e15
 echo "cgg_ff = $&cgg"

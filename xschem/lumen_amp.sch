@@ -23,36 +23,36 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l_M2_g lab=vbn2}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l_M2_s lab=n1}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l_M2_b lab=vss}
 T {long cascode, output resistance} 460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l_M3_s lab=n2}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l_M3_g lab=vbp2}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l_M3_g lab=vbp1}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l_M3_d lab=vo}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l_M3_b lab=vdd}
-T {long cascode, output resistance} 860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {gate on vbp1, Vsg sets the stack's Vsd near 0.2 V} 860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l_M4_s lab=vdd}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l_M4_g lab=vbp1}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l_M4_g lab=vbp2}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l_M4_d lab=s1}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l_M4_b lab=vdd}
-T {series stack, long L for low gm} 1260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2/40 stack, saturates under 0.2 V} 1260 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l_M5_s lab=s1}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l_M5_g lab=vbp1}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l_M5_g lab=vbp2}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l_M5_d lab=s2}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l_M5_b lab=vdd}
-T {series stack, long L for low gm} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M6 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2/40 stack, saturates under 0.2 V} 60 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M6 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l_M6_s lab=s2}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l_M6_g lab=vbp1}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l_M6_g lab=vbp2}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l_M6_d lab=s3}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l_M6_b lab=vdd}
-T {series stack, long L for low gm} 460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M7 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2/40 stack, saturates under 0.2 V} 460 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M7 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l_M7_s lab=s3}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l_M7_g lab=vbp1}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l_M7_g lab=vbp2}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l_M7_d lab=n2}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l_M7_b lab=vdd}
-T {series stack, long L for low gm} 860 190 0 0 0.2 0.2 {}
+T {2/40 stack, saturates under 0.2 V} 860 190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 200 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l_Cw1_p lab=vo}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l_Cw1_m lab=vss}

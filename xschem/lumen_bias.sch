@@ -10,39 +10,39 @@ C {devices/opin.sym} -400 120 0 0 {name=p4 lab=vbp2}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=vbn2}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l_M1_s lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l_M1_g lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l_M1_d lab=r1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l_M1_b lab=vdd}
 T {reference stack, copies load} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l_M2_s lab=r1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l_M2_g lab=ibias}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l_M2_d lab=r2}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l_M2_b lab=vdd}
 T {reference stack, copies load} 460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l_M3_s lab=r2}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l_M3_g lab=ibias}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l_M3_d lab=r3}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l_M3_b lab=vdd}
 T {reference stack, copies load} 860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l_M4_s lab=r3}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l_M4_g lab=ibias}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l_M4_d lab=m1}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l_M4_b lab=vdd}
 T {reference stack, copies load} 1260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l_M5_s lab=m1}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l_M5_g lab=vbp2}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l_M5_g lab=vbp1}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l_M5_d lab=ibias}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l_M5_b lab=vdd}
-T {reference cascode} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M6 L=8 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reference cascode, copies M3 of the amplifier} 60 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M6 L=4 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l_M6_s lab=m1}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l_M6_g lab=vbp2}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l_M6_g lab=vbp1}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l_M6_d lab=gr}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l_M6_b lab=vdd}
 T {replica current split} 460 190 0 0 0.2 0.2 {}
@@ -55,70 +55,70 @@ T {replica diode, weak inversion} 860 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M8 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l_M8_d lab=ibias}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l_M8_g lab=gr}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l_M8_s lab=vbp1}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l_M8_s lab=vbp2}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l_M8_b lab=vss}
 T {filter resistor, triode} 1260 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M9 L=8 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l_M9_s lab=vdd}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l_M9_g lab=vbp1}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l_M9_g lab=vbp2}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l_M9_d lab=vdd}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l_M9_b lab=vdd}
 T {filter capacitor, inverted} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M10 L=8 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 1 {name=l_M10_s lab=vdd}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l_M10_g lab=vbp1}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l_M10_g lab=vbp2}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l_M10_d lab=vdd}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l_M10_b lab=vdd}
 T {filter capacitor, inverted} 460 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M11 L=8 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 1 {name=l_M11_s lab=vdd}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l_M11_g lab=vbp1}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l_M11_g lab=vbp2}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l_M11_d lab=vdd}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l_M11_b lab=vdd}
 T {filter capacitor, inverted} 860 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=M12 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=M12 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l_M12_s lab=vdd}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l_M12_g lab=ibias}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l_M12_d lab=f1}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l_M12_b lab=vdd}
 T {feed stack, half reference} 1260 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M13 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M13 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l_M13_s lab=f1}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l_M13_g lab=ibias}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l_M13_d lab=f2}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l_M13_b lab=vdd}
 T {feed stack, half reference} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=M14 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=M14 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l_M14_s lab=f2}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l_M14_g lab=ibias}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l_M14_d lab=f3}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l_M14_b lab=vdd}
 T {feed stack, half reference} 460 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M15 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M15 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l_M15_s lab=f3}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l_M15_g lab=ibias}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l_M15_d lab=f4}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l_M15_b lab=vdd}
 T {feed stack, half reference} 860 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M16 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M16 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l_M16_s lab=f4}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l_M16_g lab=ibias}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l_M16_d lab=f5}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l_M16_b lab=vdd}
 T {feed stack, half reference} 1260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M17 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M17 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l_M17_s lab=f5}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l_M17_g lab=ibias}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l_M17_d lab=f6}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l_M17_b lab=vdd}
 T {feed stack, half reference} 60 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=M18 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=M18 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 1 {name=l_M18_s lab=f6}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l_M18_g lab=ibias}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l_M18_d lab=f7}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l_M18_b lab=vdd}
 T {feed stack, half reference} 460 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=M19 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=M19 L=10 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 1 {name=l_M19_s lab=f7}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l_M19_g lab=ibias}
 C {devices/lab_pin.sym} 820 830 0 1 {name=l_M19_d lab=vbn2}
@@ -137,89 +137,59 @@ C {devices/lab_pin.sym} 20 1030 0 1 {name=l_M21_s lab=vss}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l_M21_b lab=vss}
 T {sets input drain level} 60 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=M22 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 970 0 1 {name=l_M22_d lab=vbp2}
+C {devices/lab_pin.sym} 420 970 0 1 {name=l_M22_d lab=vbp1}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l_M22_g lab=e}
 C {devices/lab_pin.sym} 420 1030 0 1 {name=l_M22_s lab=vss}
 C {devices/lab_pin.sym} 420 1000 0 1 {name=l_M22_b lab=vss}
-T {vbp2 branch sink} 460 990 0 0 0.2 0.2 {}
+T {vbp1 branch sink} 460 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=M23 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 970 0 1 {name=l_M23_s lab=vdd}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l_M23_g lab=vbp2}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l_M23_g lab=vbp1}
 C {devices/lab_pin.sym} 820 1030 0 1 {name=l_M23_d lab=h1}
 C {devices/lab_pin.sym} 820 1000 0 1 {name=l_M23_b lab=vdd}
-T {sets load headroom} 860 990 0 0 0.2 0.2 {}
+T {vbp1 diode, 0.5/160 at half current} 860 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M24 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 970 0 1 {name=l_M24_s lab=h1}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l_M24_g lab=vbp2}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l_M24_g lab=vbp1}
 C {devices/lab_pin.sym} 1220 1030 0 1 {name=l_M24_d lab=h2}
 C {devices/lab_pin.sym} 1220 1000 0 1 {name=l_M24_b lab=vdd}
-T {sets load headroom} 1260 990 0 0 0.2 0.2 {}
+T {vbp1 diode, 0.5/160 at half current} 1260 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M25 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l_M25_s lab=h2}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l_M25_g lab=vbp2}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l_M25_g lab=vbp1}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l_M25_d lab=h3}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l_M25_b lab=vdd}
-T {sets load headroom} 60 1190 0 0 0.2 0.2 {}
+T {vbp1 diode, 0.5/160 at half current} 60 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M26 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 1 {name=l_M26_s lab=h3}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l_M26_g lab=vbp2}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l_M26_g lab=vbp1}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l_M26_d lab=h4}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l_M26_b lab=vdd}
-T {sets load headroom} 460 1190 0 0 0.2 0.2 {}
+T {vbp1 diode, 0.5/160 at half current} 460 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M27 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l_M27_s lab=h4}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l_M27_g lab=vbp2}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l_M27_g lab=vbp1}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l_M27_d lab=h5}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l_M27_b lab=vdd}
-T {sets load headroom} 860 1190 0 0 0.2 0.2 {}
+T {vbp1 diode, 0.5/160 at half current} 860 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M28 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l_M28_s lab=h5}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l_M28_g lab=vbp2}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l_M28_g lab=vbp1}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l_M28_d lab=h6}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l_M28_b lab=vdd}
-T {sets load headroom} 1260 1190 0 0 0.2 0.2 {}
+T {vbp1 diode, 0.5/160 at half current} 1260 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M29 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l_M29_s lab=h6}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l_M29_g lab=vbp2}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l_M29_g lab=vbp1}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l_M29_d lab=h7}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l_M29_b lab=vdd}
-T {sets load headroom} 60 1390 0 0 0.2 0.2 {}
+T {vbp1 diode, 0.5/160 at half current} 60 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M30 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1370 0 1 {name=l_M30_s lab=h7}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=l_M30_g lab=vbp2}
-C {devices/lab_pin.sym} 420 1430 0 1 {name=l_M30_d lab=h8}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l_M30_g lab=vbp1}
+C {devices/lab_pin.sym} 420 1430 0 1 {name=l_M30_d lab=vbp1}
 C {devices/lab_pin.sym} 420 1400 0 1 {name=l_M30_b lab=vdd}
-T {sets load headroom} 460 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=M31 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1370 0 1 {name=l_M31_s lab=h8}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l_M31_g lab=vbp2}
-C {devices/lab_pin.sym} 820 1430 0 1 {name=l_M31_d lab=h9}
-C {devices/lab_pin.sym} 820 1400 0 1 {name=l_M31_b lab=vdd}
-T {sets load headroom} 860 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M32 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1370 0 1 {name=l_M32_s lab=h9}
-C {devices/lab_pin.sym} 1180 1400 0 0 {name=l_M32_g lab=vbp2}
-C {devices/lab_pin.sym} 1220 1430 0 1 {name=l_M32_d lab=h10}
-C {devices/lab_pin.sym} 1220 1400 0 1 {name=l_M32_b lab=vdd}
-T {sets load headroom} 1260 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M33 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l_M33_s lab=h10}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l_M33_g lab=vbp2}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l_M33_d lab=h11}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l_M33_b lab=vdd}
-T {sets load headroom} 60 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M34 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1570 0 1 {name=l_M34_s lab=h11}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l_M34_g lab=vbp2}
-C {devices/lab_pin.sym} 420 1630 0 1 {name=l_M34_d lab=pa}
-C {devices/lab_pin.sym} 420 1600 0 1 {name=l_M34_b lab=vdd}
-T {sets load headroom} 460 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=M35 L=8 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1570 0 1 {name=l_M35_s lab=pa}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l_M35_g lab=vbp2}
-C {devices/lab_pin.sym} 820 1630 0 1 {name=l_M35_d lab=vbp2}
-C {devices/lab_pin.sym} 820 1600 0 1 {name=l_M35_b lab=vdd}
-T {narrow cascode replica, sets vbp2} 860 1590 0 0 0.2 0.2 {}
+T {vbp1 diode, 0.5/160 at half current} 460 1390 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 1800 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1200 1770 0 0 {name=l_Cw1_p lab=vbp1}
 C {devices/lab_pin.sym} 1200 1830 0 0 {name=l_Cw1_m lab=vdd}
