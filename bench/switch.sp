@@ -1,6 +1,17 @@
 lumen switch cells, photodiode models and capacitor units
 .include photodiode.spice
-.option gmin=1e-15
+
+* LEAKAGE MECHANISMS
+* Below 27 C the off leakage into x is GIDL at the drain of an off pfet_01v8 whose
+* gate sits at vdd, about 11 fA at slow and 25 fA at tt at 1.55 V from gate to x.
+* GIDL barely moves with temperature, so the first cut's reset switch and select
+* cell, each with one such 0.42/0.5 pfet on x, read nearly the same figure at slow
+* and tt. Gate tunnelling is not in the kit's models. Junction leakage of a minimum
+* diffusion is under 0.1 fA at 27 C and about 70 fA at 70 C, n+ out of x and p+
+* into x, so at fast the figures are what is left of the two.
+* At gmin 1e-15 S ngspice adds about 1 fA for every volt across a junction, a
+* floor under these figures, so this bench runs at 1e-18 S.
+.option gmin=1e-18
 
 vdd vdd 0 {vdd}
 
