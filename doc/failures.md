@@ -18,6 +18,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Switches and photodiode
 
 - **The reset pair left a 25 mV step at vo.** A gate-only compensation device on x (source and drain on the complement) with the main NMOS at W = 0.64 um cancels its charge.
+- **A select cell leaked 42 fA into x at fast.** The transmission gate's pfet, with its gate at vdd and x at 0.35 V, gave 46 fA of GIDL into x, its p+ drain 66 fA more, and the NMOS's n+ drain took 71 fA out. The attempts, each at fast with x at 0.35 V:
+  1. The pfet at other lengths: 86, 328, 171 and 67 fA at L = 0.15, 0.25, 0.35 and 0.65 um, and 89 fA as pfet_01v8_hvt. L = 0.5 um is already the lowest.
+  2. An NMOS-only select, as pd and x stay under 0.9 V: 71 fA at any length from 0.15 to 2 um, all of it the n+ junction on x, which is set by the drain perimeter.
+  3. The NMOS-only select with a p+ drain facing each n+ diffusion on x and pd, gates at vref so that they never conduct and have no GIDL: 5.4 fA at fast, 0.09 fA at tt and under 0.01 fA at slow. This is the cell now. The junction models of the kit do not change with the process corner, so the balance holds at every corner.
 - **Short switch devices leaked picoamps.** A standard PMOS at L = 0.15 um leaked 1.8 pA into x and a low-Vt PMOS at L = 0.35 um leaked 24 pA at 1.55 V. They are now 0.5 and 0.8 um long.
 - **The shot-noise resistor made no noise.** A resistor whose value uses temper becomes a B source in ngspice. It is a fixed 2kT/(qI) resistor at 27 C, copied by a B source that rescales it to the simulator temperature.
 
@@ -26,6 +30,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **The slow corner's operating point was NaN on every node.** The kit's combined models give negative Pclm for pfet_01v8 and nfet_01v8 at 0.42/20 at ss (and 7/8 at ff). Those widths were moved to 0.5 um and 5/8.
 - **The open-loop gain stuck near 78 dB.** A low-Vt NMOS cascode and a load stack left in triode limited the output resistance. The cascode is standard-Vt at L = 20 um and the stack has about 0.25 V.
 - **A cascode-bias copy carried twice its current.** After its diode was stacked, single copies no longer matched it. Every copy now mirrors the same diode.
+- **The gain collapsed below the top of the frame's range at fast.** The load stack, four pfet 0.5/20 on vbp1 in strong inversion, needed about 0.21 V to saturate and its weak-inversion cascode about 0.2 V more, so 80 dB ended at 1.46 V, and at vg + 1.2 V (1.55 V) the gain was 69.0 dB. Moving the cascode's gate alone gained nothing, because the stack went into triode first. The stack's gate could not simply take a wider stack either, because vbp1 also sets the buffer's current source. The load is now four pfet 2/10 in moderate inversion on vbp2, which the bias makes from a reference stack of the same devices through the existing filter, and the cascode (4/4) sits on vbp1, a diode of 0.5/160 at half the reference current, whose Vsg leaves the stack 0.19 to 0.24 V. The gain at vg + 1.2 V at fast is 81.9 dB, and the input device and vg are unchanged. The NMOS side (3/2 input, 0.84/20 cascode) limits the gain to about 86 dB at mid-range.
 
 ## Sequencer
 
@@ -35,6 +40,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Benches
 
 - **The noise bench had no operating point.** With gmin at 1e-15 S the DC solution of the switch network does not converge, and a 1e14 Ohm DC path lost to junction leakage. An inductor now closes the amplifier loop at DC and the bench keeps ngspice's default gmin.
+- **The reset switch and a select cell read the same leakage at slow and tt.** Both read about 12.5 fA at slow and 25.5 fA at tt, where junction leakage would grow tenfold. In both cells a pfet 0.42/0.5 with its gate at vdd faced x, and its GIDL, which barely moves with temperature in the kit's models, set both figures. The two pfets saw the same gate-to-drain voltage, so the figures were equal. Junction leakage of a minimum diffusion is under 0.1 fA at 27 C, and the kit's models carry no gate tunnelling. gmin at 1e-15 S added about 1 fA. The switch bench now runs at 1e-18 S and states the mechanism.
+- **The dark frame at the default gmin drifts by hundreds of millivolts.** The dark bench was run once at fast with gmin at 1e-12 S and at 1e-15 S (`signoff sim signoff/lumen.toml dark --corner fast`, the deck's option changed for the first run only). At 1e-12 S signal_mv is 270.7 mV, dark_1ms_mv -295.9 mV and vo at t2 reaches 0.02 V in one frame. At 1e-15 S signal_mv is 33.5 mV and dark_1ms_mv 42.4 mV. Every bench that holds charge on x, p1, p2 or cds keeps gmin at 1e-15 S or lower.
 - **ngspice gave the photodiode junction the shot noise of its gmin current.** At the default gmin that is a hundred times the dark current. The noise bench uses a linear junction capacitor computed from the same parameters.
 
 ## Attempts on rows still open
