@@ -5,8 +5,7 @@ lumen_amp open-loop gain, range and supply current with its bias
 * The gain is judged at the top of the range that the frames need: vg + 1.2 V at
 * 1.9 V for the 58 pA, 40 us frame with phase 3 doubled, vg + 0.9 V at 1.7 V and
 * 70 C for the 1 ms, 5.8 pA frame on the low MIM unit, and vg + 0.8 V otherwise.
-* A B source reports the temperature, because a parameter of the deck would
-* override one given to the run.
+* A B source hands the temperature to the control section.
 btemp tsense 0 v = temper
 
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})

@@ -40,24 +40,24 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l_M5_g lab=vbp1}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l_M5_d lab=ibias}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l_M5_b lab=vdd}
 T {reference cascode, copies M3 of the amplifier} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M6 L=4 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M6 L=12 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l_M6_s lab=m1}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l_M6_g lab=vbp1}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l_M6_d lab=gr}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l_M6_b lab=vdd}
-T {replica current split} 460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M7 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {small split, sets the filter resistance} 460 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M7 L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l_M7_d lab=gr}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l_M7_g lab=gr}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l_M7_s lab=ibias}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l_M7_b lab=vss}
-T {replica diode, weak inversion} 860 190 0 0 0.2 0.2 {}
+T {wide diode, low Vgs on M8} 860 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M8 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l_M8_d lab=ibias}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l_M8_g lab=gr}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l_M8_s lab=vbp2}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l_M8_b lab=vss}
-T {filter resistor, triode} 1260 190 0 0 0.2 0.2 {}
+T {filter resistor, about 2.5 GOhm} 1260 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M9 L=8 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l_M9_s lab=vdd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l_M9_g lab=vbp2}
@@ -190,6 +190,16 @@ C {devices/lab_pin.sym} 380 1400 0 0 {name=l_M30_g lab=vbp1}
 C {devices/lab_pin.sym} 420 1430 0 1 {name=l_M30_d lab=vbp1}
 C {devices/lab_pin.sym} 420 1400 0 1 {name=l_M30_b lab=vdd}
 T {vbp1 diode, 0.5/160 at half current} 460 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1400 0 0 {name=M31 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 1370 0 1 {name=l_M31_d lab=vbp2}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l_M31_g lab=vbp2}
+C {devices/lab_pin.sym} 820 1430 0 1 {name=l_M31_s lab=ibias}
+C {devices/lab_pin.sym} 820 1400 0 1 {name=l_M31_b lab=vss}
+T {start-up slew diode, idle at zero Vds} 860 1390 0 0 0.2 0.2 {}
+T {vbp2 is the gate line of the amplifier's load, which runs in moderate inversion,
+so the reference's noise reaches vo through a larger gm than on vbp1 and the filter
+corner sits near 50 Hz. M31 pulls vbp2 down from vdd at start-up and carries
+nothing once vbp2 equals ibias.} 0 1600 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 1800 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1200 1770 0 0 {name=l_Cw1_p lab=vbp1}
 C {devices/lab_pin.sym} 1200 1830 0 0 {name=l_Cw1_m lab=vdd}
