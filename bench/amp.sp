@@ -3,8 +3,10 @@ lumen_amp open-loop gain, range and supply current with its bias
 .option gmin=1e-15
 
 * The gain is judged at the top of the range that the frames need: vg + 1.2 V at
-* 1.9 V for the 58 pA, 40 us frame with phase 3 doubled, vg + 0.9 V at 1.7 V and
-* 70 C for the 1 ms, 5.8 pA frame on the low MIM unit, and vg + 0.8 V otherwise.
+* 1.9 V for the 58 pA, 40 us frame with phase 3 doubled, vg + 0.95 V at 1.7 V and
+* 70 C, where the doubled 1 ms, 5.8 pA frame on the low MIM unit peaks at
+* vg + 0.83 V and the frame bench keeps 0.1 V below the top, and vg + 0.8 V
+* otherwise.
 * A B source hands the temperature to the control section.
 btemp tsense 0 v = temper
 
@@ -38,7 +40,7 @@ if vdd_c > 1.85
   let range_top = 1.2
 else
   if temp_c > 50
-    let range_top = 0.9
+    let range_top = 0.95
   end
 end
 echo "range_v = $&range_top"
