@@ -2,13 +2,15 @@ lumen switch cells, photodiode models and capacitor units
 .include photodiode.spice
 
 * LEAKAGE MECHANISMS
-* Below 27 C the off leakage into x is GIDL at the drain of an off pfet_01v8 whose
-* gate sits at vdd, about 11 fA at slow and 25 fA at tt at 1.55 V from gate to x.
-* GIDL barely moves with temperature, so the first cut's reset switch and select
-* cell, each with one such 0.42/0.5 pfet on x, read nearly the same figure at slow
-* and tt. Gate tunnelling is not in the kit's models. Junction leakage of a minimum
-* diffusion is under 0.1 fA at 27 C and about 70 fA at 70 C, n+ out of x and p+
-* into x, so at fast the figures are what is left of the two.
+* At 27 C and below, the off leakage into x is GIDL at the drain of an off
+* pfet_01v8 whose gate sits at vdd, about 11 fA at slow and 25 fA at tt with x at
+* 0.35 V, and it barely moves with temperature. The reset switch has one such
+* 0.42/0.5 pfet on x, and so had the first cut's select cell, so both read nearly
+* the same figure at slow and tt. The kit's models carry no gate tunnelling.
+* Junction leakage of a minimum diffusion is under 0.1 fA at 27 C and about 70 fA
+* at 70 C, n+ out of x and p+ into x, so at fast each figure is what remains of
+* the two. The select cell has no pfet gate at vdd on x, and a p+ drain faces each
+* of its n+ diffusions.
 * At gmin 1e-15 S ngspice adds about 1 fA for every volt across a junction, a
 * floor under these figures, so this bench runs at 1e-18 S.
 .option gmin=1e-18
@@ -85,7 +87,7 @@ vselref sel_vref 0 0.8
 xselpd sel_pd 0 lumen_pd
 xsel sel_pd sel_x sel_vref 0 vdd 0 lumen_sel
 
-* The same with x at the low end of vg, where GIDL of the off PMOS grows
+* The same with x at the low end of vg, the row's case
 vselxl sell_x 0 0.35
 xsellpd sell_pd 0 lumen_pd
 xsell sell_pd sell_x sel_vref 0 vdd 0 lumen_sel

@@ -16,14 +16,14 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=pd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=sel}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=x}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {minimum junction on x, no PMOS gate at vdd on x} -20 50 0 0 0.2 0.2 {}
+T {NMOS alone, pd and x stay under 0.9 V} -20 50 0 0 0.2 0.2 {}
 T {PARK GATE} -20 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l9 lab=vref}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l10 lab=selb}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l11 lab=pd}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l12 lab=vss}
-T {minimum junction on pd} -20 250 0 0 0.2 0.2 {}
+T {NMOS alone passes vref (0.8 V)} -20 250 0 0 0.2 0.2 {}
 T {SELECT INVERTER} 460 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -60 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -90 0 1 {name=l17 lab=vdd}
