@@ -7,7 +7,7 @@ lumen switch cells, photodiode models and capacitor units
 * 0.35 V, and it barely moves with temperature. The reset switch has one such
 * 0.42/0.5 pfet on x, and so had the first cut's select cell, so both read nearly
 * the same figure at slow and tt. The kit's models carry no gate tunnelling.
-* Junction leakage of a minimum diffusion is under 0.1 fA at 27 C and about 70 fA
+* Junction leakage of a minimum diffusion is under 1 fA at 27 C and about 70 fA
 * at 70 C, n+ out of x and p+ into x, so at fast each figure is what remains of
 * the two. The select cell has no pfet gate at vdd on x, and a p+ drain faces each
 * of its n+ diffusions.
