@@ -7,8 +7,12 @@ vsense vdd vddbuf 0
 
 * BUFFER UNDER TEST
 vcin cds cdspin 0
-x1 cdspin out src rd vbp1 vddbuf vss lumen_buf
+x1 cdspin out shield rd xfer clr vbp1 vddbuf vss lumen_buf
 cload out vss 1p
+
+* The shield follows the source while rd is high, and shold never samples.
+vxfer xfer 0 {vdd}
+vclr clr 0 0
 
 * CDS HOLD
 * The stack is 100 fF on cds, held from the bench source through a kit switch.

@@ -17,5 +17,5 @@ xpd3 pd3 0 lumen_pd iph=0
 
 * CHANNEL AND ITS LOAD
 xdut pd1 pd2 pd3 pd4 ibias vref vtest out rst sel1 sel2 sel3 sel4
-+ trk1 trk2 clr xfer rd test vdd 0 lumen_channel
++ ref1 trk1 trk2 clr xfer rd test vdd 0 lumen_channel
 cload out 0 1p

@@ -17,7 +17,8 @@ vtestsrc vtest_src 0 0.8
 .option gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4
 
 .control
-save v(xdut.xcore.vo) v(xdut.cds) out trk1 trk2 clr rd xfer rst vdd
+set ref1_saved
+save v(xdut.xcore.vo) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
 * NORMAL AND DOUBLED RUNS
 * Every analysis opens a new plot, so results that outlive a run are kept in
 * shell variables.
@@ -38,6 +39,8 @@ repeat 2
     wrdata frame_wave.dat v(xdut.xcore.vo) v(xdut.cds) v(out)
     set step_normal = "$&step"
     set peak_normal = "$&vo_peak"
+    set vo_t1_normal = "$&vo_t1"
+    set vo_t2_normal = "$&vo_t2"
     let tint_us = (t2 - t1) * 1e6
     let gain_error = 100 * abs(step / ideal - 1)
     let cds_gain_error = 100 * abs(cds_step / ideal - 1)
@@ -67,5 +70,27 @@ end
 echo "out_step_doubled_v = $&step"
 echo "vo_peak_doubled_v = $&vo_peak"
 echo "settle_pct = $&settle"
+
+* SAMPLING LEVEL
+* The doubled phase 3 raises both samples by the ramp it adds, so the
+* change of the result per volt of that shift is its level sensitivity.
+* The budget is 0.5 mV per volt plus 0.15% of the result per volt.
+let level_shift = 0.5 * ((vo_t1 - $vo_t1_normal) + (vo_t2 - $vo_t2_normal))
+let step_change = step - $step_normal
+let level_shift_mv = 1000 * level_shift
+let step_change_mv = 1000 * step_change
+* A dark frame has no shift to divide by.
+let level_mv_per_v = 0
+let level_pct_per_v = 0
+if abs(level_shift) > 1e-4
+  let level_mv_per_v = 1000 * step_change / level_shift
+  let level_pct_per_v = 100 * step_change / ($step_normal * level_shift)
+end
+let level_budget_mv_per_v = 0.5 + 1.5 * $step_normal
+echo "level_shift_mv = $&level_shift_mv"
+echo "step_change_mv = $&step_change_mv"
+echo "level_mv_per_v = $&level_mv_per_v"
+echo "level_pct_per_v = $&level_pct_per_v"
+echo "level_budget_mv_per_v = $&level_budget_mv_per_v"
 .endc
 .end

@@ -14,7 +14,8 @@ vtestsrc vtest_src 0 0.8
 .option gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4
 
 .control
-save v(xdut.xcore.vo) v(xdut.cds) out trk1 trk2 clr rd xfer rst vdd
+set ref1_saved
+save v(xdut.xcore.vo) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
 
 * Six photocurrents from dark to 0.75 V of ideal step on 10 fF, so the
 * 0.6 V swing at the high capacitor corner (12.1 fF) lies inside the sweep.

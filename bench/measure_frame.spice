@@ -1,25 +1,41 @@
 * Control lines that read one frame of the last transient. They leave t1,
 * t2, vo_t1, vo_t2, vo_peak, out_ref, out_result, cds_ref, cds_result,
-* step (out_ref - out_result) and cds_step. out_ref is read while clr still
-* holds cds at vref with the buffer on, out_result at the end of the read.
+* step (out_ref - out_result) and cds_step. The samples are taken by the
+* switches on the fixed plates, ref1 opening at t1 and clr opening at t2,
+* because the charge on C1 and C2 is fixed from then on. out_ref is read while
+* clr still holds cds at vref with the buffer on, out_result at the end of
+* the read. Between clr opening and the transfer p2 and cds both float, and
+* the follower's gate capacitance makes them drift, so out is not read there.
 
 let half = 0.5 * v(vdd)[0]
 let rst_fall = -1
 let t1 = -1
+let trk1_fall = -1
 let t2 = -1
 let clr_fall = -1
+let trk2_fall = -1
 let xfer_rise = -1
 let xfer_fall = -1
+let clr_rise = -1
 meas tran rst_fall when v(rst)=$&half fall=1
-meas tran t1 when v(trk1)=$&half fall=1
-meas tran t2 when v(trk2)=$&half fall=1
+meas tran trk1_fall when v(trk1)=$&half fall=1
+* A deck that does not save ref1 takes t1 one clock before trk1 opens, as
+* the sequencer places it (checked by the seq bench).
+if $?ref1_saved
+  meas tran t1 when v(ref1)=$&half fall=1
+else
+  let t1 = trk1_fall - 1e-6
+end
 meas tran clr_fall when v(clr)=$&half fall=1
+meas tran trk2_fall when v(trk2)=$&half fall=1
+let t2 = clr_fall
 meas tran xfer_rise when v(xfer)=$&half rise=1
 set after_transfer = "$&xfer_rise"
 meas tran xfer_fall when v(xfer)=$&half fall=1 td=$after_transfer
+meas tran clr_rise when v(clr)=$&half rise=1 td=$after_transfer
 
 * A missed edge keeps -1, and the run must fail rather than read a wrong time.
-compose edges values rst_fall t1 t2 clr_fall xfer_rise xfer_fall
+compose edges values rst_fall t1 trk1_fall clr_fall trk2_fall xfer_rise clr_rise xfer_fall
 let missing = length(edges) * mean(edges lt 0)
 if missing > 0
   echo "frame_events_missing = $&missing"
@@ -27,7 +43,7 @@ if missing > 0
 end
 
 let at_ref = clr_fall - 0.1e-6
-let at_result = xfer_fall - 0.2e-6
+let at_result = clr_rise - 0.2e-6
 meas tran vo_t1 find v(xdut.xcore.vo) at=$&t1
 meas tran vo_t2 find v(xdut.xcore.vo) at=$&t2
 meas tran vo_peak max v(xdut.xcore.vo) from=$&rst_fall to=$&t2

@@ -16,6 +16,9 @@ ldcamp xdut.xcore.vo xdut.xcore.x {ldc}
 rdcp1 xdut.xcore.p1 vref 1e12 noisy=0
 rdcp2 xdut.xcore.p2 vref 1e12 noisy=0
 rdccds xdut.cds vref 1e12 noisy=0
+rdcr1 xdut.xcore.r1 vref 1e12 noisy=0
+rdcshield xdut.shield vref 1e12 noisy=0
+rdcshold xdut.xbuf.shold vref 1e12 noisy=0
 rdcbg xdut.xbuf.bg xdut.vbp1 1e11 noisy=0
 
 * The noise bench holds no charge over time, and its levels come from the
@@ -46,7 +49,10 @@ set parts_file = t1.dat
 destroy all
 
 * PHASE 4, C2 TRACKING VO UNTIL T2
+* ref1 and trk1 are open, and the buffer is on before clr opens.
+alterparam s_ref1=0
 alterparam s_trk1=0
+alterparam s_rd=1
 reset
 noise v(xdut.xcore.p2, xdut.cds) vtestsrc dec 20 1 1e9 1
 set parts_file = t2.dat
@@ -63,9 +69,8 @@ wrdata t2_dc10.dat total
 destroy all
 alterparam ldc=1e14
 
-* PHASE 5 BEFORE CLR OPENS
-alterparam s_trk2=0
-alterparam s_rd=1
+* CLR OPENING
+* clr opens with trk2 still closed, so its sample on cds sees C2 on vo.
 reset
 noise v(xdut.cds) vtestsrc dec 20 1 1e9
 setplot noise1
@@ -74,6 +79,8 @@ wrdata clr.dat total
 destroy all
 
 * READ
+alterparam s_ref1=1
+alterparam s_trk2=0
 alterparam s_clr=0
 alterparam s_xfer=1
 reset

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
-save rst sel4 sel3 sel2 sel1 trk1 trk2 clr xfer rd test vdd
+save ref1 rst sel4 sel3 sel2 sel1 trk1 trk2 clr xfer rd test vdd
 tran 10n 200u 0 100n
 let half = 0.5 * v(vdd)[0]
 set half = "$&half"
@@ -17,7 +17,10 @@ set half = "$&half"
 let rst_rise = -1
 let rst_fall = -1
 let t1 = -1
+let trk1_fall = -1
+let ref1_rise = -1
 let t2 = -1
+let trk2_fall = -1
 let rd_rise = -1
 let clr_fall = -1
 let xfer_rise = -1
@@ -31,13 +34,17 @@ let sel1_fall = -1
 let rst_rise2 = -1
 meas tran rst_rise when v(rst)=$half rise=1
 meas tran rst_fall when v(rst)=$half fall=1
-meas tran t1 when v(trk1)=$half fall=1
-meas tran t2 when v(trk2)=$half fall=1
+meas tran t1 when v(ref1)=$half fall=1
+meas tran trk1_fall when v(trk1)=$half fall=1
+set after_t1 = "$&t1"
+meas tran ref1_rise when v(ref1)=$half rise=1 td=$after_t1
+meas tran trk2_fall when v(trk2)=$half fall=1
 meas tran rd_rise when v(rd)=$half rise=1
 meas tran clr_fall when v(clr)=$half fall=1
+let t2 = clr_fall
 meas tran xfer_rise when v(xfer)=$half rise=1
 meas tran xfer_fall when v(xfer)=$half fall=1
-set after_read = "$&xfer_fall"
+set after_read = "$&xfer_rise"
 meas tran clr_rise when v(clr)=$half rise=1 td=$after_read
 meas tran trk2_rise when v(trk2)=$half rise=1 td=$after_read
 meas tran read_end when v(rd)=$half fall=1
@@ -46,7 +53,7 @@ meas tran sel1_fall when v(sel1)=$half fall=1
 meas tran sel2_rise when v(sel2)=$half rise=1
 meas tran rst_rise2 when v(rst)=$half rise=2
 
-compose edges values rst_rise rst_fall t1 t2 rd_rise clr_fall xfer_rise xfer_fall clr_rise trk2_rise read_end sel1_rise sel1_fall sel2_rise rst_rise2
+compose edges values rst_rise rst_fall t1 trk1_fall ref1_rise trk2_fall rd_rise clr_fall xfer_rise xfer_fall clr_rise trk2_rise read_end sel1_rise sel1_fall sel2_rise rst_rise2
 let events_missing = length(edges) * mean(edges lt 0)
 echo "seq_events_missing = $&events_missing"
 
@@ -73,19 +80,29 @@ echo "read_end_us = $&read_end_us"
 echo "frame_us = $&frame_us"
 
 * ORDER
-let rd_after_t2_us = (rd_rise - t2) * 1e6
+* Each sample is taken by the switch on the fixed plate (ref1 at t1, clr at
+* t2), and the switch on vo must open after it. ref1 closes again before
+* the transfer.
 let rd_to_clr_us = (clr_fall - rd_rise) * 1e6
+let trk1_after_ref1_us = (trk1_fall - t1) * 1e6
+let trk2_after_clr_us = (trk2_fall - clr_fall) * 1e6
+let ref1_before_xfer_us = (xfer_rise - ref1_rise) * 1e6
+compose order values trk1_after_ref1_us trk2_after_clr_us ref1_before_xfer_us
+let sample_order_us = vecmin(order)
 let xfer_after_clr_us = (xfer_rise - clr_fall) * 1e6
-let phase5_us = (xfer_fall - t2) * 1e6
-let clr_after_xfer_us = (clr_rise - xfer_fall) * 1e6
+let phase5_us = (clr_rise - t2) * 1e6
+let xfer_after_clr_rise_us = (xfer_fall - clr_rise) * 1e6
 let rd_after_clr_us = (read_end - clr_rise) * 1e6
 let rd_high_us = (read_end - rd_rise) * 1e6
-echo "rd_after_t2_us = $&rd_after_t2_us"
+echo "trk1_after_ref1_us = $&trk1_after_ref1_us"
+echo "trk2_after_clr_us = $&trk2_after_clr_us"
+echo "ref1_before_xfer_us = $&ref1_before_xfer_us"
+echo "sample_order_us = $&sample_order_us"
 echo "rd_to_clr_us = $&rd_to_clr_us"
 echo "xfer_after_clr_us = $&xfer_after_clr_us"
 echo "phase5_us = $&phase5_us"
-echo "clr_after_xfer_us = $&clr_after_xfer_us"
-let trk2_after_xfer_us = (trk2_rise - xfer_fall) * 1e6
+echo "xfer_after_clr_rise_us = $&xfer_after_clr_rise_us"
+let trk2_after_xfer_us = (trk2_rise - xfer_rise) * 1e6
 echo "trk2_after_xfer_us = $&trk2_after_xfer_us"
 echo "rd_after_clr_us = $&rd_after_clr_us"
 echo "rd_high_us = $&rd_high_us"

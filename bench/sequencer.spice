@@ -63,7 +63,7 @@ xtestin test_in config_bit value={seq_test} bit=0
 aseq [clk_d reset_n_d tint9 tint8 tint7 tint6 tint5 tint4 tint3 tint2 tint1 tint0
 + trim2 trim1 trim0 t3_6 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 t5_4 t5_3 t5_2 t5_1 t5_0
 + mask3 mask2 mask1 mask0 test_in]
-+ [rst_d sel4_d sel3_d sel2_d sel1_d trk1_d trk2_d clr_d xfer_d rd_d test_d phase2_d phase1_d phase0_d]
++ [ref1_d rst_d sel4_d sel3_d sel2_d sel1_d trk1_d trk2_d clr_d xfer_d rd_d test_d phase2_d phase1_d phase0_d]
 + sequencer
 
 * CONTROL OUTPUTS
@@ -73,6 +73,7 @@ adrive [d] [drive] to_analog
 rwire drive a 1k
 cwire a 0 5f
 .ends
+xref1 ref1_d ref1 control_out
 xrst rst_d rst control_out
 xsel4 sel4_d sel4 control_out
 xsel3 sel3_d sel3 control_out
@@ -87,5 +88,5 @@ xtestout test_d test control_out
 
 * END OF THE FIRST FRAME
 * Reset is released at 2 us and the first frame starts 1.5 us later. The
-* frame ends when xfer falls, seq_t5 clocks after t2.
-.csparam seq_frame_end={3.5e-6 + (30 + seq_t3 + seq_tint - seq_trim + seq_t5 + 2) * 1e-6}
+* frame ends when xfer falls, with rd, two clocks into the next frame.
+.csparam seq_frame_end={3.5e-6 + (30 + seq_t3 + seq_tint - seq_trim + seq_t5 + 4) * 1e-6}

@@ -13,6 +13,7 @@ module lumen_seq (
   input  logic        test_in,    // test mode, no photodiode selected
   output logic        rst,
   output logic [3:0]  sel,
+  output logic        ref1,       // C1's plate to vref
   output logic        trk1,
   output logic        trk2,
   output logic        clr,
@@ -26,6 +27,8 @@ module lumen_seq (
   localparam logic [10:0] RESET_C2_LAST  = 11'd9;
   localparam logic [10:0] RESET_CFB_LAST = 11'd19;
   localparam logic [4:0]  T5_MIN         = 5'd12;
+  localparam logic [10:0] RD_LEAD        = 11'd8;   // clocks from rd rising to the end sample
+  localparam logic [10:0] INTEGRATE_MIN  = 11'd3;   // ref1 opens and closes again within phase 4
 
   typedef enum logic [2:0] {
     IDLE      = 3'd0,
@@ -41,6 +44,7 @@ module lumen_seq (
   logic [10:0] track_last;      // phase 3 length less one
   logic [10:0] integrate_last;  // phase 4 length less one
   logic [10:0] read_last;       // phase 5 length less one
+  logic [10:0] rd_first;        // phase 4 clock at which the buffer is switched on
   logic [3:0]  sel_next;        // selection of the frame, applied in phase 2
   logic        test_next;
   logic [1:0]  pd_index;        // photodiode of the latest frame
@@ -71,7 +75,7 @@ module lumen_seq (
 
   always_comb begin
     track_clocks     = (t3 == 7'd0) ? 11'd1 : {4'd0, t3};
-    integrate_clocks = (tint > {7'd0, tint_trim}) ? tint - {7'd0, tint_trim} : 11'd1;
+    integrate_clocks = (tint > {7'd0, tint_trim} + INTEGRATE_MIN) ? tint - {7'd0, tint_trim} : INTEGRATE_MIN;
     read_clocks      = (t5 < T5_MIN) ? T5_MIN : t5;
   end
 
@@ -87,6 +91,7 @@ module lumen_seq (
       track_last     <= '0;
       integrate_last <= '0;
       read_last      <= '0;
+      rd_first       <= '0;
       sel_next       <= '0;
       test_next      <= 1'b0;
       pd_index       <= 2'd3;
@@ -99,6 +104,7 @@ module lumen_seq (
         track_last     <= track_clocks - 11'd1;
         integrate_last <= integrate_clocks - 11'd1;
         read_last      <= {6'd0, read_clocks} - 11'd1;
+        rd_first       <= (integrate_clocks > RD_LEAD) ? integrate_clocks - RD_LEAD : 11'd0;
         test_next      <= test_in;
         if (!test_in && pd_any) begin
           sel_next <= 4'b0001 << pd_found;
@@ -125,6 +131,7 @@ module lumen_seq (
     if (!reset_n) begin
       rst   <= 1'b0;
       sel   <= '0;
+      ref1  <= 1'b1;
       trk1  <= 1'b0;
       trk2  <= 1'b1;
       clr   <= 1'b1;
@@ -136,12 +143,16 @@ module lumen_seq (
       phase <= state;
       case (state)
         RESET_C2: begin
-          if (count == 11'd0) xfer <= 1'b0;
+          // xfer stays high with rd while clr resets cds, so the buffer
+          // samples its reference level for the shield.
           if (count == 11'd1) begin
             clr  <= 1'b1;
             trk2 <= 1'b1;
           end
-          if (count == 11'd2) rd <= 1'b0;
+          if (count == 11'd2) begin
+            rd   <= 1'b0;
+            xfer <= 1'b0;
+          end
         end
         RESET_CFB: begin
           if (count == 11'd0) begin
@@ -156,14 +167,24 @@ module lumen_seq (
           if (count == 11'd0) rst <= 1'b0;
         end
         INTEGRATE: begin
-          if (count == 11'd0) trk1 <= 1'b0;
+          // ref1 opening is the start sample. trk1 opens a clock later, when
+          // p1 is a high-impedance node, and ref1 closes again before the
+          // transfer.
+          if (count == 11'd0) ref1 <= 1'b0;
+          if (count == 11'd1) trk1 <= 1'b0;
+          if (count == 11'd2) ref1 <= 1'b1;
+          // The buffer's bias tap needs about 7 us, so the buffer is switched
+          // on before the end sample and the shield it drives sits at the
+          // same level at every end sample.
+          if (count == rd_first) rd <= 1'b1;
         end
         READ: begin
-          // The buffer's bias tap needs about 7 us before clr may let cds go.
-          if (count == 11'd0) trk2 <= 1'b0;
-          if (count == 11'd1) rd   <= 1'b1;
-          if (count == 11'd9)  clr  <= 1'b0;
-          if (count == 11'd10) xfer <= 1'b1;
+          // clr opening is the end sample. trk2 opens a clock later, when
+          // cds floats and p2 is a high-impedance node, so its channel
+          // charge leaves through vo and does not depend on the level.
+          if (count == 11'd0) clr  <= 1'b0;
+          if (count == 11'd1) trk2 <= 1'b0;
+          if (count == 11'd3) xfer <= 1'b1;
         end
         default: ;
       endcase

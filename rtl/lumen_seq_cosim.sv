@@ -4,7 +4,7 @@
 
 module lumen_seq_cosim (
   input  logic [31:0] inputs,
-  output logic [13:0] controls
+  output logic [14:0] controls
 );
 
   // The ngspice shim builds each bit mask from a 32-bit int, so the input
@@ -21,6 +21,7 @@ module lumen_seq_cosim (
     .test_in   (inputs[0]),
     .rst       (controls[13]),
     .sel       (controls[12:9]),
+    .ref1      (controls[14]),
     .trk1      (controls[8]),
     .trk2      (controls[7]),
     .clr       (controls[6]),

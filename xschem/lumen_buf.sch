@@ -6,8 +6,10 @@ S {}
 E {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=cds}
 C {devices/opin.sym} -300 -400 0 0 {name=p2 lab=out}
-C {devices/opin.sym} -300 -360 0 0 {name=p7 lab=src}
+C {devices/opin.sym} -300 -360 0 0 {name=p7 lab=shield}
 C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=rd}
+C {devices/ipin.sym} -400 -340 0 0 {name=p8 lab=xfer}
+C {devices/ipin.sym} -400 -330 0 0 {name=p10 lab=clr}
 C {devices/ipin.sym} -400 -320 0 0 {name=p4 lab=vbp1}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p6 lab=vss}
@@ -49,8 +51,8 @@ C {devices/lab_pin.sym} 1020 300 0 1 {name=l140 lab=vss}
 T {minimum inverter} 1060 280 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 450 0 0 {name=Cw1 m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 0 420 0 0 {name=l141 lab=cds}
-C {devices/lab_pin.sym} 0 480 0 0 {name=l142 lab=src}
-T {estimated wire, over a shield on src} 30 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 480 0 0 {name=l142 lab=shield}
+T {estimated wire, over the shield} 30 440 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 450 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 300 420 0 0 {name=l143 lab=src}
 C {devices/lab_pin.sym} 300 480 0 0 {name=l144 lab=vss}
@@ -81,3 +83,102 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l_M42_g lab=bg}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l_M42_d lab=vdd}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l_M42_b lab=vdd}
 T {hold capacitor, takes the gate kick} 860 590 0 0 0.2 0.2 {}
+T {SHIELD SWITCH ENABLE} 0 760 0 0 0.3 0.3 {}
+T {The shield follows the follower's source while rd and xfer are both high,
+and otherwise sits on shold. shold samples the source at the end of each read,
+when clr holds cds at vref again, so the shield has the reference level of the
+source whenever C2 is sampled and its step at the transfer is nil. The shield
+never moves while p2 is on vo, and never steps while p2 and cds both float,
+where the follower and the shield form a loop of gain near one.} 0 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 850 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 820 0 1 {name=l_M6_s lab=vdd}
+C {devices/lab_pin.sym} -20 850 0 0 {name=l_M6_g lab=rd}
+C {devices/lab_pin.sym} 20 880 0 1 {name=l_M6_d lab=shonb}
+C {devices/lab_pin.sym} 20 850 0 1 {name=l_M6_b lab=vdd}
+T {minimum NAND} 60 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 850 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 820 0 1 {name=l_M7_s lab=vdd}
+C {devices/lab_pin.sym} 380 850 0 0 {name=l_M7_g lab=xfer}
+C {devices/lab_pin.sym} 420 880 0 1 {name=l_M7_d lab=shonb}
+C {devices/lab_pin.sym} 420 850 0 1 {name=l_M7_b lab=vdd}
+T {minimum NAND} 460 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 850 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 820 0 1 {name=l_M8_d lab=shonb}
+C {devices/lab_pin.sym} 780 850 0 0 {name=l_M8_g lab=rd}
+C {devices/lab_pin.sym} 820 880 0 1 {name=l_M8_s lab=nandn}
+C {devices/lab_pin.sym} 820 850 0 1 {name=l_M8_b lab=vss}
+T {minimum NAND, series pair doubled} 860 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 850 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 820 0 1 {name=l_M9_d lab=nandn}
+C {devices/lab_pin.sym} 1180 850 0 0 {name=l_M9_g lab=xfer}
+C {devices/lab_pin.sym} 1220 880 0 1 {name=l_M9_s lab=vss}
+C {devices/lab_pin.sym} 1220 850 0 1 {name=l_M9_b lab=vss}
+T {minimum NAND, series pair doubled} 1260 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M11 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l_M11_s lab=vdd}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l_M11_g lab=shonb}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l_M11_d lab=shon}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l_M11_b lab=vdd}
+T {off between reads, L 0.5 for leakage} 60 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 970 0 1 {name=l_M12_d lab=shon}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l_M12_g lab=shonb}
+C {devices/lab_pin.sym} 420 1030 0 1 {name=l_M12_s lab=vss}
+C {devices/lab_pin.sym} 420 1000 0 1 {name=l_M12_b lab=vss}
+T {minimum inverter} 460 990 0 0 0.2 0.2 {}
+T {SHIELD SWITCH AND HOLD} 0 1110 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l_M44_d lab=src}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l_M44_g lab=shon}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l_M44_s lab=shield}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l_M44_b lab=vss}
+T {few fF to drive, low Vt for the bottom} 60 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=M45 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=l_M45_s lab=src}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l_M45_g lab=shonb}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l_M45_d lab=shield}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=l_M45_b lab=vdd}
+T {top of the range, L as the output switch} 460 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=M43 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 1 {name=l_M43_s lab=shold}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l_M43_g lab=shon}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=l_M43_d lab=shield}
+C {devices/lab_pin.sym} 820 1200 0 1 {name=l_M43_b lab=vdd}
+T {shield on shold, levels near 1.3 V} 860 1190 0 0 0.2 0.2 {}
+T {SHIELD LEVEL HOLD} 0 1310 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l_M13_s lab=vdd}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l_M13_g lab=shon}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l_M13_d lab=sampb}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l_M13_b lab=vdd}
+T {minimum NAND} 60 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1370 0 1 {name=l_M14_s lab=vdd}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l_M14_g lab=clr}
+C {devices/lab_pin.sym} 420 1430 0 1 {name=l_M14_d lab=sampb}
+C {devices/lab_pin.sym} 420 1400 0 1 {name=l_M14_b lab=vdd}
+T {minimum NAND} 460 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1370 0 1 {name=l_M15_d lab=sampb}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l_M15_g lab=shon}
+C {devices/lab_pin.sym} 820 1430 0 1 {name=l_M15_s lab=sampn}
+C {devices/lab_pin.sym} 820 1400 0 1 {name=l_M15_b lab=vss}
+T {minimum NAND, series pair doubled} 860 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1370 0 1 {name=l_M16_d lab=sampn}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l_M16_g lab=clr}
+C {devices/lab_pin.sym} 1220 1430 0 1 {name=l_M16_s lab=vss}
+C {devices/lab_pin.sym} 1220 1400 0 1 {name=l_M16_b lab=vss}
+T {minimum NAND, series pair doubled} 1260 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1550 0 0 {name=M46 L=0.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1520 0 1 {name=l_M46_s lab=src}
+C {devices/lab_pin.sym} -20 1550 0 0 {name=l_M46_g lab=sampb}
+C {devices/lab_pin.sym} 20 1580 0 1 {name=l_M46_d lab=shold}
+C {devices/lab_pin.sym} 20 1550 0 1 {name=l_M46_b lab=vdd}
+T {samples the source, long L for hold leakage} 60 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1550 0 0 {name=M47 L=8 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1520 0 1 {name=l_M47_d lab=vss}
+C {devices/lab_pin.sym} 380 1550 0 0 {name=l_M47_g lab=shold}
+C {devices/lab_pin.sym} 420 1580 0 1 {name=l_M47_s lab=vss}
+C {devices/lab_pin.sym} 420 1550 0 1 {name=l_M47_b lab=vss}
+T {hold capacitor, 100 times Cs so p2 barely moves it} 460 1540 0 0 0.2 0.2 {}

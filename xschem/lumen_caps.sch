@@ -12,6 +12,7 @@ C {devices/iopin.sym} -300 -30 0 0 {name=p5 lab=p2}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=cds}
 C {devices/iopin.sym} -300 30 0 0 {name=p7 lab=vref}
 C {devices/iopin.sym} -300 60 0 0 {name=p8 lab=shield}
+C {devices/iopin.sym} -300 90 0 0 {name=p9 lab=vss}
 T {Terminal c0 is the top plate (capm, met4 side) and c1 the met3 bottom plate,
 as the extraction rules of the PDK's Magic technology file order them. No bottom
 plate may sit on x or cds.} -40 -260 0 0 0.2 0.2 {}
@@ -38,17 +39,19 @@ C {devices/lab_pin.sym} 320 210 0 1 {name=l9 lab=cds}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l10 lab=p2}
 T {one large plate, least perimeter on p2} 350 280 0 0 0.2 0.2 {}
 T {BOTTOM PLATE LOADS} -40 360 0 0 0.3 0.3 {}
-T {Met3 reaches 0.14 um past capm on each side. The PDK's Magic technology file
-gives met3 to substrate 12.37 aF/um2 of area and 40.99 aF/um of perimeter.
-C2 is one plate of 7.18 um met3: 51.6 um2 x 12.37 + 28.7 um x 40.99 aF = 1.82 fF from p2.
-It faces a shield driven from the buffer's source, which moves with p2 during the
-transfer. The value is the substrate figure until the shield is drawn and extracted.
-Cfb is one plate of 2.365 um met3: 5.59 um2 x 12.37 + 9.46 um x 40.99 aF = 0.46 fF on vo.} -40 400 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 540 0 0 {name=Cw1 m=1 value=1.82f}
+T {Met3 reaches 0.14 um past capm on each side, so C2's bottom plate is 7.18 um of met3.
+It lies over a met1 shield driven from the buffer's source, with met2 kept clear
+between them. The PDK's Magic technology file gives met3 to met1 34.54 aF/um2 of
+area and 54.81 aF/um of perimeter: 51.6 um2 x 34.54 + 28.7 um x 54.81 aF = 3.35 fF
+from p2 to the shield. The shield follows p2 during the transfer, so this costs
+little gain, but its own steps reach p2 while p2 floats.
+Cfb is one plate of 2.365 um met3 over substrate (12.37 aF/um2, 40.99 aF/um):
+5.59 um2 x 12.37 + 9.46 um x 40.99 aF = 0.46 fF on vo.} -40 400 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 540 0 0 {name=Cw1 m=1 value=3.35f}
 C {devices/lab_pin.sym} 0 510 0 1 {name=l13 lab=p2}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l14 lab=shield}
-T {estimated wire} 30 550 0 0 0.2 0.2 {}
+T {C2 bottom plate over the met1 shield} 30 550 0 0 0.2 0.2 {}
 C {devices/capa.sym} 160 540 0 0 {name=Cw2 m=1 value=0.46f}
 C {devices/lab_pin.sym} 160 510 0 1 {name=l15 lab=vo}
-C {devices/lab_pin.sym} 160 570 0 1 {name=l16 lab=0}
-T {estimated wire} 190 550 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 160 570 0 1 {name=l16 lab=vss}
+T {Cfb bottom plate to substrate} 190 550 0 0 0.2 0.2 {}
