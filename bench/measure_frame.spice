@@ -18,7 +18,8 @@ let xfer_rise = -1
 let xfer_fall = -1
 let clr_rise = -1
 meas tran rst_fall when v(rst)=$&half fall=1
-meas tran trk1_fall when v(trk1)=$&half fall=1
+set after_reset = "$&rst_fall"
+meas tran trk1_fall when v(trk1)=$&half fall=1 td=$after_reset
 * A deck that does not save ref1 takes t1 one clock before trk1 opens, as
 * the sequencer places it (checked by the seq bench).
 if $?ref1_saved
@@ -29,7 +30,10 @@ end
 meas tran clr_fall when v(clr)=$&half fall=1
 meas tran trk2_fall when v(trk2)=$&half fall=1
 let t2 = clr_fall
-meas tran xfer_rise when v(xfer)=$&half rise=1
+* xfer is high while the sequencer is held in reset, so its rise is taken
+* after t2.
+set after_sample = "$&clr_fall"
+meas tran xfer_rise when v(xfer)=$&half rise=1 td=$after_sample
 set after_transfer = "$&xfer_rise"
 meas tran xfer_fall when v(xfer)=$&half fall=1 td=$after_transfer
 meas tran clr_rise when v(clr)=$&half rise=1 td=$after_transfer

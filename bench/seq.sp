@@ -39,15 +39,17 @@ meas tran trk1_fall when v(trk1)=$half fall=1
 set after_t1 = "$&t1"
 meas tran ref1_rise when v(ref1)=$half rise=1 td=$after_t1
 meas tran trk2_fall when v(trk2)=$half fall=1
-meas tran rd_rise when v(rd)=$half rise=1
+* rd and xfer are high while the sequencer is held in reset, so their
+* edges are taken after t1.
+meas tran rd_rise when v(rd)=$half rise=1 td=$after_t1
 meas tran clr_fall when v(clr)=$half fall=1
 let t2 = clr_fall
-meas tran xfer_rise when v(xfer)=$half rise=1
-meas tran xfer_fall when v(xfer)=$half fall=1
+meas tran xfer_rise when v(xfer)=$half rise=1 td=$after_t1
 set after_read = "$&xfer_rise"
+meas tran xfer_fall when v(xfer)=$half fall=1 td=$after_read
 meas tran clr_rise when v(clr)=$half rise=1 td=$after_read
 meas tran trk2_rise when v(trk2)=$half rise=1 td=$after_read
-meas tran read_end when v(rd)=$half fall=1
+meas tran read_end when v(rd)=$half fall=1 td=$after_read
 meas tran sel1_rise when v(sel1)=$half rise=1
 meas tran sel1_fall when v(sel1)=$half fall=1
 meas tran sel2_rise when v(sel2)=$half rise=1

@@ -88,5 +88,5 @@ xtestout test_d test control_out
 
 * END OF THE FIRST FRAME
 * Reset is released at 2 us and the first frame starts 1.5 us later. The
-* frame ends when xfer falls, with rd, two clocks into the next frame.
-.csparam seq_frame_end={3.5e-6 + (30 + seq_t3 + seq_tint - seq_trim + seq_t5 + 4) * 1e-6}
+* frame ends when xfer falls, with rd, six clocks into the next frame.
+.csparam seq_frame_end={3.5e-6 + (30 + seq_t3 + seq_tint - seq_trim + seq_t5 + 8) * 1e-6}

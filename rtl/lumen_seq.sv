@@ -29,6 +29,7 @@ module lumen_seq (
   localparam logic [4:0]  T5_MIN         = 5'd12;
   localparam logic [10:0] RD_LEAD        = 11'd8;   // clocks from rd rising to the end sample
   localparam logic [10:0] INTEGRATE_MIN  = 11'd3;   // ref1 opens and closes again within phase 4
+  localparam logic [10:0] SAMPLE_LAST    = 11'd6;   // end of the buffer's reference sample in phase 1
 
   typedef enum logic [2:0] {
     IDLE      = 3'd0,
@@ -135,8 +136,10 @@ module lumen_seq (
       trk1  <= 1'b0;
       trk2  <= 1'b1;
       clr   <= 1'b1;
-      xfer  <= 1'b0;
-      rd    <= 1'b0;
+      // The buffer samples its reference level while the sequencer is held
+      // in reset, so the first frame already has the shield's level.
+      xfer  <= 1'b1;
+      rd    <= 1'b1;
       test  <= 1'b0;
       phase <= 3'd0;
     end else begin
@@ -144,12 +147,12 @@ module lumen_seq (
       case (state)
         RESET_C2: begin
           // xfer stays high with rd while clr resets cds, so the buffer
-          // samples its reference level for the shield.
+          // settles 1 pF to its reference level and holds it for the shield.
           if (count == 11'd1) begin
             clr  <= 1'b1;
             trk2 <= 1'b1;
           end
-          if (count == 11'd2) begin
+          if (count == SAMPLE_LAST) begin
             rd   <= 1'b0;
             xfer <= 1'b0;
           end
