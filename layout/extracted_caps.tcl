@@ -9,8 +9,8 @@ if {[catch {open $netlist} channel]} {
 
 # CAPACITORS OF THE CORE
 # Coupling that is in parallel with a capacitor of the design (p2 to cds
-# across C2) or that the transfer shorts (p1 to p2) costs no gain, so it is
-# printed apart.
+# across C2, p1 to r1 across C1) or that the transfer shorts (p1 to p2)
+# costs no gain, so it is printed apart.
 set inside 0
 set total [dict create]
 set found 0
@@ -55,7 +55,8 @@ foreach {name value} [list \
     cap_cds_ff     [sum cds {shield p2 p1}] \
     cap_x_ff       [sum x] \
     cap_x_vo_ff    [pair x vo] \
+    cap_x_drive_ff [pair x drive] \
     cap_vo_ff      [sum vo] \
-    cap_p1_ff      [sum p1 {p2 vref}]] {
+    cap_p1_ff      [sum p1 {p2 r1}]] {
     puts [format "%s = %.4g" $name $value]
 }

@@ -13,9 +13,10 @@ proc transistor_row {cell name type w l left gate right} {
 transistor_row sel   M6 nfet_01v8     0.42 0.15 selb sel vss    ;# minimum size logic
 transistor_row sel   M5 pfet_01v8     0.42 0.15 selb sel vdd    ;# minimum size logic
 transistor_row sel   M3 nfet_01v8     0.42 0.15 vref selb pd    ;# minimum junction on pd
-transistor_row sel   M4 pfet_01v8     0.42 0.5  pd sel vref     ;# p junction offsets M3 on pd
-transistor_row sel   M1 nfet_01v8     0.42 0.15 pd sel x        ;# minimum junction on x
-transistor_row sel   M2 pfet_01v8     0.42 0.5  x selb pd       ;# p junction offsets M1 on x
+transistor_row sel   M8 pfet_01v8     0.42 0.5  pd vref vref    ;# p junction offsets M1 and M3 on pd
+transistor_row sel   M9 pfet_01v8     0.42 0.5  pd vref vref    ;# p junction offsets M1 and M3 on pd
+transistor_row sel   M1 nfet_01v8     0.42 0.5  pd sel x        ;# NMOS-only select, long L for leakage
+transistor_row sel   M7 pfet_01v8     0.42 0.5  x vref vref     ;# p junction offsets M1 on x
 transistor_row sw    M4 nfet_01v8     0.42 0.15 enb en vss      ;# minimum size logic
 transistor_row sw    M3 pfet_01v8     0.42 0.15 enb en vdd      ;# minimum size logic
 transistor_row sw    M1 nfet_01v8     0.42 0.15 a en b          ;# minimum L keeps the halo Vt high
@@ -27,18 +28,18 @@ transistor_row rstsw M1 nfet_01v8     0.64 0.15 vo rst x        ;# W sets charge
 transistor_row rstsw M3 nfet_01v8     0.42 0.15 rstb x rstb     ;# minimum gate for compensation
 transistor_row amp   M1 nfet_01v8     3    2    vss x n1        ;# input, flicker against gate load
 transistor_row amp   M2 nfet_01v8     0.84 20   n1 vbn2 vo      ;# long cascode, output resistance
-transistor_row amp   M3 pfet_01v8     4    8    vo vbp2 n2      ;# long cascode, output resistance
-transistor_row amp   M7 pfet_01v8     0.5  20   n2 vbp1 s3      ;# series load stack, low gm
-transistor_row amp   M6 pfet_01v8     0.5  20   s3 vbp1 s2      ;# series load stack, low gm
-transistor_row amp   M5 pfet_01v8     0.5  20   s2 vbp1 s1      ;# series load stack, low gm
-transistor_row amp   M4 pfet_01v8     0.5  20   s1 vbp1 vdd     ;# series load stack, low gm
+transistor_row amp   M3 pfet_01v8     4    4    vo vbp1 n2      ;# cascode on its own bias
+transistor_row amp   M7 pfet_01v8     2    10   n2 vbp2 s3      ;# series load stack, low gm
+transistor_row amp   M6 pfet_01v8     2    10   s3 vbp2 s2      ;# series load stack, low gm
+transistor_row amp   M5 pfet_01v8     2    10   s2 vbp2 s1      ;# series load stack, low gm
+transistor_row amp   M4 pfet_01v8     2    10   s1 vbp2 vdd     ;# series load stack, low gm
 
 # Capacitors: top plate, bottom plate, side of the square plate
 set capacitor(Cfb) {x vo 2.085}                   ;# one 10 fF unit sets the gain
 set capacitor(Ct)  {x drive 2.085}                ;# same unit as Cfb
-set capacitor(C1a) {p1 vref 4.85}                 ;# half of C1
+set capacitor(C1a) {p1 r1 4.85}                   ;# half of C1
 set capacitor(C2)  {cds p2 6.9}                   ;# one plate, least perimeter on p2
-set capacitor(C1b) {p1 vref 4.85}                 ;# half of C1
+set capacitor(C1b) {p1 r1 4.85}                   ;# half of C1
 set capacitor(dummy) {shield shield 4.85}         ;# C1's plate, both plates on the shield
 
 # PLACEMENT ORDER
@@ -46,17 +47,24 @@ set capacitor(dummy) {shield shield 4.85}         ;# C1's plate, both plates on 
 # cell's transistors. A group places a row of capacitors, starting at the
 # given offset from the cursor, and the plates' rises get free columns in
 # the rows below.
+# The select cells' devices on x stand together next to the feedback pair,
+# the reset switch and the input device, so that x stays short.
 # Island transistors stand under the stack's row. A gap leaves a free
 # column for the vdd link around the island.
-set floorplan {
+set sel_rest {M6 M5 M3 M8 M9}
+set floorplan [subst {
     part  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2} {M4 M5 M6 M7}
     cell  drive sel   {pd drive x vtest vref vref sel test}
-    cell  sel1  sel   {pd pd1 x x vref vref sel sel1}
-    cell  sel2  sel   {pd pd2 x x vref vref sel sel2}
-    cell  sel3  sel   {pd pd3 x x vref vref sel sel3}
-    cell  sel4  sel   {pd pd4 x x vref vref sel sel4}
+    part  sel1  sel   {pd pd1 x x vref vref sel sel1} {$sel_rest}
+    part  sel2  sel   {pd pd2 x x vref vref sel sel2} {$sel_rest}
+    part  sel3  sel   {pd pd3 x x vref vref sel sel3} {$sel_rest}
+    part  sel4  sel   {pd pd4 x x vref vref sel sel4} {$sel_rest}
+    island sel4 sel   {pd pd4 x x vref vref sel sel4} {M1 M7}
+    island sel3 sel   {pd pd3 x x vref vref sel sel3} {M1 M7}
+    island sel2 sel   {pd pd2 x x vref vref sel sel2} {M1 M7}
+    island sel1 sel   {pd pd1 x x vref vref sel sel1} {M1 M7}
     group feedback 0.0
-    cell  rst   rstsw {x x vo vo rst rst}
+    island rst  rstsw {x x vo vo rst rst} {M5 M4 M2 M1 M3}
     part  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2} {M1 M2 M3}
     gap   left
     group stack -8.0
@@ -70,23 +78,27 @@ set floorplan {
     part  trk2  sw    {a vo b p2 en trk2} {M4 M3}
     part  clra  sw    {a cds b clrmid en clr} {M4 M3}
     cell  clrb  sw    {a clrmid b vref en clr}
-}
+    cell  ref1  sw    {a r1 b vref en ref1}
+}]
 
 # Tracks of the routing channel between the NMOS and PMOS rows, from the
-# bottom. Local nets share a track with other copies of their cell.
+# bottom. Local nets share a track with other copies of their cell. x takes
+# the top track, next to the PMOS row, and its only neighbour below it is a
+# photodiode line, which is held at vref or joined to x.
 set tracks {
-    {sel en rst test s1}
+    {sel1 en rst test s1}
     {selb enb rstb n1 vdd_link}
-    {vo}
-    {s2 trk1.enb}
+    {vo sel2}
+    {s2 trk1.enb sel3}
     {vref}
     {clrmid n2}
-    {vbn2 vtest xfer.enb}
-    {vbp2 trk2.enb}
+    {vbn2 vtest xfer.enb sel4}
+    {vbp2 trk2.enb pd1}
     {vbp1 drive clra.enb}
-    {pd s3 xfer}
-    {trk2}
-    {x clr}
+    {pd2 s3 xfer}
+    {trk2 pd3}
+    {clr pd4}
+    {x r1}
 }
 
 # GRID
@@ -101,6 +113,7 @@ set island_y [dict create p1 17.35 p2 18.05 cds 18.75]
 set cap_y 20.1                       ;# bottom edge of the bottom plates, 1.34 um over the island's metal3
 set column 0.6                       ;# stub pitch
 set plate_gap 1.2
+set feedback_gap 2.0                 ;# room for the grounded wall between Cfb and Ct
 set c2_gap 4.5                       ;# keeps C2's plate and strap clear of C1 and its straps
 
 # DRAWING PRIMITIVES
@@ -265,10 +278,15 @@ proc transistor {inst type w l left gate right formals x {upper 0}} {
 # CAPACITORS
 # Magic's cap_mim_m3_1 places the capacitor square centred 0.73 um left of
 # the cell origin, with the bottom plate's via3 strap on its right.
+# Cfb and Ct take one column of top-plate contacts (ccov 1). The extraction
+# counts the edge of the metal4 over the top plate as coupling to the bottom
+# plate, 0.55 fF with the full contact array against 0.31 fF with one column,
+# and on Cfb that adds straight to the gain capacitor.
 proc capacitor {inst x side} {
     global cap_y
     set y [expr {$cap_y + $side / 2.0 + 0.2}]
-    place $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $side l $side
+    set contacts [expr {$inst in {Cfb Ct} ? 1 : 100}]
+    place $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $side l $side ccov $contacts
 }
 
 # Drop from a plate to its rise column: a metal4 strip from the top plate,
@@ -276,7 +294,7 @@ proc capacitor {inst x side} {
 # 1.34 um clear of every MIM, the spacing to unrelated metal3.
 proc drop {plate x y} {
     global cap_y
-    set half [expr {$plate eq "top" ? 0.3 : 0.2}]
+    set half [dict get {top 0.3 unit 0.165 bottom 0.2} $plate]
     rect m4 [expr {$x - $half}] [expr {$y - 0.25}] [expr {$x + $half}] [expr {$cap_y + 0.9}]
     square m3 $x $y 0.25
     square m4 $x $y 0.25
@@ -366,7 +384,7 @@ while {[llength $tokens] > 0} {
         set tokens [lrange $tokens 3 end]
         if {$name eq "feedback"} {
             set names {Cfb Ct}
-            set gaps [list $plate_gap 0]
+            set gaps [list $feedback_gap 0]
         } else {
             set names {Dl C1a C2 C1b Dr}
             set gaps [list $plate_gap $c2_gap $c2_gap $plate_gap 0]
@@ -379,8 +397,12 @@ while {[llength $tokens] > 0} {
             set x [dict get $origins $cap]
             lassign $capacitor($cap) top bottom
             if {$name eq "feedback"} {
-                lappend rises [list top $top [expr {$x - 0.73}] $drop_y]
+                lappend rises [list unit $top [expr {$x - 0.73}] $drop_y]
+                lappend rises [list wall 0 [expr {$x + 0.49}] $drop_y]
                 lappend rises [list bottom $bottom [expr {$x + $side / 2.0 + 0.67}] $drop_y]
+                if {$cap eq "Cfb"} {
+                    lappend rises [list wall 1 [expr {$x + $side / 2.0 + 0.93 + $feedback_gap / 2.0}] $drop_y]
+                }
             } else {
                 lappend rises [list bottom $bottom [expr {$x + $side / 2.0 + 0.67}] $vdd_y]
             }
@@ -399,8 +421,29 @@ foreach {group names} {feedback {Cfb Ct} stack {Dl C1a C2 C1b Dr}} {
         capacitor $name [dict get $origins $name] $side
     }
 }
+# FEEDBACK WALLS
+# Grounded walls stand between the x drop of each feedback capacitor and the
+# drop of its far plate, and between Cfb and Ct, from just over the x track
+# to the plates. Their metal3 stays 1.34 um clear of the MIMs.
+proc wall {x full} {
+    global drop_y vdd_y cap_y capacitor
+    set side [lindex $capacitor(Cfb) 2]
+    set top [expr {$full ? $cap_y + $side + 0.7 : $cap_y - 0.2}]
+    set top3 [expr {$cap_y - 1.34}]
+    rect m4 [expr {$x - 0.2}] [expr {$drop_y - 0.25}] [expr {$x + 0.2}] $top
+    rect m3 [expr {$x - 0.25}] [expr {$drop_y - 0.25}] [expr {$x + 0.25}] $top3
+    square via3 $x $drop_y 0.16
+    via2 $x $drop_y
+    vwire m2 $x [expr {[track_y x] + 0.5}] $drop_y
+    via1 $x $vdd_y
+}
+
 foreach rise $rises {
     lassign $rise plate net x y
+    if {$plate eq "wall"} {
+        wall $x $net
+        continue
+    }
     drop $plate $x $y
     set ty [track_y $net]
     vwire m2 $x $ty $y
@@ -453,6 +496,12 @@ dict for {net xs} $pins {
     }
     dict lappend used $index [list $net $x1 $x2]
     hwire m3 [track_y $net] $x1 $x2 0.15
+
+    # Neighbouring pads of one net are filled across, to leave no notch.
+    set sorted [lsort -real $xs]
+    foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
+        if {$b - $a < 1.0} { hwire m3 [track_y $net] [expr {$a - 0.19}] [expr {$b + 0.19}] 0.19 }
+    }
 }
 
 # SUPPLY RAILS AND SUBSTRATE TIES
@@ -548,7 +597,7 @@ foreach name {Dl Dr} {
 # PORTS
 # Each port is labelled on its own track, rail or plate in the top cell.
 set order {pd1 pd2 pd3 pd4 vref vtest cds shield vbp1 vbp2 vbn2 rst sel1 sel2 sel3 sel4
-    trk1 trk2 clr xfer test vdd vss}
+    ref1 trk1 trk2 clr xfer test vdd vss}
 foreach port $order {
     if {$port eq "vdd" || $port eq "vss"} {
         set y [set ${port}_y]
@@ -568,7 +617,7 @@ foreach port $order {
 
 # Inner nets that the benches probe are labelled too, so that their names
 # survive a layout that no longer matches the schematic.
-foreach net {x vo} {
+foreach net {x vo drive r1} {
     set x [tcl::mathfunc::min {*}[dict get $pins $net]]
     set y [track_y $net]
     box values [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.5}] [expr {$y + 0.15}]
