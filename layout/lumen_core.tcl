@@ -48,9 +48,14 @@ set capacitor(dummy) {shield shield 4.85}         ;# C1's plate, both plates on 
 # given offset from the cursor, and the plates' rises get free columns in
 # the rows below.
 # The select cells' devices on x stand together next to the feedback pair,
-# the reset switch and the input device, so that x stays short.
+# the reset switch and the input device, so that x stays short. A link
+# column joins x's channel track to x.over, the stretch of x that runs
+# over the channel, beside the PMOS row, to Cfb, Ct, the reset switch and
+# the input gate, so that the downward stubs of vo never cross x there.
 # Island transistors stand under the stack's row. A gap leaves a free
-# column for the vdd link around the island.
+# column for the vdd link around the island. A name ending in /f swaps the
+# device's drain and source, so that clra's PMOS has its gate line beside
+# clrmid rather than cds.
 set sel_rest {M6 M5 M3 M8 M9}
 set floorplan [subst {
     part  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2} {M4 M5 M6 M7}
@@ -63,14 +68,15 @@ set floorplan [subst {
     island sel3 sel   {pd pd3 x x vref vref sel sel3} {M1 M7}
     island sel2 sel   {pd pd2 x x vref vref sel sel2} {M1 M7}
     island sel1 sel   {pd pd1 x x vref vref sel sel1} {M1 M7}
+    link  x x.over
     group feedback 0.0
-    island rst  rstsw {x x vo vo rst rst} {M5 M4 M2 M1 M3}
-    part  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2} {M1 M2 M3}
+    island rst  rstsw {x x.over vo vo rst rst} {M5 M4 M2 M1 M3}
+    part  amp   amp   {x x.over vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2} {M1 M2 M3}
     gap   left
     group stack -8.0
     island trk1 sw    {a vo b p1 en trk1} {M2 M1}
     island xfer sw    {a p1 b p2 en xfer} {M1 M2}
-    island clra sw    {a cds b clrmid en clr} {M1 M2}
+    island clra sw    {a cds b clrmid en clr} {M1 M2/f}
     island trk2 sw    {a vo b p2 en trk2} {M2 M1}
     gap   right
     part  trk1  sw    {a vo b p1 en trk1} {M4 M3}
@@ -100,6 +106,7 @@ set tracks {
     {clr pd4}
     {x r1}
 }
+set over_tracks {x.over}             ;# between the PMOS row and the vdd rail
 
 # GRID
 set track_y0 2.8                     ;# first track
@@ -177,7 +184,11 @@ foreach names $tracks {
 # is wired to.
 set track_index [dict create]
 proc track_y {net {formal ""}} {
-    global track_of track_index track_y0 track_pitch
+    global track_of track_index track_y0 track_pitch over_tracks vdd_y
+    if {$net in $over_tracks} {
+        dict set track_index $net $net
+        return [expr {$vdd_y - 1.3}]
+    }
     if {![dict exists $track_index $net]} {
         set base [lindex [split $net .] end]
         if {[dict exists $track_of $net]} {
@@ -357,9 +368,12 @@ while {[llength $tokens] > 0} {
             set tokens [lrange $tokens 5 end]
         }
         foreach name $names {
+            set flip [string match */f $name]
+            set name [string map {/f ""} $name]
             foreach {candidate type w l left gate right} $device($template) {
                 if {$candidate eq $name} break
             }
+            if {$flip} { lassign [list $right $left] left right }
             set nets {}
             foreach net [list $left $gate $right] {
                 if {[dict exists $netmap $net]} {
@@ -375,6 +389,17 @@ while {[llength $tokens] > 0} {
                 [expr {$kind eq "island"}]]
         }
         if {$kind eq "island"} { set island_right $cursor }
+    } elseif {$kind eq "link"} {
+        lassign [lrange $tokens 1 2] low high
+        set tokens [lrange $tokens 3 end]
+        set cursor [clear_of_rises $cursor 0]
+        set x [expr {$cursor + 0.3}]
+        vwire m2 $x [track_y $low] [track_y $high]
+        via2 $x [track_y $low]
+        via2 $x [track_y $high]
+        add_pin $low $x
+        add_pin $high $x
+        set cursor [expr {$cursor + 1.0}]
     } elseif {$kind eq "gap"} {
         set link_x([lindex $tokens 1]) [expr {$cursor + 0.3}]
         set tokens [lrange $tokens 2 end]
@@ -397,7 +422,7 @@ while {[llength $tokens] > 0} {
             set x [dict get $origins $cap]
             lassign $capacitor($cap) top bottom
             if {$name eq "feedback"} {
-                lappend rises [list unit $top [expr {$x - 0.73}] $drop_y]
+                lappend rises [list unit x.over [expr {$x - 0.73}] $drop_y]
                 lappend rises [list wall 0 [expr {$x + 0.49}] $drop_y]
                 lappend rises [list bottom $bottom [expr {$x + $side / 2.0 + 0.67}] $drop_y]
                 if {$cap eq "Cfb"} {
@@ -423,7 +448,7 @@ foreach {group names} {feedback {Cfb Ct} stack {Dl C1a C2 C1b Dr}} {
 }
 # FEEDBACK WALLS
 # Grounded walls stand between the x drop of each feedback capacitor and the
-# drop of its far plate, and between Cfb and Ct, from just over the x track
+# drop of its far plate, and between Cfb and Ct, from just over x.over
 # to the plates. Their metal3 stays 1.34 um clear of the MIMs.
 proc wall {x full} {
     global drop_y vdd_y cap_y capacitor
@@ -434,7 +459,7 @@ proc wall {x full} {
     rect m3 [expr {$x - 0.25}] [expr {$drop_y - 0.25}] [expr {$x + 0.25}] $top3
     square via3 $x $drop_y 0.16
     via2 $x $drop_y
-    vwire m2 $x [expr {[track_y x] + 0.5}] $drop_y
+    vwire m2 $x [expr {[track_y x.over] + 0.5}] $drop_y
     via1 $x $vdd_y
 }
 
@@ -556,7 +581,7 @@ foreach name {Dl C2 Dr} {
     set half [expr {$side / 2.0 + 0.93}]
     rect m1 [expr {$x - $half}] $cap_y [expr {$x + $half}] [expr {$cap_y + $side + 0.4}]
 }
-set lower_low [expr {$prow_y + 1.0}]
+set lower_low [expr {$prow_y + 0.95}]
 rect m1 [expr {$break_left + 0.3}] $lower_low [expr {$break_right - 0.3}] $plane_low
 
 # C-shaped shield ring around C2, on metal3 and metal4, open at the bottom
