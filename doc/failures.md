@@ -56,7 +56,13 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **The unit ratio stayed at 0.965 because the loop had not settled at t2.** The step falls 20 us before t2, and 43 fF of wiring on vo and 28 fF on x, which cuts beta by about a fifth, stretched the loop's time constant to about 6 us by estimate. The amplifier's load chain moved to the left end and the switch inverters beyond the island, so vo no longer runs past the chain, and vref left the track beside vo. vo came down to 24 fF, and the test step was 3.92% at tt, 3.90% at slow and 4.62% at fast.
 - **p2 and cds still ran past their neighbours' pins in the island.** Shifting the stack row 8 um over the island and placing clra under C2's top plate, with trk2 under its strap, brought p2 to 1.21 fF and cds to 0.65 fF. The test step is now 3.46% at tt, 3.51% at slow and 4.10% at fast (stack gain 0.959, 0.961 and 0.957).
 - **The reset switch's wiring upset its charge balance.** Two stubs of rstb beside the x gate of the compensator gave 0.83 fF from x to rstb against 0.62 fF to rst, and vo started 34 mV lower than on the schematic. The compensator's shorted terminals now join on metal2 under one stub (0.65 fF).
-
+- **Two pads of one net on neighbouring columns left a metal3 notch.** The select cell's leakage PMOS have gate and source on vref, so two via2 pads sat 0.6 um apart on the vref track and Magic found 60 met3.2 errors. Pads of one net closer than 1 um are now filled across.
+- **A metal3 wall between Cfb and Ct broke capm.11.** Metal3 of another net must stay 1.34 um from a MIM, so the wall between the two units is metal4 alone at plate height, and metal3 only below the 1.34 um line.
+- **A wider shield plane under the island broke met1.3b.** Lowering the lower plane to 0.8 um over the PMOS row left 0.25 um to the unused gate contacts, and metal1 wider than 3 um needs 0.28 um. It now starts 0.95 um over the row.
+- **x still coupled to vo by 1.92 fF on the revised schematic.** Cut pieces of x and vo showed where. Each feedback unit's own cell gave 0.55 fF, because the extraction counts the edge of the metal4 over the top plate as coupling to the bottom plate, and Ct's x plate faced Cfb's vo strap (0.34 fF). The drops and rises gave 0.4 fF, and the reset switch 0.54 fF, of which 0.15 fF is inside its two devices. Cfb and Ct now take one column of top-plate contacts (0.31 fF each), grounded walls stand between the feedback drops and between the units, the select cells' devices on x stand together beside the feedback pair, and x reaches the units, the reset switch and the input gate over the channel, beside the PMOS row, so that no downward vo stub crosses it. x to vo is now 0.87 fF, x to drive 0.95 fF and x carries 17.1 fF of wiring.
+- **The test step now misses at fast (5.73%).** The last core passed because x coupled to drive 0.3 fF more than to vo, which lifted the unit ratio over 1 and hid the stack loss. With the two couplings nearly equal the unit ratio is 0.998 at tt and 0.992 at fast, and the stack gain of 0.955 to 0.963 alone costs about 4%. The test step is 4.62% at tt, 4.44% at slow and 5.73% at fast. The stack's loss sits mostly in the switch junctions on p2 and cds. cds carries 0.64 fF of wiring apart from C2, p1 and the shield, against 0.5 fF, most of it the clra devices and their stubs to the substrate, the n-well and clrmid.
+- **The frame gain misses by far on the extracted core.** At tt, 1 ms and 5.8 pA the gain error is 11.8%. The vo step is 7% under the ideal one, because Cfb's model value is about 9.9 fF and 0.87 fF of coupling adds to it, and the stack and the follower take another 5%. The same frame with 1.92 fF from x to vo was 17.0% off, and with 1.01 fF 13.1%.
+- **Taking x over the channel upset the reset switch's charge balance.** x no longer passes the rst and rstb stubs in the channel, so its coupling fell to 0.16 fF to rst against 0.39 fF to rstb, where it was 0.61 and 0.57 fF. vo starts 38 mV lower after reset (0.405 V at t1), and the frame's settling figure went from 0.060% to 0.232% at tt. The two couplings need to be matched again, for example by a short rst stub beside x over the channel.
 ## Attempts on rows still open
 
 frame_settle_long at tt, 1 ms and 5.8 pA (limit 0.1% of 0.6 V):
