@@ -63,6 +63,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **The test step now misses at fast (5.73%).** The last core passed because x coupled to drive 0.3 fF more than to vo, which lifted the unit ratio over 1 and hid the stack loss. With the two couplings nearly equal the unit ratio is 0.998 at tt and 0.992 at fast, and the stack gain of 0.955 to 0.963 alone costs about 4%. The test step is 4.62% at tt, 4.44% at slow and 5.73% at fast. The stack's loss sits mostly in the switch junctions on p2 and cds. cds carries 0.64 fF of wiring apart from C2, p1 and the shield, against 0.5 fF, most of it the clra devices and their stubs to the substrate, the n-well and clrmid.
 - **The frame gain misses by far on the extracted core.** At tt, 1 ms and 5.8 pA the gain error is 11.8%. The vo step is 7% under the ideal one, because Cfb's model value is about 9.9 fF and 0.87 fF of coupling adds to it, and the stack and the follower take another 5%. The same frame with 1.92 fF from x to vo was 17.0% off, and with 1.01 fF 13.1%.
 - **Taking x over the channel upset the reset switch's charge balance.** x no longer passes the rst and rstb stubs in the channel, so its coupling fell to 0.16 fF to rst against 0.39 fF to rstb, where it was 0.61 and 0.57 fF. vo starts 38 mV lower after reset (0.405 V at t1), and the frame's settling figure went from 0.060% to 0.232% at tt. The two couplings need to be matched again, for example by a short rst stub beside x over the channel.
+
 ## Attempts on rows still open
 
 frame_settle_long at tt, 1 ms and 5.8 pA (limit 0.1% of 0.6 V):
