@@ -30,8 +30,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **The slow corner's operating point was NaN on every node.** The kit's combined models give negative Pclm for pfet_01v8 and nfet_01v8 at 0.42/20 at ss (and 7/8 at ff). Those widths were moved to 0.5 um and 5/8.
 - **The open-loop gain stuck near 78 dB.** A low-Vt NMOS cascode and a load stack left in triode limited the output resistance. The cascode is standard-Vt at L = 20 um and the stack has about 0.25 V.
 - **A cascode-bias copy carried twice its current.** After its diode was stacked, single copies no longer matched it. Every copy now mirrors the same diode.
-- **The gain collapsed below the top of the frame's range at fast.** The load stack, four pfet 0.5/20 on vbp1 in strong inversion, needed about 0.21 V to saturate and its weak-inversion cascode about 0.2 V more, so 80 dB ended at 1.46 V, and at vg + 1.2 V (1.55 V) the gain was 69.0 dB. Moving the cascode's gate alone gained nothing, because the stack went into triode first. The stack's gate could not simply take a wider stack either, because vbp1 also sets the buffer's current source. The load is now four pfet 2/10 in moderate inversion on vbp2, which the bias makes from a reference stack of the same devices through the existing filter, and the cascode (4/4) sits on vbp1, a diode of 0.5/160 at half the reference current, whose Vsg leaves the stack 0.19 to 0.24 V. The gain at vg + 1.2 V at fast is 81.9 dB, and the input device and vg are unchanged. The NMOS side (3/2 input, 0.84/20 cascode) limits the gain to about 86 dB at mid-range.
-- **The wider load brought the reference's noise to vo.** With the load in moderate inversion, the same voltage noise on its gate line gives about twice the current noise, and the mirror's share of the output noise at fast rose from 4.6% to 17% (1.86 mV in all). The filter's triode resistor (M8) had only about 0.7 GOhm, so the corner sat near 350 Hz, inside the band that CDS passes. A wider gr diode (16/1) and a longer split device (0.5/12) raise it to about 2.5 GOhm and bring the corner near 50 Hz, and the share back to 4.7% (1.73 mV). The slower filter stretched the start-up to 25.7 ms at slow, so a low-Vt diode from vbp2 to ibias, idle at zero Vds, now pulls vbp2 down at power-up, and the start-up is at most 14.4 ms.
+- **The gain collapsed below the top of the frame's range at fast.** The load stack, four pfet 0.5/20 on vbp1 in strong inversion, needed about 0.21 V to saturate and its weak-inversion cascode about 0.2 V more, so 80 dB ended at 1.46 V, and at vg + 1.2 V (1.55 V) the gain was 69.0 dB. Moving the cascode's gate alone gained nothing, because the stack went into triode first. The stack's gate could not simply take a wider stack either, because vbp1 also sets the buffer's current source. The load is now four pfet 2/10 in moderate inversion on vbp2, which the bias makes in a branch of its own, a copy of the load at half current behind its own filter. The cascode (4/4) sits on vbp1, whose Vsg leaves the stack 0.18 to 0.22 V. The gain at vg + 1.2 V at fast is 81.1 dB, and the input device and vg are unchanged. The NMOS side (3/2 input, 0.84/20 cascode) limits the gain to about 86 dB at mid-range.
+- **The wider load brought its gate line's noise to vo.** With the load in moderate inversion, the same voltage noise on its gate line gives about twice the current noise. With the first cut's filter on that line (a triode nfet 0.5/20 of about 0.7 GOhm against three 5/8 MOS capacitors, a corner near 350 Hz, inside the band that CDS passes), the gate line's share of the output noise at fast rose from 4.6% to 17% (1.86 mV in all). The load-gate branch now has a wider diode (16/1) and a smaller split for its filter resistor, about 2.5 GOhm and a corner near 50 Hz, and the output noise at fast is 1.74 mV. The slower filter stretched the start-up to 25 ms, so a low-Vt diode from vbp2 to lg, idle at zero Vds, pulls vbp2 down at power-up, and the start-up is at most 15.4 ms.
+- **A load-gate line taken from a mirror moved the dark spread to 6 mV.** The first attempt kept one reference, made vbp2 its filtered gate, and made vbp1 a 0.5/160 diode fed by an nfet 8/0.5 mirror of the feed branch. vbp1 then carried that mirror's mismatch into the buffer's current source, and the dark spread over 30 samples at tt rose from 2.35 to 5.99 mV (3.29 mV with 32/2 mirror devices, 3.20 mV with 64/4). vbp1 is again the first cut's filtered reference gate, and the new branch for vbp2 takes the mirror's mismatch into the amplifier's current, where it costs nothing.
 
 ## Sequencer
 
