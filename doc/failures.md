@@ -44,7 +44,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **The noise bench had no operating point.** With gmin at 1e-15 S the DC solution of the switch network does not converge, and a 1e14 Ohm DC path lost to junction leakage. An inductor now closes the amplifier loop at DC and the bench keeps ngspice's default gmin.
 - **The reset switch and a select cell read the same leakage at slow and tt.** Both read about 12.5 fA at slow and 25.5 fA at tt, where junction leakage would grow several times. In both cells a pfet 0.42/0.5 with its gate at vdd faced x, and its GIDL, which barely moves with temperature in the kit's models, set both figures. The two pfets saw the same gate-to-drain voltage, so the figures were equal. Junction leakage of a minimum diffusion is under 1 fA at 27 C, and the kit's models carry no gate tunnelling. gmin at 1e-15 S added about 1 fA. The switch bench now runs at 1e-18 S and states the mechanism.
 - **The dark frame at the default gmin drifts by hundreds of millivolts.** The dark bench was run once at fast with gmin at 1e-12 S and at 1e-15 S (`signoff sim signoff/lumen.toml dark --corner fast`, the deck's option changed for the first run only). At 1e-12 S signal_mv is 270.7 mV, dark_1ms_mv -295.9 mV and vo at t2 reaches 0.02 V in one frame. At 1e-15 S signal_mv is 33.5 mV and dark_1ms_mv 42.4 mV. Every bench that holds charge on x, p1, p2 or cds keeps gmin at 1e-15 S or lower.
-- **The frame at ff, 1.7 V and 70 C integrated 4% slow and drifted.** The frame bench's operating point there puts vo at the top rail before the first reset, with the load stack and its cascode in triode. When the reset pulls vo down, the stack's gate charge kicks vbp2, which recovers through its filter over milliseconds, and the amplifier's offset drifts with it, times the noise gain. The slope of vo rose from 0.654 to 0.682 V/ms during the 1 ms frame at 5.8 pA, and doubling phase 3 moved the result by 0.61% (0.99% in the first cut, 0.674 to 0.724 V/ms). Started with vo at 0.4 V (a copy of the same run with an initial condition), the slope is 0.742 V/ms throughout, as at 1.9 V, and the doubling moves the result by 0.14%, the same as at fast. The first frame after power-up must be discarded, or the bench must start from a settled frame.
+- **The frame at ff, 1.7 V and 70 C integrated 4% slow and drifted.** The frame bench's operating point there puts vo at the top rail before the first reset, with the load stack and its cascode in triode. When the reset pulls vo down, the stack's gate charge kicks vbp2, which recovers through its filter over milliseconds, and the amplifier's offset drifts with it, times the noise gain. The slope of vo rose from 0.645 to 0.678 V/ms during the 1 ms frame at 5.8 pA, and doubling phase 3 moved the result by 0.70% (0.99% in the first cut, 0.674 to 0.724 V/ms). Started with vo at 0.4 V (a copy of the same run with an initial condition), the slope is 0.742 V/ms throughout, as at 1.9 V, and the doubling moves the result by 0.16%, as at fast (0.16%). The first frame after power-up must be discarded, or the bench must start from a settled frame.
 - **ngspice gave the photodiode junction the shot noise of its gmin current.** At the default gmin that is a hundred times the dark current. The noise bench uses a linear junction capacitor computed from the same parameters.
 
 ## Attempts on rows still open
