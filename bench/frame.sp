@@ -48,6 +48,7 @@ repeat 2
     echo "vo_t1_v = $&vo_t1"
     echo "vo_t2_v = $&vo_t2"
     echo "vo_peak_v = $&vo_peak"
+    echo "vo_read_kick_v = $&vo_read_kick"
     echo "vo_top_v = $&vtop"
     echo "ideal_step_v = $&ideal"
     echo "cds_step_v = $&cds_step"

@@ -1,11 +1,12 @@
 * Control lines that read one frame of the last transient. They leave t1,
-* t2, vo_t1, vo_t2, vo_peak, out_ref, out_result, cds_ref, cds_result,
-* step (out_ref - out_result) and cds_step. The samples are taken by the
-* switches on the fixed plates, ref1 opening at t1 and clr opening at t2,
-* because the charge on C1 and C2 is fixed from then on. out_ref is read while
-* clr still holds cds at vref with the buffer on, out_result at the end of
-* the read. Between clr opening and the transfer p2 and cds both float, and
-* the follower's gate capacitance makes them drift, so out is not read there.
+* t2, vo_t1, vo_t2, vo_peak, vo_read_kick, out_ref, out_result, cds_ref,
+* cds_result, step (out_ref - out_result) and cds_step. The samples are
+* taken by the switches on the fixed plates, ref1 opening at t1 and clr
+* opening at t2, because the charge on C1 and C2 is fixed from then on.
+* out_ref is read while clr still holds cds at vref with the buffer on,
+* out_result at the end of the read. Between clr opening and the transfer p2
+* and cds both float, and the follower's gate capacitance makes them drift,
+* so out is not read there.
 
 let half = 0.5 * v(vdd)[0]
 let rst_fall = -1
@@ -37,9 +38,11 @@ meas tran xfer_rise when v(xfer)=$&half rise=1 td=$after_sample
 set after_transfer = "$&xfer_rise"
 meas tran xfer_fall when v(xfer)=$&half fall=1 td=$after_transfer
 meas tran clr_rise when v(clr)=$&half rise=1 td=$after_transfer
+let rd_rise = -1
+meas tran rd_rise when v(rd)=$&half rise=1 td=$after_reset
 
 * A missed edge keeps -1, and the run must fail rather than read a wrong time.
-compose edges values rst_fall t1 trk1_fall clr_fall trk2_fall xfer_rise clr_rise xfer_fall
+compose edges values rst_fall t1 trk1_fall clr_fall trk2_fall xfer_rise clr_rise xfer_fall rd_rise
 let missing = length(edges) * mean(edges lt 0)
 if missing > 0
   echo "frame_events_missing = $&missing"
@@ -50,7 +53,18 @@ let at_ref = clr_fall - 0.1e-6
 let at_result = clr_rise - 0.2e-6
 meas tran vo_t1 find v(xdut.xcore.vo) at=$&t1
 meas tran vo_t2 find v(xdut.xcore.vo) at=$&t2
-meas tran vo_peak max v(xdut.xcore.vo) from=$&rst_fall to=$&t2
+* Switching the buffer on kicks vo for some nanoseconds through C2 (the
+* follower's source steps onto the 1 pF load while clr holds cds), so the
+* range check takes the peak of the ramp before rd rises and vo at t2, and
+* the kick is printed apart.
+let before_read = rd_rise - 0.1e-6
+meas tran vo_ramp_peak max v(xdut.xcore.vo) from=$&rst_fall to=$&before_read
+meas tran vo_read_peak max v(xdut.xcore.vo) from=$&rd_rise to=$&t2
+let vo_peak = vo_ramp_peak
+if vo_t2 > vo_peak
+  let vo_peak = vo_t2
+end
+let vo_read_kick = vo_read_peak - vo_t2
 meas tran out_ref find v(out) at=$&at_ref
 meas tran out_result find v(out) at=$&at_result
 meas tran cds_ref find v(xdut.cds) at=$&at_ref
