@@ -42,8 +42,13 @@ repeat 2
     set vo_t1_normal = "$&vo_t1"
     set vo_t2_normal = "$&vo_t2"
     let tint_us = (t2 - t1) * 1e6
-    let gain_error = 100 * abs(step / ideal - 1)
-    let cds_gain_error = 100 * abs(cds_step / ideal - 1)
+    * A dark frame has no gain to check.
+    let gain_error = 0
+    let cds_gain_error = 0
+    if ideal > 0
+      let gain_error = 100 * abs(step / ideal - 1)
+      let cds_gain_error = 100 * abs(cds_step / ideal - 1)
+    end
     echo "tint_us = $&tint_us"
     echo "vo_t1_v = $&vo_t1"
     echo "vo_t2_v = $&vo_t2"
