@@ -19,6 +19,9 @@ rdccds xdut.cds vref 1e12 noisy=0
 rdcr1 xdut.xcore.r1 vref 1e12 noisy=0
 rdcshield xdut.shield vref 1e12 noisy=0
 rdcshold xdut.xbuf.shold vref 1e12 noisy=0
+rdcfd xdut.xbuf.fd 0 1e9 noisy=0
+rdcsrc xdut.xbuf.src vref 1e12 noisy=0
+rdcout out vref 1e12 noisy=0
 rdcbg xdut.xbuf.bg xdut.vbp1 1e11 noisy=0
 
 * The noise bench holds no charge over time, and its levels come from the
