@@ -10,7 +10,7 @@ C {devices/iopin.sym} -300 -90 0 0 {name=p3 lab=drive}
 C {devices/iopin.sym} -300 -60 0 0 {name=p4 lab=p1}
 C {devices/iopin.sym} -300 -30 0 0 {name=p5 lab=p2}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=cds}
-C {devices/iopin.sym} -300 30 0 0 {name=p7 lab=vref}
+C {devices/iopin.sym} -300 30 0 0 {name=p7 lab=r1}
 C {devices/iopin.sym} -300 60 0 0 {name=p8 lab=shield}
 T {Terminal c0 is the top plate (capm, met4 side) and c1 the met3 bottom plate,
 as the extraction rules of the PDK's Magic technology file order them. No bottom
@@ -27,11 +27,11 @@ T {same unit as Cfb} 190 40 0 0 0.2 0.2 {}
 T {SAMPLING CAPACITORS} -40 120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=C1a model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 210 0 1 {name=l5 lab=p1}
-C {devices/lab_pin.sym} 0 270 0 1 {name=l6 lab=vref}
+C {devices/lab_pin.sym} 0 270 0 1 {name=l6 lab=r1}
 T {large plate of C1} 30 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 240 0 0 {name=C1b model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 160 210 0 1 {name=l7 lab=p1}
-C {devices/lab_pin.sym} 160 270 0 1 {name=l8 lab=vref}
+C {devices/lab_pin.sym} 160 270 0 1 {name=l8 lab=r1}
 T {large plate of C1} 190 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 240 0 0 {name=C2 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l9 lab=cds}
