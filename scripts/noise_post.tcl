@@ -31,16 +31,13 @@ set t2_power [measure::plain_power $f2 [measure::column $t2 total]]
 # CORRELATED DOUBLE SAMPLING
 set amp_power [expr {0.5 * ([measure::cds_power $f1 [measure::column $t1 total] $tint] + [measure::cds_power $f2 [measure::column $t2 total] $tint])}]
 set shot_power [measure::cds_power $f2 [measure::column $t2 shot] $tint]
-set load_power [measure::cds_power $f2 [measure::column $t2 load] $tint]
-set mirror_power [measure::cds_power $f2 [measure::column $t2 mirror] $tint]
-set input_power [measure::cds_power $f2 [measure::column $t2 input] $tint]
 
 # The bench's DC path must sit far below 1/tint: weakening it ten times may
 # not move the figure.
 set t2_cds [measure::cds_power $f2 [measure::column $t2 total] $tint]
 set dc10_cds [measure::cds_power $fd [measure::column $t2_dc10 total] $tint]
 
-# The shares are of the CDS-weighted t2 spectrum, whose parts are itemised.
+# The shot share is of the CDS-weighted t2 spectrum.
 
 # SINGLE SAMPLES
 set clr_power [measure::plain_power $fc [measure::column $clr total]]
@@ -55,8 +52,5 @@ puts [format "amp_cds_mv = %.4f" [expr {1e3 * sqrt($amp_power)}]]
 puts [format "shot_mv = %.4f" [expr {1e3 * sqrt($shot_power)}]]
 puts [format "clr_mv = %.4f" [expr {1e3 * sqrt($clr_power)}]]
 puts [format "buf_mv = %.4f" [expr {1e3 * sqrt($buf_power)}]]
-puts [format "input_share_pct = %.2f" [expr {100.0 * $input_power / $t2_cds}]]
-puts [format "load_share_pct = %.2f" [expr {100.0 * $load_power / $t2_cds}]]
-puts [format "mirror_share_pct = %.2f" [expr {100.0 * $mirror_power / $t2_cds}]]
 puts [format "dcpath_change_pct = %.3f" [expr {100.0 * abs(sqrt($dc10_cds / $t2_cds) - 1.0)}]]
 puts [format "shot_share_pct = %.2f" [expr {100.0 * $shot_power / $t2_cds}]]

@@ -115,9 +115,9 @@ check "inl post, missing file fails" {$code != 0}
 # White spectra of 1 uV/rtHz from 1 Hz to 1 MHz: each plain integral is
 # 1e-12 * (1e6 - 1), and the CDS weight doubles it.
 set rows {}
-foreach f [log_grid 1.0 1e6 20] { lappend rows "$f 1e-6 1e-6 0 0 0" }
-write_table [file join $run t1.dat] "frequency total input load mirror shot" $rows
-write_table [file join $run t2.dat] "frequency total input load mirror shot" $rows
+foreach f [log_grid 1.0 1e6 20] { lappend rows "$f 1e-6 0" }
+write_table [file join $run t1.dat] "frequency total shot" $rows
+write_table [file join $run t2.dat] "frequency total shot" $rows
 set single {}
 foreach f [log_grid 1.0 1e6 20] { lappend single "$f 1e-6" }
 write_table [file join $run t2_dc10.dat] "frequency total" $single
