@@ -11,7 +11,7 @@ vtestsrc vtest_src 0 0.8
 .option gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4
 
 .control
-save v(xdut.xcore.vo) v(xdut.cds) out trk1 trk2 clr rd xfer rst vdd
+save v(xdut.xcore.vo) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
 
 * The fixed offset of the switches is taken out with a 40 us frame, and the
 * difference is scaled to 1 ms.

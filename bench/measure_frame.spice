@@ -18,18 +18,17 @@ let trk2_fall = -1
 let xfer_rise = -1
 let xfer_fall = -1
 let clr_rise = -1
-meas tran rst_fall when v(rst)=$&half fall=1
+* A deck that reads a later frame sets frame_from to a time before its reset.
+let measure_from = 0
+if $?frame_from
+  let measure_from = $frame_from
+end
+meas tran rst_fall when v(rst)=$&half fall=1 td=$&measure_from
 set after_reset = "$&rst_fall"
 meas tran trk1_fall when v(trk1)=$&half fall=1 td=$after_reset
-* A deck that does not save ref1 takes t1 one clock before trk1 opens, as
-* the sequencer places it (checked by the seq bench).
-if $?ref1_saved
-  meas tran t1 when v(ref1)=$&half fall=1
-else
-  let t1 = trk1_fall - 1e-6
-end
-meas tran clr_fall when v(clr)=$&half fall=1
-meas tran trk2_fall when v(trk2)=$&half fall=1
+meas tran t1 when v(ref1)=$&half fall=1 td=$after_reset
+meas tran clr_fall when v(clr)=$&half fall=1 td=$after_reset
+meas tran trk2_fall when v(trk2)=$&half fall=1 td=$after_reset
 let t2 = clr_fall
 * xfer is high while the sequencer is held in reset, so its rise is taken
 * after t2.

@@ -13,7 +13,6 @@ vtestsrc vtest_src 0 0.8
 .option gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4
 
 .control
-set ref1_saved
 save v(xdut.xcore.vo) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd vref
 tran 0.2u $&seq_frame_end 0 0.5u
 .include measure_frame.spice

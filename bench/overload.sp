@@ -17,16 +17,15 @@ vtestsrc vtest_src 0 0.8
 .param light_off={first_end - 2e-6}
 ilight pd1 0 pwl(0 {ibright} {light_off} {ibright} {light_off + 1e-6} 0)
 
-.csparam second_end={first_end + frame_period + 2e-6}
+.csparam second_end={first_end + frame_period + 8e-6}
+.csparam first_end_time={first_end}
 
 .option gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4
 
 .control
-save v(xdut.xcore.vo) out trk1 trk2 clr rd xfer rst vdd
+save v(xdut.xcore.vo) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
 
-* SECOND FRAME OF A RUN
-* Each edge of the second frame is its control's second transition. A
-* missed edge keeps -1 and ends the run.
+* SECOND FRAME OF EACH RUN
 set run = 0
 repeat 2
   if $run = 1
@@ -34,33 +33,15 @@ repeat 2
     reset
   end
   tran 0.2u $&second_end 0 0.5u
-  let half = 0.5 * v(vdd)[0]
-  let rst_fall = -1
-  let t2_first = -1
-  let clr_fall = -1
-  let xfer_fall = -1
-  meas tran rst_fall when v(rst)=$&half fall=2
-  meas tran t2_first when v(trk2)=$&half fall=1
-  meas tran clr_fall when v(clr)=$&half fall=2
-  meas tran xfer_fall when v(xfer)=$&half fall=2
-  compose edges values rst_fall t2_first clr_fall xfer_fall
-  let missing = length(edges) * mean(edges lt 0)
-  if missing > 0
-    echo "overload_events_missing = $&missing"
-    quit 1
-  end
-  let at_ref = clr_fall - 0.1e-6
-  let at_result = xfer_fall - 0.2e-6
-  meas tran vo_peak max v(xdut.xcore.vo) from=0 to=$&t2_first
-  meas tran out_ref find v(out) at=$&at_ref
-  meas tran out_result find v(out) at=$&at_result
-  let step = out_ref - out_result
+  meas tran vo_peak_first max v(xdut.xcore.vo) from=0 to=$&first_end_time
+  set frame_from = "$&first_end_time"
+  .include measure_frame.spice
   if $run = 0
     set step_dark = "$&step"
     echo "dark_after_dark_v = $&step"
   else
-    let vo_rail_gap = v(vdd)[0] - vo_peak
-    echo "vo_peak_bright_v = $&vo_peak"
+    let vo_rail_gap = v(vdd)[0] - vo_peak_first
+    echo "vo_peak_bright_v = $&vo_peak_first"
     echo "vo_rail_gap_v = $&vo_rail_gap"
     echo "dark_after_bright_v = $&step"
   end

@@ -17,7 +17,6 @@ vtestsrc vtest_src 0 pwl(0 0.8 {step_at} 0.8 {step_at+1u} {0.8-step_size})
 .option gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4
 
 .control
-set ref1_saved
 save v(xdut.xcore.vo) v(xdut.cds) out vtest ref1 trk1 trk2 clr rd xfer rst vdd test
 
 * FRAME WITHOUT THE STEP
