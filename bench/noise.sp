@@ -18,8 +18,8 @@ rdcp2 xdut.xcore.p2 vref 1e12 noisy=0
 rdccds xdut.cds vref 1e12 noisy=0
 rdcr1 xdut.xcore.r1 vref 1e12 noisy=0
 rdcshield xdut.shield vref 1e12 noisy=0
-rdcshold xdut.xbuf.shold vref 1e12 noisy=0
-rdcfd xdut.xbuf.fd 0 1e9 noisy=0
+rdcshold xdut.xbuf.shold vref 1e9 noisy=0
+rdcfd xdut.xbuf.fd 0 1e6 noisy=0
 rdcsrc xdut.xbuf.src vref 1e12 noisy=0
 rdcout out vref 1e12 noisy=0
 rdcbg xdut.xbuf.bg xdut.vbp1 1e11 noisy=0

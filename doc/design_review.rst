@@ -4,7 +4,10 @@ Design review of the channel
 The plan was reviewed before design work by reading it against the
 specification with the kit's model cards (R1 to R10), and a second
 reading of the plan gave the cases S1 to S3. Nothing was simulated in
-either. S4 is a change made while building the first cut. The table keeps
+either. S4 is a change made while building the first cut. T1 to T10 come
+from the review of the first cut, which read its netlists, decks and
+waveforms and ran its frame and test-mode benches at cases that the
+configuration did not hold. The table keeps
 the findings that held, each with the case that breaks the plan, its
 severity, what was changed and the bench that covers it. Severity is
 *blocks* (a row cannot be met as planned) or *margin* (the row is met with
@@ -139,3 +142,91 @@ covering benches are in the README's table of results.
        a MOS capacitor during the read, behind a series switch. The tap
        and its ports left lumen_bias.
      - buffer bench (buf_settle_us) at every corner; frame bench (out_ref_v)
+   * - T1
+     - The CDS result moved with the level at which both samples were
+       taken (2.2% of the result and 3.4 mV per volt of level), because
+       trk1 and trk2 left level-dependent channel charge on p1 and p2 and
+       the two injections did not match.
+     - blocks
+     - Each capacitor is sampled by the switch on its fixed plate. A new
+       switch ref1 ties C1's plates (r1) to vref and opens at t1, a clock
+       before trk1. clr opens at t2, a clock before trk2, with the buffer
+       switched on 8 us before t2. About 10 mV per volt is left at tt and
+       fast, against a budget of 0.5 mV per volt plus 0.15% of the result
+       per volt, so the budget is not met (signoff/pending).
+     - frame bench (level_shift_mv, level_mv_per_v, settle_pct) at every
+       corner, frame_settle_long
+   * - T2
+     - At 58 pA and 40 us phase 3 cannot both settle the ramp-start lag
+       and keep the doubled run under the top of the range while vo
+       carries C1 and C2.
+     - blocks
+     - None found at 10 nA. Phase 3 alone has a window only at slow (55 to
+       58 us), C2 connected at t1 leaves its acquisition step unsettled,
+       and half of C2 leaves no window at fast. The three attempts are in
+       doc/failures.md and frame_settle_short stays in signoff/pending.
+     - frame bench at 40 us, 5.8 and 58 pA, every corner
+   * - T3
+     - The amplifier ran out of range at the top (69 dB at vg + 1.2 V at
+       fast, and the gain collapsed near 1.1 V at ff, 1.7 V, 70 C).
+     - blocks
+     - The load is four pfet 2/10 in moderate inversion on vbp2 and the
+       cascode a 4/4 on vbp1, so the stack needs about 0.2 V. The input
+       device is unchanged. vbp2 comes from its own half-current branch
+       behind a filter.
+     - amp bench (gain_db, vo_top_v) at every corner, and the own row
+       amp_gain_low_supply at fast with vdd 1.7 V
+   * - T4
+     - The loop bench used plain capacitors for the photodiode, C1 and C2.
+     - margin
+     - The loop bench holds lumen_caps, the reset, sampling and clear
+       switches, five select cells and four bench photodiodes, with an
+       inductor as its DC path.
+     - loop bench (pm_deg, pm_reset_deg) at every corner
+   * - T5
+     - A wire load of lumen_caps went to node 0 instead of vss.
+     - margin
+     - The estimated wire loads of the drawn cells are gone, because the
+       extracted core now gives the real ones.
+     - netlist read; every row on the extracted core
+   * - T6
+     - The reset and select leakage figures hardly moved with temperature
+       and were equal.
+     - margin
+     - GIDL of a pfet 0.42/0.5 on x with its gate at vdd set both. It is
+       nearly flat with temperature in the kit's models. The select cell
+       is now NMOS only, with p+ drains on vref balancing its n+
+       junctions, and the switch bench runs at gmin 1e-18 S and states
+       the mechanism.
+     - switch bench (reset_leakage, select_leakage) at every corner
+   * - T7
+     - The dark frame under both gmin settings (R6) had not been run.
+     - margin
+     - Run once at fast: signal_mv 270.7 mV at 1e-12 S and 33.5 mV at
+       1e-15 S, recorded in doc/failures.md.
+     - dark bench at fast
+   * - T8
+     - The shield under C2 is larger than first estimated (3.35 fF over
+       met1), and its step lands on p2 while p2 floats.
+     - blocks
+     - The shield sits on shold, a level the buffer samples from its own
+       source at the end of each read, while C2 is sampled, and follows
+       the source only while rd and xfer are high. The core row runs with
+       the schematic bias, buffer and sequencer around the extracted core.
+       A frame that drives vo to its rail still disturbs shold through p2
+       (overload_recovery, signoff/pending).
+     - core_test_step on the extracted core at every corner; dark bench at
+       fast; overload bench
+   * - T9
+     - C2 between the C1 plates coupled sideways to fixed nets.
+     - blocks
+     - C2 stands 4.5 um from each C1 plate inside a shield ring on metal3
+       and metal4, with the sampling, transfer and clear switches in an
+       island under the capacitor row over a metal1 shield plane.
+     - core_test_step with the extracted p2 and cds capacitances printed
+   * - T10
+     - A low-Vt input would lower x and multiply the leakage on x.
+     - blocks
+     - The input stays standard-Vt and the range was taken at the top of
+       vo (T3). The select cell's GIDL is gone (T6).
+     - switch bench (select_leakage, reset_leakage) at every corner
