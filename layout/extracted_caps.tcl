@@ -41,10 +41,15 @@ proc sum {net {except {}}} {
     return [expr {$value * 1e15}]
 }
 
+# Every pair printed couples in the drawn core, so a missing one means a
+# renamed net and fails rather than reading as zero.
 proc pair {a b} {
-    global total
-    if {[dict exists $total "$a $b"]} { return [expr {[dict get $total "$a $b"] * 1e15}] }
-    return 0.0
+    global total netlist
+    if {![dict exists $total "$a $b"]} {
+        puts stderr "no coupling between $a and $b in $netlist"
+        exit 1
+    }
+    return [expr {[dict get $total "$a $b"] * 1e15}]
 }
 
 # FIGURES
@@ -56,6 +61,8 @@ foreach {name value} [list \
     cap_x_ff       [sum x] \
     cap_x_vo_ff    [pair x vo] \
     cap_x_drive_ff [pair x drive] \
+    cap_x_rst_ff   [pair x rst] \
+    cap_x_rstb_ff  [pair x xrst_rstb] \
     cap_vo_ff      [sum vo] \
     cap_p1_ff      [sum p1 {p2 r1}]] {
     puts [format "%s = %.4g" $name $value]

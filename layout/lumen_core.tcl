@@ -222,8 +222,9 @@ proc add_pin {net x} {
 set island_nets {p1 p2 cds}
 set island_pins [dict create]
 set notches {}
+set gate_stub [dict create]
 proc transistor {inst type w l left gate right formals x {upper 0}} {
-    global nrow_y prow_y vss_y vdd_y column island_nets island_pins island_y notches
+    global nrow_y prow_y vss_y vdd_y column island_nets island_pins island_y notches gate_stub
     set nmos [string match n* $type]
     set low [expr {$nmos && !$upper}]
     set y [expr {$low ? $nrow_y : $prow_y}]
@@ -251,6 +252,7 @@ proc transistor {inst type w l left gate right formals x {upper 0}} {
     set sg [expr {$sr + $column}]
     hwire m1 $gy $x0 [expr {$sg + 0.16}] 0.115
     via1 $sg $gy
+    dict set gate_stub $inst [list $sg $gy]
     set unused_y [expr {2 * $y - $gy}]
     hwire m1 $unused_y [expr {$x0 - 0.25}] [expr {$x0 + 0.25}] 0.115
 
@@ -475,6 +477,14 @@ foreach rise $rises {
     via2 $x $ty
     add_pin $net $x
 }
+
+# RESET BALANCE
+# The gate stub of the reset switch's NMOS continues up beside its x stub
+# and across x.over. x couples to rstb through the compensator and the PMOS
+# gate, and its coupling to rst must match that, so that the two cancel
+# when rst falls and rstb rises.
+lassign [dict get $gate_stub rst_M1] stub_x stub_y
+vwire m2 $stub_x $stub_y [expr {[track_y x.over] + 0.3}]
 
 # ISLAND UNDER THE STACK
 # p1, p2 and cds run on metal3 over the shield plane, from the island's

@@ -63,7 +63,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **x still coupled to vo by 1.92 fF on the revised schematic.** Cut pieces of x and vo showed where. Each feedback unit's own cell gave 0.55 fF, because the extraction counts the edge of the metal4 over the top plate as coupling to the bottom plate, and Ct's x plate faced Cfb's vo strap (0.34 fF). The drops and rises gave 0.4 fF, and the reset switch 0.54 fF, of which 0.15 fF is inside its two devices. Cfb and Ct now take one column of top-plate contacts (0.31 fF each), grounded walls stand between the feedback drops and between the units, the select cells' devices on x stand together beside the feedback pair, and x reaches the units, the reset switch and the input gate over the channel, beside the PMOS row, so that no downward vo stub crosses it. x to vo is now 0.87 fF, x to drive 0.95 fF and x carries 17.1 fF of wiring.
 - **The test step now misses at fast (5.73%).** The last core passed because x coupled to drive 0.3 fF more than to vo, which lifted the unit ratio over 1 and hid the stack loss. With the two couplings nearly equal the unit ratio is 0.998 at tt and 0.992 at fast, and the stack gain of 0.955 to 0.963 alone costs about 4%. The test step is 4.62% at tt, 4.44% at slow and 5.73% at fast. The stack's loss sits mostly in the switch junctions on p2 and cds. cds carries 0.64 fF of wiring apart from C2, p1 and the shield, against 0.5 fF, most of it the clra devices and their stubs to the substrate, the n-well and clrmid.
 - **The frame gain misses by far on the extracted core.** At tt, 1 ms and 5.8 pA the gain error is 11.8%. The vo step is 7% under the ideal one, because Cfb's model value is about 9.9 fF and 0.87 fF of coupling adds to it, and the stack and the follower take another 5%. The same frame with 1.92 fF from x to vo was 17.0% off, and with 1.01 fF 13.1%.
-- **Taking x over the channel upset the reset switch's charge balance.** x no longer passes the rst and rstb stubs in the channel, so its coupling fell to 0.16 fF to rst against 0.39 fF to rstb, where it was 0.61 and 0.57 fF. vo starts 38 mV lower after reset (0.405 V at t1), and the frame's settling figure went from 0.060% to 0.232% at tt. The two couplings need to be matched again, for example by a short rst stub beside x over the channel.
+- **Taking x over the channel upset the reset switch's charge balance.** x no longer passes the rst and rstb stubs in the channel, so its coupling fell to 0.16 fF to rst against 0.39 fF to rstb, where it was 0.61 and 0.57 fF. vo started 38 mV lower after reset (0.405 V at t1), and the frame's settling figure went from 0.060% to between 0.16% and 0.23% at tt. The rst gate stub of the reset switch's NMOS now rises beside its x stub and across x.over, which gives 0.39 fF to rst against 0.38 fF to rstb and leaves x to vo and x to drive as they were. At 1 ms and 5.8 pA vo starts at 0.444 V at tt and 0.391 V at fast, and settling is 0.019% at tt and 0.032% at fast (0.158% and 0.291% before).
+- **The restored reset level cost the test step 0.12% at fast.** vo now starts 29 to 43 mV higher, and at fast the stack gain falls with the level (from 0.956 to 0.955), so the test step went from 5.01% to 5.12%. It moved from 4.33% to 4.37% at tt and from 4.27% to 4.28% at slow. The lower reset level had flattered the step at fast, which still misses by the stack's loss in the switch junctions on p2 and cds.
 
 ## Sampling level and the shield
 
