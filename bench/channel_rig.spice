@@ -4,12 +4,6 @@
 .include ../spice/lumen_channel.spice
 .include photodiode.spice
 
-* Under the simulator's HSPICE compatibility some mismatch samples find no DC
-* solution, and the transient fallback then starts the frame with the bias
-* not yet started. A 1e15 Ohm shunt on every node, the size of the benches'
-* gmin, gives each sample its operating point.
-.option rshunt=1e15
-
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 vrefsrc vref_src 0 0.8

@@ -8,7 +8,7 @@ xpd1 pd1 0 lumen_pd iph=0
 xpd4 pd4 0 lumen_pd iph=0
 vtestsrc vtest_src 0 0.8
 
-.option gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4
+.include held_charge.spice
 
 .control
 save v(xdut.xcore.vo) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd i(vdd)

@@ -20,7 +20,7 @@ ilight pd1 0 pwl(0 {ibright} {light_off} {ibright} {light_off + 1e-6} 0)
 .csparam second_end={first_end + frame_period + 8e-6}
 .csparam first_end_time={first_end}
 
-.option gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4
+.include held_charge.spice
 
 .control
 save v(xdut.xcore.vo) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd

@@ -14,7 +14,7 @@ xpd4 pd4 0 lumen_pd iph=0
 * The step falls in the middle of phase 4 with a 1 us edge.
 vtestsrc vtest_src 0 pwl(0 0.8 {step_at} 0.8 {step_at+1u} {0.8-step_size})
 
-.option gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4
+.include held_charge.spice
 
 .control
 save v(xdut.xcore.vo) v(xdut.cds) out vtest ref1 trk1 trk2 clr rd xfer rst vdd test
