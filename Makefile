@@ -77,7 +77,7 @@ CROSS_AT_frame := --at tint=1e-3 --at iph=5.8e-12
 
 crossings: all
 	rm -rf build/crossings
-	$(MAKE) -j4 $(CROSS_LOGS)
+	$(MAKE) -j3 $(CROSS_LOGS)
 	tclsh scripts/crossings.tcl build/crossings $(CROSS_CONFIG) $(CROSS_BENCHES) > doc/crossings.md
 
 build/crossings/%.log:

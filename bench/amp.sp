@@ -109,6 +109,9 @@ echo "vo_bottom_v = $vbot"
 alter vset dc = $vgs
 alter rfb = 1k
 alter cin = 1f
+* The start-up is stiff, femtofarads against milliseconds, and trapezoidal
+* integration stalled at slow without the wire estimates, so Gear is used.
+option method=gear
 tran 10u 40m 0 20u
 let iamp_t = -i(vdda) * 1e9
 meas tran vbp1_start_v find v(vbp1) at=40m

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix.
+Each entry is a failure met while building the channel, with its cause and the fix.
 
 ## Buffer and its bias
 
@@ -78,9 +78,18 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **The first cut's gain figures were flattered.** The level slope of the trk1 and trk2 injection added about 1.5% to the step, and the shield's turn-on step after t2 added an offset. With level-independent sampling the frame gain error at tt is 4.6% instead of 1.48%, and the test step 4.1% (tt), 4.0% (slow) and 4.7% (fast) instead of 3.5% and 3.7%. The stack gain (0.959 to 0.967) and the follower gain (0.992 to 0.995) are what remains.
 - **The noise bench lost its operating point** in the phases where r1, the shield or shold have no DC path. Bench-only 1e12 Ohm paths to vref were added, as for p1, p2 and cds.
 
+## Integration on the extracted core
+
+- **The noise bench lost its operating point at fast.** With the follower's drain switch open and the kit's models read in the simulator's HSPICE compatibility mode, neither gmin nor source stepping converged in the phase 4 state, and the transient fallback failed at shold. Bench-only DC paths of 1e6 Ohm on the follower's drain and 1e9 Ohm on shold, both noiseless, fixed it (1.66 mV at fast on the extracted core).
+- **The noise bench named devices inside the core.** Its breakdown probed xcore.xamp.xm1 and kin, which the extraction renumbers, so the run failed. It now itemises only the photodiode's shot noise, which is a bench element.
+- **One mismatch sample read 261 mV of dark output.** Sample 17 found no DC solution under the compatibility mode, and the transient fallback started the frame with x at 0.18 V and the bias not yet running, which takes milliseconds. The dark spread read 41 mV and the test step of that sample 100%. A 1e15 Ohm shunt on every node of the transient decks, the size of their gmin, gives every sample an operating point. The dark spread is 2.81 mV on the extracted core.
+- **The shunt broke the noise bench's operating point.** The node shunt now sits in the transient decks' common settings (bench/held_charge.spice) and the noise bench keeps its own.
+- **A dark frame after a frame at 580 pA read 1.6% to 2.0% of 0.6 V off.** vo sits at its rail through the bright frame, and in the next reset it falls by about 1.4 V. p2 follows it through trk2, and C2's bottom plate couples that step into the shield while it sits on shold, which moves shold by about 60 mV after it was sampled. out also reaches its reference level about 10 mV short when shold is sampled. The shield then starts the next end sample at another level. Not fixed yet: shold must be sampled after vo has come back, or p2 must be kept off vo while vo recovers (signoff/pending).
+- **The reset level hid part of the stack's loss at fast.** Balancing x's coupling to rst and rstb raised vo at t1 by 29 to 43 mV, and at fast the stack gain falls with the level, so the test step rose from 5.01% to 5.12% (signoff/pending).
+
 ## Attempts on rows still open
 
-frame_settle_long at tt, 1 ms and 5.8 pA (limit 0.1% of 0.6 V):
+frame_settle_long at tt, 1 ms and 5.8 pA (limit 0.1% of 0.6 V), first cut:
 
 1. Phase 3 of 50 us, buffer biased from vbp1 through one pfet 0.5/4: 0.324%. Splitting the doubling showed 0.12% from phase 3 and 0.21% from the result still moving 5 us after xfer.
 2. The buffer's current-source gate sampled between reads, so the read no longer drifts with vbp1: 0.117%.
@@ -109,3 +118,13 @@ frame_settle_short at 58 pA and 40 us (limit 0.1%). The loop's time constant in 
 3. C2 halved to 50 fF (worked through). The load falls to about 165 fF and tau to 9.6, 11.4 and 8.5 us. Phase 3 needs 48, 61 and 40 us against 57, 56 and 57 us allowed, so fast still has no window. The test step, 4.7% at fast with C2 at 100 fF, would pass 5%, as the first cut found when it halved C2.
 
 A current boost in the amplifier during phase 3 alone (20 nA until t1) would halve tau, so that phase 3 needs 28, 37 and 24 us, without touching the supply current, which is measured in phase 4. It changes the amplifier and its bias, and the offset step when the current returns at t1 must settle within phase 4, so it has not been tried.
+
+frame_gain at tt, 1 ms and 5.8 pA on the extracted core (limit 5%). The first cut met it at 1.48% only because the level slope of the trk injection added about 1.5% of gain; with level-independent sampling the schematic gives 4.6%. Drawn arrangements:
+
+1. x to vo 1.92 fF outside Cfb: 17.0%.
+2. x to vo 1.01 fF (Cfb and Ct with one contact column, walls between the feedback drops): 13.1%.
+3. x to vo 0.87 fF (x over the channel, away from every vo stub): 11.8%, and 11.7% once the reset switch's coupling was balanced again.
+
+Cfb's model value is about 9.9 fF and the coupling adds to it, while the stack (0.955 to 0.963) and the follower (0.995) take about 5%. Even with no coupling the estimate is about 4%, so the row needs more stack gain (less junction on p2 and cds, or larger C1 and C2 at the cost of phase 3 settling) rather than layout alone.
+
+test_step at fast on the extracted core (limit 5%): 4.10% on the first cut's schematic (x coupled 0.3 fF more to drive than to vo, which hid the stack loss), 5.73% on the revised schematic, 5.01% with the shield hold and the buffer's drain switch, 5.12% with the reset switch balanced. The stack gain of 0.955 at fast is the loss.
