@@ -81,9 +81,16 @@ proc crossings::read_log {path} {
     return $result
 }
 
-# The ngspice log of a run sits in the run's own folder beside the log.
+# The ngspice log of a run sits in the run's own folder beside the log, under
+# the corner's name. A bench with rows at other supplies has more runs, and
+# a bench run with --at has one run under a longer name.
 proc crossings::run_log {path} {
     set folder [file rootname $path]
+    set corner [file tail [file dirname $path]]
+    set exact [glob -nocomplain -directory $folder -- spec/*/$corner/run.log]
+    if {[llength $exact] == 1} {
+        return [lindex $exact 0]
+    }
     set found [glob -nocomplain -directory $folder -- spec/*/*/run.log]
     if {[llength $found] != 1} {
         return {}
@@ -121,7 +128,7 @@ proc crossings::report {folder config benches} {
     lappend out ""
     lappend out "## Rows"
     lappend out ""
-    lappend out "Each row that the bench holds, at each corner. A row whose corners are fixed by the specification (for example supply_current at tt) is not judged here."
+    lappend out "Each row that the bench holds, at each corner. signoff sim judges every row of a bench at the values given with --at, so the frame's rows are all printed for its one frame at 1 ms and 5.8 pA, frame_settle_short and frame_gain included."
     lappend out ""
     lappend out "| Bench | Corner | Row | Verdict | Figure |"
     lappend out "|---|---|---|---|---|"

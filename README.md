@@ -1,6 +1,6 @@
 # dibble-lumen
 
-dibble-lumen is a photodiode readout channel for a point-of-care reader of lateral flow immunoassay strips, on SKY130 1.8 V devices. Four 20 um x 20 um photodiodes share one weak-inversion capacitive transimpedance amplifier at 10 nA. The same amplifier samples its output just after reset and at the end of integration onto two capacitors that are then stacked in series, so the reset noise and charge injection of the 10 fF integration capacitor cancel within the frame (same-frame correlated double sampling). A switched source follower reads the result into 1 pF. The main figure is 3 mV rms output noise at under 75 nW, from 1.7 to 1.9 V over 0 to 70 C.
+dibble-lumen is a photodiode readout channel for a point-of-care reader of lateral flow immunoassay strips, on SKY130 1.8 V devices. Four 20 um x 20 um photodiodes share one weak-inversion capacitive transimpedance amplifier at 10 nA. The same amplifier samples its output just after reset and at the end of integration onto two capacitors that are then stacked in series, so the reset noise and charge injection of the 10 fF integration capacitor cancel within the frame (same-frame correlated double sampling). Each sample is taken by the switch on the capacitor's fixed plate (ref1 for C1, clr for C2), so the level at which vo is sampled does not enter the result. A switched source follower reads the result into 1 pF. The main figure is 3 mV rms output noise at under 75 nW, from 1.7 to 1.9 V over 0 to 70 C.
 
 ```
  pd1..pd4 --[lumen_sel]x4--+-- x --+--[Cfb]--+
@@ -8,48 +8,54 @@ dibble-lumen is a photodiode readout channel for a point-of-care reader of later
  vtest/vref --[lumen_sel]--[Ct]    +--[lumen_amp]--+-- vo
                                                    |
                  +----------[trk1]-----------------+--------[trk2]--------+
-                 p1 --[C1]-- vref                               p2 --[C2]-- cds --[lumen_buf]-- out (1 pF)
+                 p1 --[C1]-- r1 --[ref1]-- vref                 p2 --[C2]-- cds --[lumen_buf]-- out (1 pF)
                  +----------------[xfer]----------------------+          |
                                                                       [clr x2]-- vref
- ibias --[lumen_bias]-- vbp1 vbp2 vbn2          lumen_seq (SystemVerilog) drives rst, sel, trk1, trk2, clr, xfer, rd, test
+ ibias --[lumen_bias]-- vbp1 vbp2 vbn2          lumen_seq (SystemVerilog) drives rst, sel, ref1, trk1, trk2, clr, xfer, rd, test
 ```
 
-The leaf cells are xschem schematics in xschem/, the core and channel are SPICE in spice/, the benches are ngspice decks in bench/, and the sequencer is SystemVerilog in rtl/. doc/datasheet.md describes the channel for its users, doc/design_review.rst keeps the review of the plan and doc/failures.md the design failures met so far.
+The leaf cells are xschem schematics in xschem/, the core and channel are SPICE in spice/, the benches are ngspice decks in bench/, and the sequencer is SystemVerilog in rtl/. The core (amplifier, reset switch, selects, sampling switches and capacitors) is drawn by one Magic Tcl script, layout/lumen_core.tcl, and doc/lumen_core.png shows it. doc/datasheet.md describes the channel for its users, doc/design_review.rst keeps the review of the plan and doc/failures.md the design failures met so far.
 
 ## Results
 
-Every figure is from the schematic netlists at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 70 C, passives low), taken from the run named in the last column. No block has been drawn yet, so no figure is from an extracted layout, and nothing here is signed off.
+The channel is simulated at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 70 C, passives low). The extracted column holds the drawn core as Magic extracts it (capacitance only) with the bias, the buffer and the sequencer around it as schematics, which is what CI judges. The schematic column holds every block as a schematic. Each figure is the worst over the corners that the row names, with where it falls. Nothing here is signed off.
 
-| Row | Limit | Figure | Where | Run |
+Runs: E is `signoff run signoff/lumen.toml` on the integrated tree of 2026-12-23, C is `signoff run signoff/core.toml` of the same day, S is `signoff sim signoff/lumen.toml BENCH --schematic` of the same day, and A is `signoff sim signoff/lumen.toml amp` of the same day, after the start-up transient moved to Gear integration. Blocks that the core does not hold (amplifier, switch, loop, buffer and sequencer benches) read the same in both columns.
+
+| Row | Limit | Schematic (S) | Extracted core (E) | Met |
 |---|---|---|---|---|
-| Output noise after CDS, dark, 1 ms (estimate from .noise) | at most 3 mV rms | 1.70 mV (1.06 to 1.70) | worst at fast | CI |
-| Output noise, stretch | at most 2 mV rms | 1.70 mV | fast | CI |
-| Dark output spread after CDS, 30 mismatch samples | sigma at most 3 mV | 2.35 mV | tt | CI |
-| Integral nonlinearity over 0.6 V at out | at most 1% | 0.28% | slow | CI |
-| Test-mode step against the unit ratio | at most 5% | 3.67% (3.48 to 3.67) | worst at slow | CI |
-| Dark signal over 1 ms | at most 100 mV | 11.3 mV | fast | CI |
-| Phase margin, transfer configuration | at least 60 deg | 88.1 deg (88.1 to 88.9) | worst at slow | CI |
-| Supply current, buffer off | at most 40 nA | 30.4 nA | tt | CI |
-| Frame gain, 1 ms and 5.8 pA | at most 5% | 1.48% | tt | CI |
-| Frame settling, 40 us, 5.8 and 58 pA | at most 0.1% | missed: 100 at 58 pA (vo near its top in the doubled run), 0.225% at fast and 5.8 pA | every corner | CI |
-| Frame settling, 1 ms, 0.58 and 5.8 pA | at most 0.1% | missed: 0.111% at tt and 0.168% at fast, 5.8 pA | every corner | CI |
-| Average power over a 1 ms frame with its read | at most 75 nW (own row) | 62.9 nW | tt | CI |
-| Bias start-up | at most 20 ms (own row) | 4.1 ms | worst at fast | CI |
-| Amplifier gain at the top of the range | at least 80 dB (own row) | missed: 69.0 dB | fast | CI |
-| Sampling switch on resistance, 0 to 1.4 V | at most 1 MOhm (own row) | 248 kOhm | slow | CI |
-| Reset switch leakage into x | at most 150 fA (own row) | 25 fA | tt | CI |
-| Select leakage into x, x at 0.35 V | at most 30 fA (own row) | missed: 42 fA | fast | CI |
-| Buffer current-source headroom | at least 0.1 V (own row) | 0.25 V | slow | CI |
-| Sequencer order in d_cosim (edges found, rd to clr, selection in reset) | own rows | 0 missing, 8 us, 0 | tt | CI |
-| Real-number model, sequencer bench, reset test, flow | locked rows | not built yet | | |
+| Output noise after CDS, dark, 1 ms (estimate from .noise) | at most 3 mV rms | 1.76 mV, fast | 1.66 mV, fast (1.09 to 1.66) | yes |
+| Output noise, stretch | at most 2 mV rms | 1.76 mV, fast | 1.66 mV, fast | yes |
+| Dark output spread after CDS, 30 mismatch samples | sigma at most 3 mV | 2.39 mV | 2.81 mV | yes |
+| Integral nonlinearity over 0.6 V at out | at most 1% | 0.088%, slow | 0.059%, slow | yes |
+| Test-mode step against the unit ratio | at most 5% | 4.68%, fast | 4.91%, fast (4.28 to 4.91) | yes |
+| Test-mode step on the drawn core alone (C) | at most 5% | | 4.91%, fast (4.28 to 4.91) | yes |
+| Dark signal over 1 ms | at most 100 mV | 26.7 mV, fast | 6.8 mV, fast | yes |
+| Phase margin, transfer configuration | at least 60 deg | 88.4 deg, slow | same bench | yes |
+| Supply current, buffer off | at most 40 nA | 31.1 nA, tt | 31.1 nA, tt | yes |
+| Frame gain, 1 ms and 5.8 pA | at most 5% | 4.10%, tt | 11.6%, tt | no (pending) |
+| Frame settling, 40 us, 5.8 and 58 pA | at most 0.1% | 100 (range) at 58 pA, every corner | 1.29% at fast, 58 pA | no (pending) |
+| Frame settling, 1 ms, 0.58 and 5.8 pA | at most 0.1% | 0.102%, fast, 5.8 pA | 0.138%, fast, 5.8 pA | no (pending) |
+| Average power over a 1 ms frame with its read (own) | at most 75 nW | 70.8 nW, tt | 70.9 nW, tt | yes |
+| Bias start-up (own, A) | at most 20 ms | 15.4 ms, slow | same bench | yes |
+| Amplifier gain at the top of the range (own, A) | at least 80 dB | 81.1 dB, fast | same bench | yes |
+| Amplifier gain at ff, 1.7 V, 70 C (own, A) | at least 80 dB | 84.7 dB | same bench | yes |
+| Sampling switch on resistance, 0 to 1.4 V (own) | at most 1 MOhm | 248 kOhm, slow | same bench | yes |
+| Reset switch leakage into x (own) | at most 150 fA | 24.4 fA, tt | same bench | yes |
+| Select leakage into x, x at 0.35 V (own) | at most 30 fA | 5.4 fA, fast | same bench | yes |
+| Buffer current-source headroom (own) | at least 0.1 V | 0.25 V, slow | same bench | yes |
+| Sequencer in d_cosim: edges missing, rd to clr, sample order, selection outside reset (own) | 0, 5 us, 0.5 us, 0 | 0, 8 us, 1 us, 0 | same bench | yes |
+| Dark frame after a frame at 580 pA (own) | at most 0.1% of 0.6 V | 0.026%, fast | 2.13%, fast | no (pending) |
+| Test-mode step in each of 30 mismatch samples (own) | at most 5% | 4.68%, sample 19 | 5.12%, sample 21 | no (pending) |
+| Real-number model, sequencer bench, reset test, flow | locked rows | not built yet | | no (pending) |
 
-CI is the fresh-clone run of .ci/run of 2026-12-22 on this first cut (`signoff run signoff/lumen.toml`, SIGNOFF OPEN). The dark bench also prints kit_pd_mv = 256 mV for the kit's own photodiode model at fast, where vo reaches its rail: that model leaks about 17 pA at 70 C.
+The drawn core is DRC clean in Magic's full rules and in the kit's KLayout deck and matches its schematic in LVS (run C). Its area is 9114 um2. The planted layout fault (x routed along vo) is caught by the core's test-step row in run C. The crossings of the supply, temperature and process ranges are in doc/crossings.md, made by `make crossings`.
 
 Rows that are not met, and every part not yet built, are listed with their reasons in signoff/pending, which CI prints.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The project also uses ngspice 45 with its vlnggen script, xschem, Verilator, Icarus Verilog and the sky130A PDK under $PDK_ROOT, which are on the machine, and make, tclsh, rsync and gnuplot from Debian's packages, which .ci/install installs.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The project also uses ngspice 45 with its vlnggen script, xschem, Magic, Verilator, Icarus Verilog and the sky130A PDK under $PDK_ROOT, which are on the machine, KLayout's Python module for the layout picture, and make, tclsh, rsync and gnuplot from Debian's packages, which .ci/install installs.
 
 ## Commands
 
@@ -61,4 +67,6 @@ The tests (the CI):
 
     make test
 
-`make test` builds the netlists and the cosimulation library from source, prints signoff/pending, runs `signoff run` on each configuration in signoff/, and runs the tests of the measurement scripts. .ci/run installs the packages and then calls it.
+`make test` builds the netlists, the cosimulation library and the layout of the core from source, prints signoff/pending, runs `signoff run` on each configuration in signoff/ (signoff/lumen.toml for the channel with the core extracted, signoff/core.toml for the drawn core with its DRC, LVS and test-step row), and runs the tests of the Tcl scripts. .ci/run installs the packages and then calls it.
+
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (crossings/lumen_crossings.toml) and writes doc/crossings.md, and `make plot` draws doc/lumen_core.png from the layout with KLayout in batch.
