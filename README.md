@@ -20,7 +20,7 @@ The leaf cells are xschem schematics in xschem/, the core and channel are SPICE 
 
 The channel is simulated at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 70 C, passives low). The extracted column holds the drawn core as Magic extracts it (capacitance only) with the bias, the buffer and the sequencer around it as schematics, which is what CI judges. The schematic column holds every block as a schematic. Each figure is the worst over the corners that the row names, with where it falls. Nothing here is signed off.
 
-Runs: E is `signoff run signoff/lumen.toml` on the integrated tree of 2026-12-23, C is `signoff run signoff/core.toml` of the same day, S is `signoff sim signoff/lumen.toml BENCH --schematic` of the same day, and A is `signoff sim signoff/lumen.toml amp` of the same day, after the start-up transient moved to Gear integration. Blocks that the core does not hold (amplifier, switch, loop, buffer and sequencer benches) read the same in both columns.
+Runs: E is `signoff run signoff/lumen.toml` on the integrated tree of 2026-12-23, C is `signoff run signoff/core.toml` of the same day, S is `signoff sim signoff/lumen.toml BENCH --schematic` of the same day, and A is `signoff sim signoff/lumen.toml amp` of the same day, after the start-up transient moved to Gear integration. The fresh-clone CI run of the same day (`.ci/run`, 12 min 28 s on eight cores, SIGNOFF PASS for the core and SIGNOFF OPEN for the channel) gave the same figures as E and C. Blocks that the core does not hold (amplifier, switch, loop, buffer and sequencer benches) read the same in both columns.
 
 | Row | Limit | Schematic (S) | Extracted core (E) | Met |
 |---|---|---|---|---|
