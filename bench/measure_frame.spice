@@ -12,7 +12,6 @@ let half = 0.5 * v(vdd)[0]
 let rst_fall = -1
 let t1 = -1
 let trk1_fall = -1
-let t2 = -1
 let clr_fall = -1
 let trk2_fall = -1
 let xfer_rise = -1

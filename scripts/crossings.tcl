@@ -1,6 +1,6 @@
 # Crossings report: doc/crossings.md from the logs that make crossings leaves
 #
-# usage: tclsh scripts/crossings.tcl FOLDER CONFIG > doc/crossings.md
+# usage: tclsh scripts/crossings.tcl FOLDER CONFIG BENCH ... > doc/crossings.md
 # FOLDER holds one CORNER/BENCH.log a run, each the output of signoff sim with
 # its exit status on the last line. A log that is missing, cut short or
 # without figures is reported as a failed run, never left out.
@@ -107,6 +107,14 @@ proc crossings::format_value {value} {
     return [format %.4g $value]
 }
 
+# A sentence where there are no items, else a heading and one line an item.
+proc crossings::listing {items none heading} {
+    if {[llength $items] == 0} {
+        return [list $none]
+    }
+    return [list $heading {*}[lmap item $items {string cat "- " $item}]]
+}
+
 # REPORT
 proc crossings::report {folder config benches} {
     set corners [crossings::corners $config]
@@ -157,19 +165,9 @@ proc crossings::report {folder config benches} {
     lappend out ""
     lappend out "## Summary"
     lappend out ""
-    if {[llength $failures] == 0} {
-        lappend out "Every run completed."
-    } else {
-        lappend out "Runs that failed:"
-        foreach item $failures { lappend out "- $item" }
-    }
+    lappend out {*}[crossings::listing $failures "Every run completed." "Runs that failed:"]
     lappend out ""
-    if {[llength $misses] == 0} {
-        lappend out "No row was missed."
-    } else {
-        lappend out "Rows missed:"
-        foreach item $misses { lappend out "- $item" }
-    }
+    lappend out {*}[crossings::listing $misses "No row was missed." "Rows missed:"]
 
     lappend out ""
     lappend out "## Figures"
