@@ -110,3 +110,26 @@ plot: doc/lumen_core.png
 
 doc/lumen_core.png: build/layout/lumen_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# DATASHEET PLOTS
+# The noise spectrum at fast and the test-mode frame at tt, each from its own
+# bench run. signoff sim exits 1 while a row on the same bench is open, so
+# each target only requires that its row was judged.
+NOISE_RUN    := build/plots/noise/spec/noise/fast
+TESTMODE_RUN := build/plots/testmode/spec/testmode/tt
+
+.PHONY: plots
+
+plots: doc/noise_fast.png doc/testmode_tt.png
+
+doc/noise_fast.png: scripts/noise_plot.gp | all
+	@mkdir -p build/plots
+	-signoff sim signoff/lumen.toml noise --corner fast --out build/plots/noise > build/plots/noise.log 2>&1
+	@grep -q '^row noise, \(met\|missed\)' build/plots/noise.log || { cat build/plots/noise.log; exit 1; }
+	gnuplot -e "input='$(NOISE_RUN)/t2.dat'; output='$@'; corner='fast'" scripts/noise_plot.gp
+
+doc/testmode_tt.png: scripts/testmode_plot.gp | all
+	@mkdir -p build/plots
+	-signoff sim signoff/lumen.toml testmode --corner tt --samples 0 --out build/plots/testmode > build/plots/testmode.log 2>&1
+	@grep -q '^row test_step, \(met\|missed\)' build/plots/testmode.log || { cat build/plots/testmode.log; exit 1; }
+	gnuplot -e "input='$(TESTMODE_RUN)/testmode_wave.dat'; output='$@'" scripts/testmode_plot.gp

@@ -31,6 +31,9 @@ alterparam step_size=0.3
 reset
 tran 0.1u $&seq_frame_end 0 0.5u
 .include measure_frame.spice
+set wr_singlescale
+set wr_vecnames
+wrdata testmode_wave.dat v(xdut.xcore.vo) v(xdut.cds) v(out) v(vtest)
 if step_at < t1
   echo "step_before_t1 = 1"
   quit 1
