@@ -1,58 +1,186 @@
 # dibble-lumen photodiode readout channel
 
-dibble-lumen reads four 20 um x 20 um photodiodes through one capacitive transimpedance amplifier on SKY130 1.8 V devices. The amplifier integrates the selected photodiode's charge on a 10 fF MIM capacitor and then drives two sampling capacitors, one just after reset and one at the end of integration. The two samples are stacked in series, so the output is the reference minus the integrated signal, and the reset noise, the reset switch's charge injection and the amplifier's offset cancel within the frame. A switched source follower reads the result into 1 pF.
+dibble-lumen reads four 20 um x 20 um photodiodes through one capacitive transimpedance amplifier (CTIA) on SKY130 1.8 V devices, for a reader of lateral flow immunoassay strips. The amplifier integrates the selected photodiode's charge on a 10 fF MIM capacitor (Cfb) and then drives two sampling capacitors, C1 just after reset and C2 at the end of integration. The two samples are stacked in series, so the output is the reference minus the integrated signal, and the reset noise of Cfb, the reset switch's charge injection and the amplifier's offset cancel within the frame (same-frame correlated double sampling). A switched source follower reads the result into 1 pF. The channel draws 31 nA and averages 71 nW over a 1 ms frame, from 1.7 to 1.9 V over 0 to 70 C.
 
-Every figure here is from the schematic netlists (xschem leaf cells with junction areas and estimated wire loads) in ngspice. No block has been drawn yet. Noise figures are estimates from .noise in each phase's static state.
+```
+ pd1..pd4 --[lumen_sel]x4--+-- x --+--[Cfb]--+
+                           |       +--[Srst]-+
+ vtest/vref --[lumen_sel]--[Ct]    +--[lumen_amp]--+-- vo
+                                                   |
+                 +----------[trk1]-----------------+--------[trk2]--------+
+                 p1 --[C1]-- r1 --[ref1]-- vref                 p2 --[C2]-- cds --[lumen_buf]-- out (1 pF)
+                 +----------------[xfer]----------------------+          |
+                                                                      [clr x2]-- vref
+ ibias --[lumen_bias]-- vbp1 vbp2 vbn2                  shield under C2, on the buffer's source
+```
+
+The amplifier is a cascoded common-source stage with its NMOS input in weak inversion at 10 nA and a cascoded PMOS load in strong inversion. Each capacitor is sampled by the switch on its fixed plate (ref1 for C1, clr for C2), so the level at which vo is sampled does not enter the result. The unselected photodiodes are parked at vref. The core (amplifier, reset switch, selects, test drive, sampling switches and capacitors) is drawn in Magic and occupies 9114 um2; the bias and the buffer are schematics.
+
+![Layout of the drawn core](lumen_core.png)
+
+## Sources of the figures
+
+Every figure names its run and says whether it comes from the extracted layout, the schematic or the model.
+
+| Run | Command | Netlist |
+|---|---|---|
+| E | `signoff run signoff/lumen.toml`, 2026-12-23 | drawn core extracted (capacitance only), bias and buffer as schematics |
+| C | `signoff run signoff/core.toml`, 2026-12-23 | drawn core extracted, with its DRC and LVS |
+| S | `signoff sim signoff/lumen.toml BENCH --schematic`, 2026-12-23 | every block as a schematic with estimated wire loads |
+| P | `make plots`, 2026-12-23 | as E |
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, low). Noise figures are estimates from .noise in each phase's static state, because ngspice has no periodic noise analysis. The crossings of these ranges (ff at 1.7 V, ss with low passives, sf, fs and others) are in crossings.md.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 1.7 to 1.9 V |
+| vdd, vss | supply | 1.7 to 1.9 V, one supply for the channel |
 | pd1 .. pd4 | analog in | photodiode cathodes, anodes on vss |
-| ibias | analog in | 10 nA sunk by the bench or the SoC's reference |
-| vref | analog in | 0.8 V reference for the result, C1's fixed plate (through ref1) and the park level |
+| ibias | analog in | 10 nA sunk from the bias mirror's diode |
+| vref | analog in | 0.8 V reference for the result, C1's fixed plate (through ref1), the park level and Ct's far plate |
 | vtest | analog in | test-mode drive of Ct, held at vref outside test mode |
 | out | analog out | buffered result, for 1 pF, valid while rd is high |
 | rst, sel1 .. sel4, ref1, trk1, trk2, clr, xfer, rd, test | logic in | controls from lumen_seq, 1.8 V, active high |
 
-## Transfer
+## Transfer function
 
-out = vref + Vsg - (iph + idark) tint / Cfb, times the stack and follower gains.
+For a frame with photocurrent iph on the selected photodiode and integration time tint = t2 - t1, the result held on the stack and read at out is
 
-The output falls from about 1.33 V in the dark (vref plus the follower's Vsg at tt) by 0.58 V for 5.8 pA over 1 ms. The photocurrent range of the source is 5.8 to 58 pA (Design specification parameters, Table 4.1 of the thesis on circuits and systems for lateral flow immunoassay biosensors).
+    out = vref + Vsg - Gs Gf (iph + idark) (tint + tlag) / Cfb
+
+where Vsg is the follower's offset (0.47 V at tt), Gs the stack gain (0.955 to 0.964), Gf the follower gain (0.993 to 0.995), idark the leakage on x and tlag = C1 / (beta gm), about 5 us, the extra integration that the ramp lag of the loop gives. The output falls from about 1.29 V in the dark at tt by 0.51 V for 5.8 pA over 1 ms (run E).
+
+The conversion gain follows the absolute value of the MIM unit, which the kit gives as 8.2 fF at the low capacitor corner and 12.1 fF at the high one. The drawn core adds 0.87 fF of coupling from x to vo to Cfb.
+
+| Figure (1 ms, 5.8 pA, run E, extracted) | slow | tt | fast |
+|---|---|---|---|
+| Dark output level out (V) | 1.413 | 1.288 | 1.130 |
+| Output step (V) | 0.431 | 0.512 | 0.607 |
+| Conversion gain at out (uV per electron) | 11.9 | 14.2 | 16.8 |
+| Effective Cfb from the vo step (fF) | 12.8 | 10.7 | 8.8 |
+| Error against iph tint / 10 fF (%) | 25.7 | 11.6 | 4.6 |
+
+A system must calibrate the conversion gain, because the MIM unit's absolute value sets it. The test mode measures the ratio Ct / Cfb through the whole signal path (below), which checks the stack and follower gains and the capacitor ratio but not the absolute unit.
 
 ![One frame at typical](frame_tt.png)
 
-## Sequencer registers
+## Sequencer
 
-lumen_seq runs frames back to back from a 1 MHz clock. Registers are loaded at the start of each frame.
+lumen_seq (SystemVerilog) runs frames back to back from a 1 MHz clock and drives every control from a flip-flop, so the switches never see a decode glitch. Registers are loaded at the start of each frame.
 
-| Register | Bits | Meaning |
-|---|---|---|
-| tint | 11 (10 through d_cosim) | integration time t2 - t1 in clocks, before the trim |
-| tint_trim | 4 (3 through d_cosim) | clocks by which the integration ends early |
-| t3 | 7 | phase 3 length in clocks |
-| t5 | 5 | phase 5 length in clocks, at least 12 |
-| pd_mask | 4 | photodiodes converted in turn, one frame each |
-| test | 1 | test mode, no photodiode selected |
+| Register | Bits | Range | Meaning |
+|---|---|---|---|
+| tint | 11 (10 through d_cosim) | 3 to 2047 clocks | integration time t2 - t1 before the trim |
+| tint_trim | 4 (3 through d_cosim) | 0 to 15 clocks | clocks by which the integration ends early |
+| t3 | 7 | 1 to 127 clocks | phase 3 length |
+| t5 | 5 | 12 to 31 clocks | phase 5 length, raised to 12 when set lower |
+| pd_mask | 4 | any | photodiodes converted in turn, one frame each |
+| test | 1 | | test mode, no photodiode selected |
+
+The integration is tint - tint_trim clocks, and at least 3 clocks. An empty mask selects no photodiode and converts the dark level.
 
 | Phase | Length | What happens |
 |---|---|---|
-| 1 | 10 us | clr and trk2 rise and C2 is reset, while rd and xfer stay high for six clocks so that the buffer samples its reference level for the shield (shold), then both fall |
-| 2 | 20 us | rst and trk1 rise, the selection changes: Cfb is reset |
-| 3 | t3 | rst falls, C1 tracks vo |
-| 4 | tint - tint_trim | ref1 falls at t1 (the start sample), trk1 a clock later, ref1 rises again; C2 tracks vo, and rd rises 8 us before t2 |
-| 5 | t5 | clr falls at t2 (the end sample), trk2 a clock later, xfer rises at the third clock and the result is read until the next frame's phase 1 |
+| 1 | 10 us | clr and trk2 rise and C2 is reset, while rd and xfer stay high for six clocks so that the buffer samples its reference level for the shield, then both fall |
+| 2 | 20 us | rst and trk1 rise and Cfb is reset, the selection changes at the second and third clocks, test at the fourth |
+| 3 | t3 | rst falls and C1 tracks vo |
+| 4 | tint - tint_trim | ref1 falls at t1 (the start sample), trk1 falls a clock later and ref1 rises again, C2 tracks vo, rd rises 8 us before t2 |
+| 5 | t5 | clr falls at t2 (the end sample), trk2 falls a clock later, xfer rises at the third clock and out holds the result until six clocks into the next frame |
 
-The benches use t3 = 60 and t5 = 15.
+A frame lasts 30 + t3 + tint - tint_trim + t5 clocks. The benches use t3 = 60 and t5 = 15, which gives a frame of 1105 us at 1 ms integration.
 
-## Power
+## Normal operation
 
-The channel draws 31.1 nA from vdd at tt, 27 C with the buffer off, and averages 70.9 nW over a 1 ms frame with its read, with the core extracted (`signoff run signoff/lumen.toml` of 2026-12-23). The sequencer's clock power is digital and is not included.
+### Integration time
 
-## Assumptions
+Choose tint so that the brightest line of the strip stays within the 0.6 V full scale at out at the lowest capacitor corner:
 
-- The bench photodiode leaks 5 fA at 27 C, doubling every 8 C. No reference gives a measured dark current for this kit's photodiode. The kit's own photodiode model leaks about 58 fA at 27 C, and the dark bench prints that case as kit_pd_mv.
-- C2's bottom plate faces a shield on metal1 (8.3 fF in the drawn core). The shield sits on shold, the buffer's sampled reference level, while C2 is sampled, and follows the buffer's source while rd and xfer are high.
-- The conversion gain on the extracted core is 11.6% under iph tint / 10 fF at tt (signoff/pending), so a system must calibrate the gain, for example with the test mode.
+    iph tint <= 0.6 V x 8.8 fF / (Gs Gf) = 5.6 fC
+
+A second bound applies to vo, because light keeps integrating from the moment the reset switch opens. vo at the start sample sits iph t3 / Cfb above vg, and vo at the end sample must stay 0.1 V under the top of the amplifier's range (vdd less about 0.44 V). At the source's photocurrent range of 5.8 to 58 pA (Design specification parameters, Table 4.1 of the thesis on circuits and systems for lateral flow immunoassay biosensors) the full scale allows tint up to about 0.96 ms at 5.8 pA and 96 us at 58 pA, and at 58 pA the vo bound at fast (vo at t1 of 0.64 V against 1.36 V) allows 109 us with t3 = 60. Beyond these, cds runs under 0.05 V or vo into the top of the range, where the gain collapses.
+
+### Phase 3
+
+Phase 3 must let the loop settle the reset step and the start of the ramp before the start sample. The loop's time constant is 11 to 15 us over the corners (beta gm of 16 to 21 nS in the loop bench, run E, with about 215 fF on vo), so t3 = 60 clocks settles the ramp start to 0.6 mV up to about 20 pA at 40 us. At 58 pA and 40 us phase 3 cannot settle to 0.1% of full scale and keep a doubled run in range at 10 nA (signoff/pending), and the frame's result carries about 1% of settling error there.
+
+### Trim
+
+tint_trim shortens the integration by whole clocks, to take out the extra integration tlag (about 5 us, half a percent at 1 ms and 12% at 40 us) or a system's own gain error. One clock is 0.1% of a 1 ms frame.
+
+## Test mode
+
+With test set, no photodiode is selected and the far plate of Ct moves from vref to vtest. A tester holds vtest at vref and steps it down by 0.3 V within phase 4, and the output step is then 0.3 V x Ct / Cfb x Gs Gf, which is one unit ratio less the stack and follower gains. The step's error against the unit ratio is the gain figure that a production tester reads, and its spread over repeated frames is the channel's noise without light.
+
+| Figure (run E, extracted) | slow | tt | fast |
+|---|---|---|---|
+| Test step at out for 0.3 V (V) | 0.2872 | 0.2869 | 0.2853 |
+| Error against the unit ratio (%) | 4.28 | 4.37 | 4.91 |
+| Ct / Cfb at vo | 1.0005 | 1.0003 | 1.0005 |
+| Stack gain | 0.964 | 0.961 | 0.955 |
+| Follower gain | 0.993 | 0.995 | 0.995 |
+
+Over 30 mismatch samples at tt the error ranges from 4.03% to 5.12% (run E), so one sample in the 30 exceeds the 5% that the tester would hold it to.
+
+![Test-mode frame at tt](testmode_tt.png)
+
+## Electrical characteristics
+
+Over tt, slow and fast, with the core extracted (run E) unless named otherwise. A blank minimum or maximum means the row is specified at one corner.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Limit | Source |
+|---|---|---|---|---|---|---|
+| Supply current, buffer off | tt, 27 C | | 31.1 nA | | at most 40 nA | E, extracted |
+| Average power over a frame with its read | tt, 1 ms | | 70.9 nW | | at most 75 nW | E, extracted |
+| Output noise after CDS, dark | 1 ms | 1.09 mV | 1.27 mV | 1.66 mV | at most 3 mV rms (stretch 2 mV) | E, extracted, .noise estimate |
+| Dark output spread after CDS, sigma | 30 samples, tt | | 2.81 mV | | at most 3 mV | E, extracted |
+| Integral nonlinearity over 0.6 V at out | slow | | | 0.059% | at most 1% | E, extracted |
+| Test-mode step against the unit ratio | | 4.28% | 4.37% | 4.91% | at most 5% | E, extracted |
+| Dark signal over 1 ms | fast, 70 C | | | 6.8 mV | at most 100 mV | E, extracted |
+| Phase margin, transfer configuration | | 88.4 deg | 88.5 deg | 88.7 deg | at least 60 deg | E, schematic amplifier |
+| Open-loop gain at the top of the range | | 81.1 dB | 88.8 dB | 88.8 dB | at least 80 dB | E, schematic amplifier |
+| Bias start-up after a 10 us supply ramp | | 7.4 ms | 13.2 ms | 15.4 ms | at most 20 ms | E, schematic bias |
+| Sampling switch on resistance, 0 to 1.4 V | | 32 kOhm | 58 kOhm | 248 kOhm | at most 1 MOhm | E, schematic switch |
+| Reset switch leakage into x | vo - x at 1.2 V | 11.5 fA | 24.4 fA | 24.4 fA | at most 150 fA | E, schematic switch |
+| Select leakage into x | x at 0.35 V | | 0.09 fA | 5.4 fA | at most 30 fA | E, schematic select |
+| Buffer current-source headroom | cds 0.05 to 0.85 V | 0.25 V | 0.47 V | 0.73 V | at least 0.1 V | E, schematic buffer |
+| Buffer current while reading | | 0.20 uA | 0.23 uA | 0.27 uA | | E, schematic buffer |
+| Frame gain against iph tint / 10 fF | tt, 1 ms, 5.8 pA | | 11.6% | | at most 5% | E, extracted, not met |
+| Frame settling, phases 3 and 5 doubled | 1 ms, 0.58 and 5.8 pA | 0.0005% | 0.021% | 0.138% | at most 0.1% of 0.6 V | E, extracted, not met at fast |
+| Frame settling, phases 3 and 5 doubled | 40 us, 5.8 and 58 pA | 0.031% | 0.65% | 1.29% | at most 0.1% of 0.6 V | E, extracted, not met |
+| Dark frame after an overload of 580 pA | 40 us | 1.26% | 1.64% | 2.13% | at most 0.1% of 0.6 V | E, extracted, not met |
+
+The rows that are not met are listed with their analysis and attempts in signoff/pending and in failures.md.
+
+## Limits of use
+
+- The amplifier's range runs from vg (0.35 to 0.47 V over the corners) to vdd less about 0.44 V. The frame bench judges a frame unsettled when vo comes within 0.1 V of that top before t2. At ff, 1.7 V and 70 C a 1 ms frame at 5.8 pA comes nearest the top, and the amplifier keeps 84.7 dB of gain there (run E).
+- The result stays on the C1-C2 stack until the next frame, so out can be read at any time while rd is high. Between frames the stack's charge leaks at the rate of the off switches on p1, p2 and cds.
+- The bench photodiode leaks 5 fA at 27 C, doubling every 8 C, which is an assumption, because no reference gives a measured dark current for this kit's photodiode. With it and the switches, the dark signal at fast and 70 C is 7 mV per millisecond (run E), so the dark signal stays under 10% of full scale for every integration that the register allows. The kit's own photodiode model leaks about 58 fA at 27 C and gives 315 mV over 1 ms at fast and 70 C, which would limit the integration at 70 C to about 0.2 ms for the same share.
+- The integration time register holds up to 2047 clocks (1023 through the d_cosim wrapper of the benches).
+- A frame at ten times the top photocurrent drives vo to its rail, and the next dark frame carries 1.3% to 2.1% of full scale of that overload (run E, not met). A system should discard the frame after an overload.
+
+## Noise budget
+
+The output noise after CDS is the amplifier's noise sampled at t1 and t2, weighted by 4 sin^2(pi f tint), plus the single samples of the clr switch on cds and of the buffer at the read. The amplifier term contains the input device, the load, the bias mirror and the shot noise of everything that leaks onto x.
+
+| Source (mV rms, 1 ms, dark, run E) | slow | tt | fast |
+|---|---|---|---|
+| Amplifier and x through CDS | 1.057 | 1.243 | 1.639 |
+| of which shot noise on x | 0.021 | 0.082 | 0.632 |
+| clr sample on cds | 0.230 | 0.214 | 0.207 |
+| Buffer at the read | 0.112 | 0.119 | 0.140 |
+| Total | 1.088 | 1.267 | 1.658 |
+
+The shot noise grows with the leakage on x and dominates the rise at fast and 70 C.
+
+![Output noise density at fast](noise_fast.png)
+
+## What was not verified
+
+- Noise is an estimate from .noise in each phase's static state. No transient noise run was made.
+- The drawn core is extracted for capacitance only. Wire resistance and inductance are not extracted.
+- The bias, the buffer and the sequencer are not drawn. Their wire loads are estimates.
+- The photodiode is a bench model with an assumed dark current.
+- Mismatch was run at tt only, with 30 fixed-seed samples.
+- The crossings outside CI were run once (crossings.md) and are not part of CI.
