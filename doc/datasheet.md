@@ -102,7 +102,7 @@ A second bound applies to vo, because light keeps integrating from the moment th
 
 ### Phase 3
 
-Phase 3 must let the loop settle the reset step and the start of the ramp before the start sample. The loop's time constant is 11 to 15 us over the corners (beta gm of 16 to 21 nS in the loop bench, run E, with about 215 fF on vo), so t3 = 60 clocks settles the ramp start to 0.6 mV up to about 20 pA at 40 us. At 58 pA and 40 us phase 3 cannot settle to 0.1% of full scale and keep a doubled run in range at 10 nA (signoff/pending), and the frame's result carries about 1% of settling error there.
+Phase 3 must let the loop settle the reset step and the start of the ramp before the start sample. The loop's time constant is 11 to 15 us over the corners (beta gm of 16 to 21 nS in the loop bench, run E, with about 215 fF on vo), so t3 = 60 clocks settles the ramp start to 0.6 mV up to about 40 pA at tt and 13 pA at fast. At 58 pA and 40 us phase 3 cannot settle to 0.1% of full scale and keep a doubled run in range at 10 nA (signoff/pending), and doubling phase 3 there moves the result by up to 1.3% of full scale.
 
 ### Trim
 
