@@ -48,7 +48,7 @@ if missing > 0
 end
 
 let at_ref = clr_fall - 0.1e-6
-let at_result = clr_rise - 0.2e-6
+let at_result = xfer_fall - 0.2e-6
 meas tran vo_t1 find v(xdut.xcore.vo) at=$&t1
 meas tran vo_t2 find v(xdut.xcore.vo) at=$&t2
 * Switching the buffer on kicks vo for some nanoseconds through C2 (the

@@ -88,5 +88,6 @@ xtestout test_d test control_out
 
 * END OF THE FIRST FRAME
 * Reset is released at 2 us and the first frame starts 1.5 us later. The
-* frame ends when xfer falls, with rd, six clocks into the next frame.
-.csparam seq_frame_end={3.5e-6 + (30 + seq_t3 + seq_tint - seq_trim + seq_t5 + 8) * 1e-6}
+* read ends when rd and xfer fall at the start of the next frame, and clr
+* rises a clock later.
+.csparam seq_frame_end={3.5e-6 + (30 + seq_t3 + seq_tint - seq_trim + seq_t5 + 3) * 1e-6}

@@ -92,9 +92,10 @@ C {devices/lab_pin.sym} 820 600 0 1 {name=l_M42_b lab=vdd}
 T {hold capacitor, takes the gate kick} 860 590 0 0 0.2 0.2 {}
 T {SHIELD SWITCH ENABLE} 0 760 0 0 0.3 0.3 {}
 T {The shield follows the follower's source while rd and xfer are both high,
-and otherwise sits on shold. shold samples the source at the end of each read,
-when clr holds cds at vref again, so the shield has the reference level of the
-source whenever C2 is sampled and its step at the transfer is nil. The shield
+and otherwise sits on shold. shold samples the source while rd, xfer and clr
+are all high, which the sequencer makes in phases 1 and 2 with vo at its reset
+level, so the shield has the reference level of the source whenever C2 is
+sampled and its step at the transfer is nil. The shield
 never moves while p2 is on vo, and never steps while p2 and cds both float,
 where the follower and the shield form a loop of gain near one.} 0 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 850 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
