@@ -213,8 +213,7 @@ covering benches are in the README's table of results.
        source at the end of each read, while C2 is sampled, and follows
        the source only while rd and xfer are high. The core row runs with
        the schematic bias, buffer and sequencer around the extracted core.
-       A frame that drives vo to its rail still disturbs shold through p2
-       (overload_recovery, signoff/pending).
+       A frame that drives vo to its rail disturbed shold through p2 (T11).
      - core_test_step on the extracted core at every corner; dark bench at
        fast; overload bench
    * - T9
@@ -230,3 +229,16 @@ covering benches are in the README's table of results.
      - The input stays standard-Vt and the range was taken at the top of
        vo (T3). The select cell's GIDL is gone (T6).
      - switch bench (select_leakage, reset_leakage) at every corner
+   * - T11
+     - A frame at 580 pA holds vo at its rail, and the next dark frame read
+       1.3% to 2.1% of full scale off on the extracted core. vo came back
+       in phase 2, after the shield's level had been sampled in phase 1, and
+       the buffer sampled that level with a current-source gate taken while
+       the bias lines sat 15 to 18 mV high.
+     - blocks
+     - rst rises at the first clock of phase 1 with the end of the read, and
+       the selection changes in phase 1. The buffer's reference sample runs
+       from phase 1 clock 7 to phase 2 clock 5, after its current source has
+       taken its gate level afresh with rd low.
+     - overload bench at every corner (overload_recovery); seq bench; idle
+       bench (frame_power)

@@ -82,11 +82,11 @@ The integration is tint - tint_trim clocks, and at least 3 clocks. An empty mask
 
 | Phase | Length | What happens |
 |---|---|---|
-| 1 | 10 us | clr and trk2 rise and C2 is reset, while rd and xfer stay high for six clocks so that the buffer samples its reference level for the shield, then both fall |
-| 2 | 20 us | rst and trk1 rise and Cfb is reset, the selection changes at the second and third clocks, test at the fourth |
+| 1 | 10 us | the read ends (rd and xfer fall) and rst rises, clr and trk2 rise a clock later and reset C2, the selection changes at the third and fourth clocks and test at the fifth, and rd and xfer rise again at the eighth clock for the buffer's reference sample |
+| 2 | 20 us | trk1 rises, so that C1 follows vo at its reset level, and the buffer's reference sample ends at the sixth clock (rd and xfer fall), its level held for the shield |
 | 3 | t3 | rst falls and C1 tracks vo |
 | 4 | tint - tint_trim | ref1 falls at t1 (the start sample), trk1 falls a clock later and ref1 rises again, C2 tracks vo, rd rises 8 us before t2 |
-| 5 | t5 | clr falls at t2 (the end sample), trk2 falls a clock later, xfer rises at the third clock and out holds the result until six clocks into the next frame |
+| 5 | t5 | clr falls at t2 (the end sample), trk2 falls a clock later, xfer rises at the fourth clock and out holds the result until the end of the frame |
 
 A frame lasts 30 + t3 + tint - tint_trim + t5 clocks. The benches use t3 = 60 and t5 = 15, which gives a frame of 1105 us at 1 ms integration.
 

@@ -84,7 +84,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **The noise bench named devices inside the core.** Its breakdown probed xcore.xamp.xm1 and kin, which the extraction renumbers, so the run failed. It now itemises only the photodiode's shot noise, which is a bench element.
 - **One mismatch sample read 261 mV of dark output.** Sample 17 found no DC solution under the compatibility mode, and the transient fallback started the frame with x at 0.18 V and the bias not yet running, which takes milliseconds. The dark spread read 41 mV and the test step of that sample 100%. A 1e15 Ohm shunt on every node of the transient decks, the size of their gmin, gives every sample an operating point. The dark spread is 2.81 mV on the extracted core.
 - **The shunt broke the noise bench's operating point.** The node shunt now sits in the transient decks' common settings (bench/held_charge.spice) and the noise bench keeps its own.
-- **A dark frame after a frame at 580 pA read 1.6% to 2.0% of 0.6 V off.** vo sits at its rail through the bright frame, and in the next reset it falls by about 1.4 V. p2 follows it through trk2, and C2's bottom plate couples that step into the shield while it sits on shold, which moves shold by about 60 mV after it was sampled. out also reaches its reference level about 10 mV short when shold is sampled. The shield then starts the next end sample at another level. Not fixed yet: shold must be sampled after vo has come back, or p2 must be kept off vo while vo recovers (signoff/pending).
+- **A dark frame after a frame at 580 pA read 1.3% to 2.1% of 0.6 V off.** vo sits at its rail through the bright frame, and it came back only when rst rose in phase 2. p2 followed it through trk2, and C2's bottom plate coupled that step into the shield while it sat on shold, which had been sampled in phase 1. rst now rises at the first clock of phase 1, with the end of the read, and the selection changes in phase 1. That brought the figure at fast to 0.43%. The rest came from the bias lines, because vbp1 and vbp2 sat 15 and 18 mV high while vo was at its rail, and the buffer's current source held the gate level it took before the bright frame's read into the next frame's reference sample, so shold was 12.6 mV off. rd and xfer now fall at the end of the read, the current source takes its gate level afresh while rd is low, and the reference sample runs from phase 1 clock 7 to phase 2 clock 5 with vo, p2 and the bias lines back at their reset levels. The figure is 0.020% at fast and 0.010% at tt, and rd is high two clocks longer a frame (frame power 71.96 nW at tt).
 - **The reset level hid part of the stack's loss at fast.** Balancing x's coupling to rst and rstb raised vo at t1 by 29 to 43 mV, and at fast the stack gain falls with the level, so the test step rose from 5.01% to 5.12% (signoff/pending).
 
 ## Attempts on rows still open
