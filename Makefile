@@ -60,9 +60,23 @@ build/cosim/lumen_seq_cosim.so: $(RTL)
 	cd build/cosim && ngspice vlnggen -- -sv --top-module lumen_seq_cosim lumen_seq_cosim.v ../../rtl/lumen_seq.sv >vlnggen.log 2>&1
 	@test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
+# The benches sample on the falling clock with blocking assignments, and the
+# model reads its controls both as edges and as levels, so those two
+# warnings are off for them.
+BENCH_LINT := verilator --lint-only -Wall -Wno-BLKSEQ -Wno-SYNCASYNCNET --timing
+
 lint:
 	verilator --lint-only -Wall rtl/lumen_seq.sv
 	verilator --lint-only -Wall --top-module lumen_seq_cosim $(RTL)
+	$(BENCH_LINT) --top-module lumen_seq_tb rtl/lumen_seq.sv model/lumen_channel.sv bench/lumen_seq_tb.sv
+	$(BENCH_LINT) --top-module lumen_seq_reset_tb rtl/lumen_seq.sv bench/lumen_seq_reset_tb.sv
+
+# LOGIC
+# The sequencer bench around the model and the reset test, as signoff runs them.
+.PHONY: logic
+
+logic:
+	signoff sim signoff/lumen.toml logic --out build/logic
 
 # CROSSINGS
 # Each block's shortest bench once at every corner of crossings/lumen_crossings.toml,
