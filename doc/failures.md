@@ -128,3 +128,11 @@ frame_gain at tt, 1 ms and 5.8 pA on the extracted core (limit 5%). The first cu
 Cfb's model value is about 9.9 fF and the coupling adds to it, while the stack (0.955 to 0.963) and the follower (0.995) take about 5%. Even with no coupling the estimate is about 4%, so the row needs more stack gain (less junction on p2 and cds, or larger C1 and C2 at the cost of phase 3 settling) rather than layout alone.
 
 test_step at fast on the extracted core (limit 5%): 4.10% on the first cut's schematic (x coupled 0.3 fF more to drive than to vo, which hid the stack loss), 5.73% on the revised schematic, 5.01% with the shield hold and the buffer's drain switch, 5.12% with the reset switch balanced. The stack gain of 0.955 at fast is the loss.
+
+## Sequencer bench around the model
+
+These were found by `signoff sim signoff/lumen.toml logic --out build/logic`, which prints failures = 11 and unknown_outputs = 0 on the sequencer as it stands. The two sequencer faults are open, and the fixes below were checked only on a copy of the tree.
+
+- **A short integration moves rd onto the sample edges.** rd rises RD_LEAD (8) clocks before t2 only while phase 4 is longer than 8 clocks. At 8 clocks or fewer it rises on the clock at which ref1 falls, and the floor of 3 clocks that INTEGRATE_MIN applies when tint less the trim is too small (tint 0, or tint 18 with a trim of 15) leaves 3 clocks, or 4 at tint 19 with the trim of 15, from rd rising to clr falling against at least 5. Phase 4 of 9 and 10 clocks puts rd on trk1's fall and on ref1's return. The proposed fix is an INTEGRATE_MIN of RD_LEAD + 3 (11 clocks), so rd always rises after ref1 has closed again and always 8 clocks ahead of clr. With it and the bench's floor set to match, the bench reports no failure.
+- **Leaving test mode selects a photodiode before test falls.** In phase 2 the new selection is applied on the third clock and test on the fourth, so a normal frame after a test frame has sel high while test is still high for one clock (rst is high, so x is held). The proposed fix applies test on the third clock and the new selection on the fourth, which keeps sel clear of test on entry and on exit and every edge on its own clock.
+- **$isunknown in Icarus 13 reported known vectors as unknown.** On a concatenation of known outputs it returned 1, so every clock counted a failure. The benches test the reduction XOR of the outputs against x, and the reset test checks each output bit against 0 and 1.
