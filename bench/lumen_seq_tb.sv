@@ -8,7 +8,10 @@ module lumen_seq_tb;
   localparam real CLOCK_NS      = 1000.0;
   localparam real VREF          = 0.8;
   localparam real TEST_STEP     = 0.3;    // V, vtest falls by this in phase 4 of a test frame
-  localparam real OUT_TOLERANCE = 50e-6;  // V, out against the model's closed form
+  // The model's charge is exact between events, so out must meet its closed
+  // form to rounding. 50 uV is under half of what one clock of integration
+  // moves out in any light frame of the plan.
+  localparam real OUT_TOLERANCE = 50e-6;  // V
   localparam real SWING         = 0.6;    // share of the amplifier's range used by pd4
   localparam int  RD_LEAD_MIN   = 5;      // clocks from rd rising to clr falling
   localparam int  RESET_C2      = 10;
@@ -28,7 +31,7 @@ module lumen_seq_tb;
     logic        test;
   } setting_t;
 
-  localparam int FRAMES = 32;
+  localparam int FRAMES = 40;
   setting_t plan [0:FRAMES-1];
 
   initial begin
@@ -65,6 +68,14 @@ module lumen_seq_tb;
     plan[29] = '{11'd60,   4'd2,  7'd60,  5'd15, 4'b1011, 1'b0};
     plan[30] = '{11'd1000, 4'd6,  7'd60,  5'd15, 4'b0111, 1'b1};
     plan[31] = '{11'd1000, 4'd6,  7'd60,  5'd15, 4'b0111, 1'b0};
+    plan[32] = '{11'd40,   4'd0,  7'd20,  5'd15, 4'b0011, 1'b0};
+    plan[33] = '{11'd40,   4'd0,  7'd20,  5'd15, 4'b0011, 1'b0};
+    plan[34] = '{11'd40,   4'd0,  7'd20,  5'd15, 4'b0101, 1'b0};
+    plan[35] = '{11'd40,   4'd0,  7'd20,  5'd15, 4'b0101, 1'b0};
+    plan[36] = '{11'd40,   4'd0,  7'd20,  5'd15, 4'b0110, 1'b0};
+    plan[37] = '{11'd40,   4'd0,  7'd20,  5'd15, 4'b0110, 1'b0};
+    plan[38] = '{11'd40,   4'd0,  7'd20,  5'd15, 4'b1100, 1'b0};
+    plan[39] = '{11'd40,   4'd0,  7'd20,  5'd15, 4'b1100, 1'b0};
   end
 
   // SEQUENCER AND CHANNEL
