@@ -125,7 +125,7 @@ module lumen_seq_reset_tb;
 
     reset_n = 1'b1;
     waited = 0;
-    while (phase !== 3'd1 && waited < 3) begin
+    while (phase !== 3'd1 && waited < 2) begin
       @(negedge clk);
       check_known({where, ", released"});
       waited++;
