@@ -20,7 +20,7 @@ proc run {log args} {
     }
 }
 
-# The count that a bench prints last, exactly once.
+# A count that a bench prints exactly once.
 proc count {log name} {
     set channel [open $log]
     set text [read $channel]
