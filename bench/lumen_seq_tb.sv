@@ -19,7 +19,7 @@ module lumen_seq_tb;
   localparam int  T5_MIN        = 12;
   // The sequencer's own floor on phase 4, applied once tint less the trim
   // falls to it.
-  localparam int  INTEGRATE_MIN = 3;
+  localparam int  INTEGRATE_MIN = 11;
 
   // FRAME PLAN
   typedef struct packed {
@@ -215,7 +215,7 @@ module lumen_seq_tb;
 
   task automatic check_levels(input int ended);
     case (ended)
-      1: check({rst, trk1, trk2, clr, xfer, rd, ref1} == 7'b0011001, "levels at the end of phase 1");
+      1: check({rst, trk1, trk2, clr, xfer, rd, ref1} == 7'b1011111, "levels at the end of phase 1");
       2: check({rst, trk1, trk2, clr, xfer, rd, ref1} == 7'b1111001, "levels at the end of phase 2");
       3: check({rst, trk1, trk2, clr, xfer, rd, ref1} == 7'b0111001, "levels at the end of phase 3");
       4: check({rst, trk1, trk2, clr, xfer, rd, ref1} == 7'b0011011, "levels at the end of phase 4");
@@ -231,8 +231,8 @@ module lumen_seq_tb;
     check(edges_rst == 2, $sformatf("rst moved %0d times in the frame, not 2", edges_rst));
     check(edges_ref1 == 2, $sformatf("ref1 moved %0d times in the frame, not 2", edges_ref1));
     check(edges_trk1 == 2, $sformatf("trk1 moved %0d times in the frame, not 2", edges_trk1));
-    check(edges_rd == 2, $sformatf("rd moved %0d times in the frame, not 2", edges_rd));
-    check(edges_xfer == 2, $sformatf("xfer moved %0d times in the frame, not 2", edges_xfer));
+    check(edges_rd == 4, $sformatf("rd moved %0d times in the frame, not 4", edges_rd));
+    check(edges_xfer == 4, $sformatf("xfer moved %0d times in the frame, not 4", edges_xfer));
     check(edges_clr == (frame == 0 ? 1 : 2), $sformatf("clr moved %0d times in the frame", edges_clr));
     check(edges_trk2 == (frame == 0 ? 1 : 2), $sformatf("trk2 moved %0d times in the frame", edges_trk2));
 
@@ -315,16 +315,15 @@ module lumen_seq_tb;
 
     // EDGE SPACING
     // Different controls move on different clocks, except the pairs that
-    // the sequencer documents: clr with trk2 and rst with trk1 rising, and
-    // rd with xfer falling at the end of the buffer's reference sample.
+    // the sequencer documents: clr with trk2 rising, and rd with xfer at
+    // each end of the buffer's reference sample and at the end of the read.
     begin : spacing
       logic [8:0] moved;
       moved = {rst != rst_last, sel != sel_last, ref1 != ref1_last, trk1 != trk1_last, trk2 != trk2_last,
                clr != clr_last, xfer != xfer_last, rd != rd_last, test != test_last};
       if ($countones(moved) > 1)
         check((moved == 9'b000011000 && clr && trk2) ||
-              (moved == 9'b100100000 && rst && trk1) ||
-              (moved == 9'b000000110 && !rd && !xfer),
+              (moved == 9'b000000110 && rd == xfer),
               $sformatf("controls moved on one clock (rst sel ref1 trk1 trk2 clr xfer rd test = %b)", moved));
     end
 
@@ -367,7 +366,10 @@ module lumen_seq_tb;
     end
     if (xfer != xfer_last) begin
       edges_xfer++;
-      if (xfer) check(!clr && !trk1 && !trk2 && ref1, "xfer rose before both samples were taken");
+      // xfer rises for the transfer in phase 5, and for the buffer's
+      // reference sample only while rst and clr hold vo and cds.
+      if (xfer && phase == 3'd5) check(!clr && !trk1 && !trk2 && ref1, "xfer rose before both samples were taken");
+      if (xfer && phase != 3'd5) check(rst && clr && trk2, "xfer rose outside the read with vo or cds free");
     end
     if (rst != rst_last) edges_rst++;
 

@@ -28,9 +28,11 @@ module lumen_seq (
   localparam logic [10:0] RESET_CFB_LAST = 11'd19;
   localparam logic [4:0]  T5_MIN         = 5'd12;
   localparam logic [10:0] RD_LEAD        = 11'd8;   // clocks from rd rising to the end sample
-  localparam logic [10:0] INTEGRATE_MIN  = 11'd3;   // ref1 opens and closes again within phase 4
-  localparam logic [10:0] SAMPLE_FIRST   = 11'd7;   // phase 1 clock at which the buffer's reference sample starts
-  localparam logic [10:0] SAMPLE_LAST    = 11'd5;   // phase 2 clock at which it ends
+  // rd rises RD_LEAD clocks before t2 and clear of the three edges of the
+  // start sample, so phase 4 is never shorter than RD_LEAD + 3.
+  localparam logic [10:0] INTEGRATE_MIN  = RD_LEAD + 11'd3;
+  localparam logic [10:0] SAMPLE_FIRST   = 11'd8;   // phase 1 clock at which the buffer's reference sample starts
+  localparam logic [10:0] SAMPLE_LAST    = 11'd6;   // phase 2 clock at which it ends
 
   typedef enum logic [2:0] {
     IDLE      = 3'd0,
@@ -128,8 +130,7 @@ module lumen_seq (
 
   // CONTROL OUTPUTS
   // Every control is a flip-flop, so the switches never see a decode glitch.
-  // Each edge lands on its own clock, except clr with trk2, and rd and xfer
-  // at the end of the read, where rst also rises.
+  // Each edge lands on its own clock, except clr with trk2, and rd with xfer.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       rst   <= 1'b0;
@@ -148,21 +149,24 @@ module lumen_seq (
       phase <= state;
       case (state)
         RESET_C2: begin
-          // The read ends and rst brings vo back from whatever the last frame
-          // left on it, so that the shield's level is sampled below with vo,
-          // p2 and the bias lines at their reset levels in every frame.
+          // The read ends, and rst brings vo back from whatever the last
+          // frame left on it, so that the shield's level is sampled below
+          // with vo, p2 and the bias lines at their reset levels in every
+          // frame.
           if (count == 11'd0) begin
-            rst  <= 1'b1;
             rd   <= 1'b0;
             xfer <= 1'b0;
           end
-          if (count == 11'd1) begin
+          if (count == 11'd1) rst <= 1'b1;
+          if (count == 11'd2) begin
             clr  <= 1'b1;
             trk2 <= 1'b1;
           end
-          if (count == 11'd2) sel <= sel & sel_next;
-          if (count == 11'd3) sel <= sel_next;
+          // The old photodiode is released before test changes and the new
+          // one taken after it, so no photodiode is selected in test mode.
+          if (count == 11'd3) sel <= sel & sel_next;
           if (count == 11'd4) test <= test_next;
+          if (count == 11'd5) sel <= sel_next;
           // The buffer's current source takes its gate level afresh while rd
           // is low, then the buffer settles 1 pF to its reference level with
           // clr holding cds at vref, and holds that level for the shield.
