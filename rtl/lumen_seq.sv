@@ -49,7 +49,7 @@ module lumen_seq (
   logic [10:0] integrate_last;  // phase 4 length less one
   logic [10:0] read_last;       // phase 5 length less one
   logic [10:0] rd_first;        // phase 4 clock at which the buffer is switched on
-  logic [3:0]  sel_next;        // selection of the frame, applied in phase 2
+  logic [3:0]  sel_next;        // selection of the frame, applied in phase 1
   logic        test_next;
   logic [1:0]  pd_index;        // photodiode of the latest frame
 
