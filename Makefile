@@ -110,3 +110,24 @@ plot: doc/lumen_core.png
 
 doc/lumen_core.png: build/layout/lumen_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# SEQUENCER FLOW
+# The stock OpenROAD flow and the timing of its routed result, printed as
+# figures, and the picture drawn from its GDS. The layout is not committed.
+FLOW_RUN     := build/seq_flow
+FLOW_GDS     := $(FLOW_RUN)/orfs/results/sky130hd/lumen_seq/base/6_final.gds
+FLOW_SOURCES := rtl/lumen_seq.sv $(wildcard flow/*.tcl flow/*.mk flow/*.sdc)
+
+.PHONY: flow flow_plot
+
+flow: $(FLOW_GDS)
+
+$(FLOW_GDS): $(FLOW_SOURCES)
+	@mkdir -p $(FLOW_RUN)
+	tclsh flow/run.tcl $(FLOW_RUN) >$(FLOW_RUN)/figures.txt || { cat $(FLOW_RUN)/figures.txt; rm -f $@; exit 1; }
+	@cat $(FLOW_RUN)/figures.txt
+
+flow_plot: doc/lumen_seq.png
+
+doc/lumen_seq.png: $(FLOW_GDS) flow/plot.py
+	$(PYTHON_EXE) flow/plot.py $< $@
