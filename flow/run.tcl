@@ -31,11 +31,12 @@ proc figure {log name} {
 # Every run starts from an empty work folder, so nothing is taken from an
 # earlier one. Only figures go to stdout, and each step logs to its own file.
 # The flow's make lvs fails as installed and is not run, so nothing here
-# matches the routed netlist against its layout.
+# matches the routed netlist against its layout. Its make drc runs the kit's
+# KLayout deck on the GDS, which sets four threads of its own for some 10 s.
 file delete -force $work
 file mkdir $work
 set ::env(LUMEN_SDC) [file join $root flow constraint.sdc]
-foreach step {synth floorplan place cts route finish} {
+foreach step {synth floorplan place cts route finish drc} {
   set log [file join $work $step.log]
   if {[catch {exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
       WORK_HOME=$work NUM_CORES=2 $step >& $log}]} {
@@ -44,8 +45,8 @@ foreach step {synth floorplan place cts route finish} {
 }
 
 # ROUTING VIOLATIONS
-# The count that detailed routing logs after its last pass, and the antenna
-# check of the final database.
+# The count that detailed routing logs after its last pass, the antenna check
+# of the final database and KLayout's check of the GDS.
 set route_log [file join $work logs sky130hd lumen_seq base 5_2_route.log]
 if {![file exists $route_log]} { fail "no detailed routing log" }
 set channel [open $route_log]
@@ -59,6 +60,12 @@ if {[file exists $drc_report]} {
   set drc [expr {max($drc, [regexp -all -line {^\s*violation type:} [read $channel]])}]
   close $channel
 }
+set drc_count [file join $reports 6_drc_count.rpt]
+if {![file exists $drc_count]} { fail "no KLayout DRC count" }
+set channel [open $drc_count]
+set gds_drc [string trim [read $channel]]
+close $channel
+if {![string is integer -strict $gds_drc]} { fail "KLayout DRC count unreadable" }
 
 # TIMING CORNERS
 # Each figure is the worse of the two files that bound its end of 1.7 to 1.9 V
@@ -91,7 +98,7 @@ foreach {corner name scale} $corners {
 }
 
 # FIGURES
-puts "route_violations = [expr {$drc + $antennas}]"
+puts "route_violations = [expr {$drc + $antennas + $gds_drc}]"
 foreach corner {slow fast} {
   foreach kind {setup hold} {
     puts "${corner}_${kind}_ns = $worst($corner,$kind)"
