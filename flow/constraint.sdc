@@ -25,6 +25,8 @@ set_timing_derate -late 1.05
 # 1 mm away. The channel's switches have no setup of their own, but every
 # control must settle within a tenth of a clock of its edge so that the
 # controls keep their order, so the outside takes the other nine tenths.
+# phase is held to the same budget, tighter than its register on the digital
+# side needs.
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 5.0 $inputs
 set_input_delay {*}$outside -min 0.2 $inputs

@@ -133,4 +133,4 @@ test_step at fast on the extracted core (limit 5%): 4.10% on the first cut's sch
 
 - **The clock port carried an input delay of its own.** The SDC took its list of inputs with `all_inputs -no_clocks` before the clock existed, so clk was in the list and OpenSTA refused two of the delays (STA-0441). The list is now taken after create_clock.
 - **Neither temperature bounds a Liberty corner alone.** At 1.60 V the registers and the simple gates are slower at -40 C than at 100 C (dfrtp_1 clock to Q 0.594 ns against 0.572 ns at the lightest load), while the clock buffers and delay cells are slower at 100 C. At 1.95 V the registers and buffers are faster at -40 C and nand2 and inv faster at 100 C. The flow repairs at ss_n40C_1v60 and ff_n40C_1v95, and the bench takes each figure as the worse of the -40 C and 100 C files at its voltage.
-- **Hold at the fast corner failed after the clock tree.** Before repair, 32 endpoints missed hold by up to 0.285 ns, the worst the removal check of count[5] against reset_n, whose input buffer fans out to every register. One delay cell on reset_n cleared them all with the 0.1 ns hold margin.
+- **Hold at the fast corner failed after the clock tree.** Before repair, 37 endpoints missed hold by up to 0.297 ns, the worst the removal check of count[9] against reset_n, whose input buffer fans out to every register. One delay cell (dlygate4sd3_1) on reset_n cleared them all with the 0.1 ns hold margin.
