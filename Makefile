@@ -147,3 +147,24 @@ doc/testmode_tt.png: scripts/testmode_plot.gp | all
 	-signoff sim signoff/lumen.toml testmode --corner tt --samples 0 --out build/plots/testmode > build/plots/testmode.log 2>&1
 	@grep -q '^row test_step, \(met\|missed\)' build/plots/testmode.log || { cat build/plots/testmode.log; exit 1; }
 	gnuplot -e "input='$(TESTMODE_RUN)/testmode_wave.dat'; output='$@'" scripts/testmode_plot.gp
+
+# SEQUENCER FLOW
+# The stock OpenROAD flow and the timing of its routed result, printed as
+# figures, and the picture drawn from its GDS. The layout is not committed.
+FLOW_RUN     := build/seq_flow
+FLOW_GDS     := $(FLOW_RUN)/orfs/results/sky130hd/lumen_seq/base/6_final.gds
+FLOW_SOURCES := rtl/lumen_seq.sv $(wildcard flow/*.tcl flow/*.mk flow/*.sdc)
+
+.PHONY: flow flow_plot
+
+flow: $(FLOW_GDS)
+
+$(FLOW_GDS): $(FLOW_SOURCES)
+	@mkdir -p $(FLOW_RUN)
+	tclsh flow/run.tcl $(FLOW_RUN) >$(FLOW_RUN)/figures.txt || { cat $(FLOW_RUN)/figures.txt; rm -f $@; exit 1; }
+	@cat $(FLOW_RUN)/figures.txt
+
+flow_plot: doc/lumen_seq.png
+
+doc/lumen_seq.png: $(FLOW_GDS) flow/plot.py
+	$(PYTHON_EXE) flow/plot.py $< $@

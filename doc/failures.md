@@ -131,8 +131,14 @@ test_step at fast on the extracted core (limit 5%): 4.10% on the first cut's sch
 
 ## Sequencer bench around the model
 
-These were found by `signoff sim signoff/lumen.toml logic --out build/logic`, which prints failures = 11 and unknown_outputs = 0 on the sequencer as it stands. The two sequencer faults are open, and the fixes below were checked only on a copy of the tree.
+The first two were found by `signoff sim signoff/lumen.toml logic --out build/logic`, which printed failures = 11 and unknown_outputs = 0 on the sequencer of the time. Both are fixed, and the bench now prints failures = 0.
 
-- **A short integration moves rd onto the sample edges.** rd rises RD_LEAD (8) clocks before t2 only while phase 4 is longer than 8 clocks. At 8 clocks or fewer it rises on the clock at which ref1 falls, and the floor of 3 clocks that INTEGRATE_MIN applies when tint less the trim is too small (tint 0, or tint 18 with a trim of 15) leaves 3 clocks, or 4 at tint 19 with the trim of 15, from rd rising to clr falling against at least 5. Phase 4 of 9 and 10 clocks puts rd on trk1's fall and on ref1's return. The proposed fix is an INTEGRATE_MIN of RD_LEAD + 3 (11 clocks), so rd always rises after ref1 has closed again and always 8 clocks ahead of clr. With it and the bench's floor set to match, the bench reports no failure.
-- **Leaving test mode selects a photodiode before test falls.** In phase 2 the new selection is applied on the third clock and test on the fourth, so a normal frame after a test frame has sel high while test is still high for one clock (rst is high, so x is held). The proposed fix applies test on the third clock and the new selection on the fourth, which keeps sel clear of test on entry and on exit and every edge on its own clock.
+- **A short integration moves rd onto the sample edges.** rd rises RD_LEAD (8) clocks before t2 only while phase 4 is longer than 8 clocks. At 8 clocks or fewer it rises on the clock at which ref1 falls, and the floor of 3 clocks that INTEGRATE_MIN applies when tint less the trim is too small (tint 0, or tint 18 with a trim of 15) leaves 3 clocks, or 4 at tint 19 with the trim of 15, from rd rising to clr falling against at least 5. Phase 4 of 9 and 10 clocks puts rd on trk1's fall and on ref1's return. INTEGRATE_MIN is now RD_LEAD + 3 (11 clocks), so rd always rises after ref1 has closed again and always 8 clocks ahead of clr.
+- **Leaving test mode selected a photodiode before test fell.** The new selection was applied on the third clock of phase 2 and test on the fourth, so a normal frame after a test frame had sel high while test was still high for one clock (rst was high, so x was held). The old photodiode is now released on the fourth clock of phase 1, test changes on the fifth and the new photodiode is taken on the sixth, which keeps sel clear of test on entry and on exit and every edge on its own clock.
 - **$isunknown in Icarus 13 reported known vectors as unknown.** On a concatenation of known outputs it returned 1, so every clock counted a failure. The benches test the reduction XOR of the outputs against x, and the reset test checks each output bit against 0 and 1.
+
+## Sequencer flow
+
+- **The clock port carried an input delay of its own.** The SDC took its list of inputs with `all_inputs -no_clocks` before the clock existed, so clk was in the list and OpenSTA refused two of the delays (STA-0441). The list is now taken after create_clock.
+- **Neither temperature bounds a Liberty corner alone.** At 1.60 V the registers and the simple gates are slower at -40 C than at 100 C (dfrtp_1 clock to Q 0.594 ns against 0.572 ns at the lightest load), while the clock buffers and delay cells are slower at 100 C. At 1.95 V the registers and buffers are faster at -40 C and nand2 and inv faster at 100 C. The flow repairs at ss_n40C_1v60 and ff_n40C_1v95, and the bench takes each figure as the worse of the -40 C and 100 C files at its voltage.
+- **Hold at the fast corner failed after the clock tree.** Before repair, 37 endpoints missed hold by up to 0.297 ns, the worst the removal check of count[9] against reset_n, whose input buffer fans out to every register. One delay cell (dlygate4sd3_1) on reset_n cleared them all with the 0.1 ns hold margin.
