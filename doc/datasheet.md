@@ -28,6 +28,8 @@ Every figure names its run and says whether it comes from the extracted layout, 
 | C | `signoff run signoff/core.toml`, 2026-12-23 | drawn core extracted, with its DRC and LVS |
 | S | `signoff sim signoff/lumen.toml BENCH --schematic`, 2026-12-23 | every block as a schematic with estimated wire loads |
 | P | `make plots`, 2026-12-23 | as E |
+| F | `signoff sim signoff/lumen.toml flow`, 2026-12-23 | the sequencer through the stock OpenROAD flow |
+| L | `signoff sim signoff/lumen.toml logic`, 2026-12-23 | the sequencer and the real-number model in Icarus |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, low). Noise figures are estimates from .noise in each phase's static state, because ngspice has no periodic noise analysis. The crossings of these ranges (ff at 1.7 V, ss with low passives, sf, fs and others) are in crossings.md.
 
@@ -71,14 +73,14 @@ lumen_seq (SystemVerilog) runs frames back to back from a 1 MHz clock and drives
 
 | Register | Bits | Range | Meaning |
 |---|---|---|---|
-| tint | 11 (10 through d_cosim) | 3 to 2047 clocks | integration time t2 - t1 before the trim |
+| tint | 11 (10 through d_cosim) | 0 to 2047 clocks | integration time t2 - t1 before the trim |
 | tint_trim | 4 (3 through d_cosim) | 0 to 15 clocks | clocks by which the integration ends early |
 | t3 | 7 | 1 to 127 clocks | phase 3 length |
 | t5 | 5 | 12 to 31 clocks | phase 5 length, raised to 12 when set lower |
 | pd_mask | 4 | any | photodiodes converted in turn, one frame each |
 | test | 1 | | test mode, no photodiode selected |
 
-The integration is tint - tint_trim clocks, and at least 3 clocks. An empty mask selects no photodiode and converts the dark level.
+The integration is tint - tint_trim clocks, and at least 11 clocks, so that rd rises 8 clocks before t2 and clear of the start sample's three edges. An empty mask selects no photodiode and converts the dark level.
 
 | Phase | Length | What happens |
 |---|---|---|
@@ -89,6 +91,28 @@ The integration is tint - tint_trim clocks, and at least 3 clocks. An empty mask
 | 5 | t5 | clr falls at t2 (the end sample), trk2 falls a clock later, xfer rises at the fourth clock and out holds the result until the end of the frame |
 
 A frame lasts 30 + t3 + tint - tint_trim + t5 clocks. The benches use t3 = 60 and t5 = 15, which gives a frame of 1105 us at 1 ms integration.
+
+### Verification and hardening of the sequencer
+
+The sequencer is checked by a self-checking testbench around the channel model in Icarus (bench/lumen_seq_tb.sv). It runs 40 frames that take every register to both ends of its range (tint 0 to 2047, trim 0 and 15, t3 0 to 127, t5 0 to 31, all sixteen masks, test mode entered and left), and on every clock it checks the phase order and lengths, that the selection is one-hot and changes only while rst is high, that test mode selects no photodiode, that different controls never move on the same clock except clr with trk2 and rd with xfer, that rd rises at least 5 clocks before clr falls, the sample order and that xfer rises only after both samples. Each frame's out is checked against the model's closed-form result within 50 uV. A reset test (bench/lumen_seq_reset_tb.sv) asserts the asynchronous reset at time zero and in every phase and fails on any output that is x or z, or on a reset level other than those in the table below.
+
+| Output | rst | sel | ref1 | trk1 | trk2 | clr | xfer | rd | test |
+|---|---|---|---|---|---|---|---|---|---|
+| Level in reset | 0 | 0000 | 1 | 0 | 1 | 1 | 1 | 1 | 0 |
+
+The buffer is on while the sequencer is held in reset, so that the first frame starts with the shield's reference level sampled.
+
+The sequencer is hardened on sky130_fd_sc_hd by the kit's stock OpenROAD flow (flow/run.tcl) at its 1 MHz clock. It takes 585 cells after synthesis (70 flip-flops) and 5371 um2 of cells at 50% utilisation in a 111 um square. Timing is checked with a 5% derate at the slow Liberty corners (ss, 1.60 V, -40 C and 100 C) and the fast ones (ff, 1.95 V, -40 C and 100 C), which bound 1.7 to 1.9 V over 0 to 70 C, because the cells do not agree on which temperature is slower. The wire parasitics are the kit's nominal extraction rules scaled by 1.1 and 0.9. The flow's own layout-versus-netlist step fails as installed and was not run, so the routed netlist is not matched against its layout.
+
+| Figure (run F) | Value | Limit |
+|---|---|---|
+| Routing violations (detailed route, antenna check, KLayout DRC of the GDS) | 0 | 0 |
+| Setup slack, slow | 97.256 ns | at least 0 |
+| Hold slack, slow | 0.674 ns | at least 0 |
+| Setup slack, fast | 99.044 ns | at least 0 |
+| Hold slack, fast | 0.236 ns | at least 0 |
+
+![The routed sequencer](lumen_seq.png)
 
 ## Normal operation
 
