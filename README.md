@@ -55,7 +55,7 @@ Rows that are not met, and every part not yet built, are listed with their reaso
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The project also uses ngspice 45 with its vlnggen script, xschem, Magic, Verilator, Icarus Verilog and the sky130A PDK under $PDK_ROOT, which are on the machine, KLayout's Python module for the layout picture, and make, tclsh, rsync and gnuplot from Debian's packages, which .ci/install installs.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The project also uses ngspice 45 with its vlnggen script, xschem, Magic, Verilator, Icarus Verilog, the kit's stock OpenROAD flow under $FLOW_HOME with OpenROAD, Yosys and KLayout, and the sky130A PDK under $PDK_ROOT, which are on the machine, KLayout's Python module for the layout pictures, and make, tclsh, rsync and gnuplot from Debian's packages, which .ci/install installs.
 
 ## Commands
 
@@ -67,6 +67,16 @@ The tests (the CI):
 
     make test
 
-`make test` builds the netlists, the cosimulation library and the layout of the core from source, prints signoff/pending, runs `signoff run` on each configuration in signoff/ (signoff/lumen.toml for the channel with the core extracted, signoff/core.toml for the drawn core with its DRC, LVS and test-step row), and runs the tests of the Tcl scripts. .ci/run installs the packages and then calls it.
+`make test` builds the netlists, the cosimulation library and the layout of the core from source, prints signoff/pending, runs `signoff run` on each configuration in signoff/ (signoff/lumen.toml for the channel with the core extracted, signoff/core.toml for the drawn core with its DRC, LVS and test-step row), and runs the tests of the Tcl scripts. signoff/lumen.toml holds three command benches besides the decks: model (block benches, the real-number model in Icarus and a transistor frame at each corner), logic (the sequencer's testbench around the model and its reset test in Icarus) and flow (the sequencer through the stock OpenROAD flow). .ci/run installs the packages and then calls `make test`.
 
-Outside CI, `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (crossings/lumen_crossings.toml) and writes doc/crossings.md, and `make plot` draws doc/lumen_core.png from the layout with KLayout in batch.
+Outside CI:
+
+| Command | What it makes |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges (crossings/lumen_crossings.toml), written to doc/crossings.md |
+| `make records` | the model's long records (transfer curve and nonlinearity, dark signal against temperature and integration time, output against the trim), written to build/records/ and drawn into doc/ |
+| `make plots` | doc/noise_fast.png and doc/testmode_tt.png from their own bench runs |
+| `make plot` | doc/lumen_core.png from the core's GDS, with KLayout in batch |
+| `make flow`, `make flow_plot` | the sequencer through the OpenROAD flow in build/seq_flow, and doc/lumen_seq.png from its GDS |
+| `make logic` | the sequencer's testbench and reset test alone |
+| `make lint` | Verilator's lint of the RTL and the testbenches |
