@@ -21,10 +21,10 @@ Each row that the bench holds, at each corner. signoff sim judges every row of a
 | amp | ss_1v7_0c | bias_startup | met | 15.4182 ms (at most 20) at ss_1v7_0c |
 | amp | ss_1v7_0c | amp_gain | met | 88.8431 dB (at least 80) at ss_1v7_0c |
 | amp | ss_1v7_0c | amp_gain_low_supply | met | 88.8431 dB (at least 80) at ss_1v7_0c vdd=1.7 |
-| amp | ff_1v7_70c | bias_startup | met | 5.36363 ms (at most 20) at ff_1v7_70c |
+| amp | ff_1v7_70c | bias_startup | met | 5.4194 ms (at most 20) at ff_1v7_70c |
 | amp | ff_1v7_70c | amp_gain | met | 84.6659 dB (at least 80) at ff_1v7_70c |
 | amp | ff_1v7_70c | amp_gain_low_supply | met | 84.6659 dB (at least 80) at ff_1v7_70c vdd=1.7 |
-| amp | ff_1v9_0c | bias_startup | met | 12.0969 ms (at most 20) at ff_1v9_0c |
+| amp | ff_1v9_0c | bias_startup | met | 12.092 ms (at most 20) at ff_1v9_0c |
 | amp | ff_1v9_0c | amp_gain | missed | 76.7803 dB (at least 80) at ff_1v9_0c |
 | amp | ff_1v9_0c | amp_gain_low_supply | met | 87.9761 dB (at least 80) at ff_1v9_0c vdd=1.7 |
 | amp | sf_1v8_27c | bias_startup | met | 9.29016 ms (at most 20) at sf_1v8_27c |
@@ -74,27 +74,27 @@ Each row that the bench holds, at each corner. signoff sim judges every row of a
 | buffer | fs_1v8_27c | buffer_headroom | met | 0.620446 V (at least 0.1) at fs_1v8_27c |
 | buffer | ss_passives_low | buffer_headroom | met | 0.250746 V (at least 0.1) at ss_passives_low |
 | buffer | ff_passives_high | buffer_headroom | met | 0.725534 V (at least 0.1) at ff_passives_high |
-| frame | ss_1v7_0c | frame_gain | missed | 11.795 % (at most 5) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
-| frame | ss_1v7_0c | frame_settle_short | met | 0.01325 % of 0.6 V (at most 0.1) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
-| frame | ss_1v7_0c | frame_settle_long | met | 0.01325 % of 0.6 V (at most 0.1) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v7_70c | frame_gain | missed | 5.87106 % (at most 5) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v7_70c | frame_settle_short | missed | 0.618367 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v7_70c | frame_settle_long | missed | 0.618367 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v9_0c | frame_gain | missed | 11.7379 % (at most 5) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v9_0c | frame_settle_short | met | 5e-05 % of 0.6 V (at most 0.1) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v9_0c | frame_settle_long | met | 5e-05 % of 0.6 V (at most 0.1) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
-| frame | sf_1v8_27c | frame_gain | missed | 11.5135 % (at most 5) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | sf_1v8_27c | frame_settle_short | met | 0.0302167 % of 0.6 V (at most 0.1) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | sf_1v8_27c | frame_settle_long | met | 0.0302167 % of 0.6 V (at most 0.1) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | fs_1v8_27c | frame_gain | missed | 12.1174 % (at most 5) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | fs_1v8_27c | frame_settle_short | met | 0.0366833 % of 0.6 V (at most 0.1) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | fs_1v8_27c | frame_settle_long | met | 0.0366833 % of 0.6 V (at most 0.1) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | ss_passives_low | frame_gain | missed | 5.36565 % (at most 5) at ss_passives_low iph=5.8e-12 tint=0.001 |
+| frame | ss_1v7_0c | frame_gain | missed | 12.238 % (at most 5) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
+| frame | ss_1v7_0c | frame_settle_short | met | 0.0175 % of 0.6 V (at most 0.1) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
+| frame | ss_1v7_0c | frame_settle_long | met | 0.0175 % of 0.6 V (at most 0.1) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v7_70c | frame_gain | met | 3.84253 % (at most 5) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v7_70c | frame_settle_short | missed | 0.610617 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v7_70c | frame_settle_long | missed | 0.610617 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v9_0c | frame_gain | missed | 12.1626 % (at most 5) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v9_0c | frame_settle_short | met | 1.85037e-14 % of 0.6 V (at most 0.1) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v9_0c | frame_settle_long | met | 1.85037e-14 % of 0.6 V (at most 0.1) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
+| frame | sf_1v8_27c | frame_gain | missed | 11.7904 % (at most 5) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | sf_1v8_27c | frame_settle_short | met | 0.02885 % of 0.6 V (at most 0.1) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | sf_1v8_27c | frame_settle_long | met | 0.02885 % of 0.6 V (at most 0.1) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | fs_1v8_27c | frame_gain | missed | 12.5525 % (at most 5) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | fs_1v8_27c | frame_settle_short | met | 0.0379667 % of 0.6 V (at most 0.1) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | fs_1v8_27c | frame_settle_long | met | 0.0379667 % of 0.6 V (at most 0.1) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | ss_passives_low | frame_gain | met | 4.85838 % (at most 5) at ss_passives_low iph=5.8e-12 tint=0.001 |
 | frame | ss_passives_low | frame_settle_short | missed | 100 % of 0.6 V (at most 0.1) at ss_passives_low iph=5.8e-12 tint=0.001 |
 | frame | ss_passives_low | frame_settle_long | missed | 100 % of 0.6 V (at most 0.1) at ss_passives_low iph=5.8e-12 tint=0.001 |
-| frame | ff_passives_high | frame_gain | missed | 26.4028 % (at most 5) at ff_passives_high iph=5.8e-12 tint=0.001 |
-| frame | ff_passives_high | frame_settle_short | missed | 0.104383 % of 0.6 V (at most 0.1) at ff_passives_high iph=5.8e-12 tint=0.001 |
-| frame | ff_passives_high | frame_settle_long | missed | 0.104383 % of 0.6 V (at most 0.1) at ff_passives_high iph=5.8e-12 tint=0.001 |
+| frame | ff_passives_high | frame_gain | missed | 24.8901 % (at most 5) at ff_passives_high iph=5.8e-12 tint=0.001 |
+| frame | ff_passives_high | frame_settle_short | missed | 0.103167 % of 0.6 V (at most 0.1) at ff_passives_high iph=5.8e-12 tint=0.001 |
+| frame | ff_passives_high | frame_settle_long | missed | 0.103167 % of 0.6 V (at most 0.1) at ff_passives_high iph=5.8e-12 tint=0.001 |
 
 ## Summary
 
@@ -103,13 +103,11 @@ Every run completed.
 Rows missed:
 - amp_gain at ff_1v9_0c (amp)
 - frame_gain at ss_1v7_0c (frame)
-- frame_gain at ff_1v7_70c (frame)
 - frame_settle_short at ff_1v7_70c (frame)
 - frame_settle_long at ff_1v7_70c (frame)
 - frame_gain at ff_1v9_0c (frame)
 - frame_gain at sf_1v8_27c (frame)
 - frame_gain at fs_1v8_27c (frame)
-- frame_gain at ss_passives_low (frame)
 - frame_settle_short at ss_passives_low (frame)
 - frame_settle_long at ss_passives_low (frame)
 - frame_gain at ff_passives_high (frame)
@@ -121,8 +119,8 @@ Rows missed:
 Every figure that each bench printed, as printed.
 
 - amp at ss_1v7_0c: range_v 0.8, vg_v 0.4669, ivdd_na 30.53, iamp_na 10.16, vbp1_v 0.5251, vbp2_v 0.6085, vbn2_v 0.9757, stack_vsd_v 0.1775, cgg_ff 22.73, gain_db 88.84, vo_top_v 1.41, vo_bottom_v 0.46, start_ms 15.42
-- amp at ff_1v7_70c: range_v 0.95, vg_v 0.3518, ivdd_na 31.45, iamp_na 10.85, vbp1_v 0.6384, vbp2_v 0.7467, vbn2_v 0.7073, stack_vsd_v 0.2174, cgg_ff 22.04, gain_db 84.67, vo_top_v 1.36, vo_bottom_v 0.36, start_ms 5.364
-- amp at ff_1v9_0c: range_v 1.2, vg_v 0.435, ivdd_na 31.26, iamp_na 10.66, vbp1_v 0.7406, vbp2_v 0.8283, vbn2_v 0.8989, stack_vsd_v 0.1808, cgg_ff 22.76, gain_db 76.78, vo_top_v 1.61, vo_bottom_v 0.43, start_ms 12.1
+- amp at ff_1v7_70c: range_v 0.95, vg_v 0.3518, ivdd_na 31.45, iamp_na 10.85, vbp1_v 0.6384, vbp2_v 0.7467, vbn2_v 0.7073, stack_vsd_v 0.2174, cgg_ff 22.04, gain_db 84.67, vo_top_v 1.36, vo_bottom_v 0.36, start_ms 5.419
+- amp at ff_1v9_0c: range_v 1.2, vg_v 0.435, ivdd_na 31.26, iamp_na 10.66, vbp1_v 0.7406, vbp2_v 0.8283, vbn2_v 0.8989, stack_vsd_v 0.1808, cgg_ff 22.76, gain_db 76.78, vo_top_v 1.61, vo_bottom_v 0.43, start_ms 12.09
 - amp at sf_1v8_27c: range_v 0.8, vg_v 0.3898, ivdd_na 31.02, iamp_na 10.49, vbp1_v 0.6157, vbp2_v 0.7242, vbn2_v 0.7986, stack_vsd_v 0.2069, cgg_ff 22.41, gain_db 88.78, vo_top_v 1.49, vo_bottom_v 0.39, start_ms 9.29
 - amp at fs_1v8_27c: range_v 0.8, vg_v 0.4479, ivdd_na 31.09, iamp_na 10.53, vbp1_v 0.7149, vbp2_v 0.8038, vbn2_v 0.9282, stack_vsd_v 0.19, cgg_ff 22.34, gain_db 88.68, vo_top_v 1.5, vo_bottom_v 0.43, start_ms 18.41
 - amp at ss_passives_low: range_v 0.8, vg_v 0.4669, ivdd_na 30.53, iamp_na 10.16, vbp1_v 0.5251, vbp2_v 0.6085, vbn2_v 0.9757, stack_vsd_v 0.1775, cgg_ff 22.73, gain_db 88.84, vo_top_v 1.41, vo_bottom_v 0.46, start_ms 15.42
@@ -148,10 +146,10 @@ Every figure that each bench printed, as printed.
 - buffer at fs_1v8_27c: buf_off_na 0.000519, buf_current_ua 0.2033, buf_cin_ff 0.4968, buf_gain_min 0.9934, buf_vsd_min_v 0.6204, out_top_v 1.171, buf_offset_mv 321.4, buf_settle_us 3.297, buf_final_v 0.8425
 - buffer at ss_passives_low: buf_off_na 0.000236, buf_current_ua 0.202, buf_cin_ff 0.5108, buf_gain_min 0.9849, buf_vsd_min_v 0.2507, out_top_v 1.446, buf_offset_mv 595.9, buf_settle_us 4.092, buf_final_v 1.115
 - buffer at ff_passives_high: buf_off_na 0.02541, buf_current_ua 0.2701, buf_cin_ff 0.5121, buf_gain_min 0.9931, buf_vsd_min_v 0.7255, out_top_v 1.163, buf_offset_mv 313.7, buf_settle_us 3, buf_final_v 0.8304
-- frame at ss_1v7_0c: tint_us 1000, vo_t1_v 0.4904, vo_t2_v 1.031, vo_peak_v 1.031, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.5149, out_step_v 0.5116, out_ref_v 1.413, cds_gain_error_pct 11.22, gain_error_pct 11.79, out_step_doubled_v 0.5117, vo_peak_doubled_v 1.063, settle_pct 0.01325, level_shift_mv 35.15, step_change_mv 0.0795, level_mv_per_v 2.262, level_pct_per_v 0.4421, level_budget_mv_per_v 1.267
-- frame at ff_1v7_70c: tint_us 1000, vo_t1_v 0.3914, vo_t2_v 0.9835, vo_peak_v 0.9835, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.5487, out_step_v 0.5459, out_ref_v 1.13, cds_gain_error_pct 5.401, gain_error_pct 5.871, out_step_doubled_v 0.5497, vo_peak_doubled_v 1.02, settle_pct 0.6184, level_shift_mv 37.85, step_change_mv 3.71, level_mv_per_v 98.03, level_pct_per_v 17.96, level_budget_mv_per_v 1.319
-- frame at ff_1v9_0c: tint_us 1000, vo_t1_v 0.4627, vo_t2_v 1.001, vo_peak_v 1.001, vo_read_kick_v 0, vo_top_v 1.46, ideal_step_v 0.58, cds_step_v 0.5145, out_step_v 0.5119, out_ref_v 1.256, cds_gain_error_pct 11.3, gain_error_pct 11.74, out_step_doubled_v 0.5119, vo_peak_doubled_v 1.033, settle_pct 5e-05, level_shift_mv 33.62, step_change_mv -0.0003, level_mv_per_v -0.008923, level_pct_per_v -0.001743, level_budget_mv_per_v 1.268
-- frame at sf_1v8_27c: tint_us 1000, vo_t1_v 0.4176, vo_t2_v 0.9582, vo_peak_v 0.9582, vo_read_kick_v 3.17e-05, vo_top_v 1.36, ideal_step_v 0.58, cds_step_v 0.5162, out_step_v 0.5132, out_ref_v 1.431, cds_gain_error_pct 11, gain_error_pct 11.51, out_step_doubled_v 0.5134, vo_peak_doubled_v 0.99, settle_pct 0.03022, level_shift_mv 35.39, step_change_mv 0.1813, level_mv_per_v 5.123, level_pct_per_v 0.9981, level_budget_mv_per_v 1.27
-- frame at fs_1v8_27c: tint_us 1000, vo_t1_v 0.4718, vo_t2_v 1.012, vo_peak_v 1.012, vo_read_kick_v 0, vo_top_v 1.36, ideal_step_v 0.58, cds_step_v 0.5123, out_step_v 0.5097, out_ref_v 1.141, cds_gain_error_pct 11.68, gain_error_pct 12.12, out_step_doubled_v 0.5099, vo_peak_doubled_v 1.044, settle_pct 0.03668, level_shift_mv 34.87, step_change_mv 0.2201, level_mv_per_v 6.311, level_pct_per_v 1.238, level_budget_mv_per_v 1.265
-- frame at ss_passives_low: tint_us 1000, vo_t1_v 0.4937, vo_t2_v 1.143, vo_peak_v 1.143, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.6149, out_step_v 0.6111, out_ref_v 1.413, cds_gain_error_pct 6.025, gain_error_pct 5.366, out_step_doubled_v 0.6112, vo_peak_doubled_v 1.181, settle_pct 100, level_shift_mv 41.59, step_change_mv 0.0837, level_mv_per_v 2.012, level_pct_per_v 0.3293, level_budget_mv_per_v 1.417
-- frame at ff_passives_high: tint_us 1000, vo_t1_v 0.3806, vo_t2_v 0.838, vo_peak_v 0.838, vo_read_kick_v 0.009069, vo_top_v 1.46, ideal_step_v 0.58, cds_step_v 0.4289, out_step_v 0.4269, out_ref_v 1.13, cds_gain_error_pct 26.05, gain_error_pct 26.4, out_step_doubled_v 0.4275, vo_peak_doubled_v 0.8651, settle_pct 0.1044, level_shift_mv 28.58, step_change_mv 0.6263, level_mv_per_v 21.92, level_pct_per_v 5.135, level_budget_mv_per_v 1.14
+- frame at ss_1v7_0c: tint_us 1000, vo_t1_v 0.4887, vo_t2_v 1.029, vo_peak_v 1.029, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.5123, out_step_v 0.509, out_ref_v 1.413, cds_gain_error_pct 11.67, gain_error_pct 12.24, out_step_doubled_v 0.5091, vo_peak_doubled_v 1.061, settle_pct 0.0175, level_shift_mv 35.13, step_change_mv 0.105, level_mv_per_v 2.989, level_pct_per_v 0.5871, level_budget_mv_per_v 1.264
+- frame at ff_1v7_70c: tint_us 1000, vo_t1_v 0.3914, vo_t2_v 0.9841, vo_peak_v 0.9841, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.5605, out_step_v 0.5577, out_ref_v 1.13, cds_gain_error_pct 3.363, gain_error_pct 3.843, out_step_doubled_v 0.5614, vo_peak_doubled_v 1.021, settle_pct 0.6106, level_shift_mv 37.88, step_change_mv 3.664, level_mv_per_v 96.72, level_pct_per_v 17.34, level_budget_mv_per_v 1.337
+- frame at ff_1v9_0c: tint_us 1000, vo_t1_v 0.4628, vo_t2_v 1.001, vo_peak_v 1.001, vo_read_kick_v 0, vo_top_v 1.46, ideal_step_v 0.58, cds_step_v 0.512, out_step_v 0.5095, out_ref_v 1.256, cds_gain_error_pct 11.73, gain_error_pct 12.16, out_step_doubled_v 0.5095, vo_peak_doubled_v 1.033, settle_pct 1.85e-14, level_shift_mv 33.63, step_change_mv 1.11e-13, level_mv_per_v 3.3e-12, level_pct_per_v 6.48e-13, level_budget_mv_per_v 1.264
+- frame at sf_1v8_27c: tint_us 1000, vo_t1_v 0.4179, vo_t2_v 0.9585, vo_peak_v 0.9585, vo_read_kick_v 2.5e-05, vo_top_v 1.36, ideal_step_v 0.58, cds_step_v 0.5146, out_step_v 0.5116, out_ref_v 1.431, cds_gain_error_pct 11.28, gain_error_pct 11.79, out_step_doubled_v 0.5118, vo_peak_doubled_v 0.9903, settle_pct 0.02885, level_shift_mv 35.4, step_change_mv 0.1731, level_mv_per_v 4.89, level_pct_per_v 0.9558, level_budget_mv_per_v 1.267
+- frame at fs_1v8_27c: tint_us 1000, vo_t1_v 0.4713, vo_t2_v 1.012, vo_peak_v 1.012, vo_read_kick_v 0, vo_top_v 1.36, ideal_step_v 0.58, cds_step_v 0.5097, out_step_v 0.5072, out_ref_v 1.141, cds_gain_error_pct 12.12, gain_error_pct 12.55, out_step_doubled_v 0.5074, vo_peak_doubled_v 1.044, settle_pct 0.03797, level_shift_mv 34.87, step_change_mv 0.2278, level_mv_per_v 6.533, level_pct_per_v 1.288, level_budget_mv_per_v 1.261
+- frame at ss_passives_low: tint_us 1000, vo_t1_v 0.494, vo_t2_v 1.143, vo_peak_v 1.143, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.612, out_step_v 0.6082, out_ref_v 1.413, cds_gain_error_pct 5.515, gain_error_pct 4.858, out_step_doubled_v 0.6082, vo_peak_doubled_v 1.182, settle_pct 100, level_shift_mv 41.6, step_change_mv 0.0712, level_mv_per_v 1.711, level_pct_per_v 0.2814, level_budget_mv_per_v 1.412
+- frame at ff_passives_high: tint_us 1000, vo_t1_v 0.3805, vo_t2_v 0.8381, vo_peak_v 0.8381, vo_read_kick_v 0.007727, vo_top_v 1.46, ideal_step_v 0.58, cds_step_v 0.4378, out_step_v 0.4356, out_ref_v 1.13, cds_gain_error_pct 24.53, gain_error_pct 24.89, out_step_doubled_v 0.4363, vo_peak_doubled_v 0.8652, settle_pct 0.1032, level_shift_mv 28.58, step_change_mv 0.619, level_mv_per_v 21.66, level_pct_per_v 4.972, level_budget_mv_per_v 1.153
