@@ -32,6 +32,7 @@ frame: all
 # TESTS
 unit:
 	tclsh tests/measure_test.tcl
+	tclsh tests/model_test.tcl
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -110,3 +111,45 @@ plot: doc/lumen_core.png
 
 doc/lumen_core.png: build/layout/lumen_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# RECORDS
+# The model bench at each corner, then the model's sweeps with the
+# parameters of those runs. The transistor points on the transfer plot come
+# from the inl bench at slow and the frame bench at tt, 1 ms and 5.8 pA, run
+# here. signoff sim exits 1 while a row on its bench is open, so each step
+# only requires the data it leaves.
+RECORDS         := build/records
+RECORDS_CORNERS := tt slow fast
+RECORDS_FRAME   := $(RECORDS)/frame/spec/frame/tt_iph_5.8e-12_tint_0.001
+
+.PHONY: records
+
+records: all
+	rm -rf $(RECORDS)
+	$(MAKE) -j2 $(RECORDS_CORNERS:%=$(RECORDS)/%.log) $(RECORDS)/inl.log $(RECORDS)/frame.log
+	@for corner in $(RECORDS_CORNERS); do \
+	  test -f $(RECORDS)/$$corner/spec/model/$$corner/lumen_params.txt || \
+	    { echo "no model parameters at $$corner"; tail -3 $(RECORDS)/$$corner.log; exit 1; }; done
+	@test -f $(RECORDS)/inl/spec/inl/slow/inl.dat || { echo "no inl points"; exit 1; }
+	tail -n +2 $(RECORDS)/inl/spec/inl/slow/inl.dat > $(RECORDS)/transistor_inl.dat
+	@sed -n 's/^ideal_step_v = //p' $(RECORDS_FRAME)/run.log > $(RECORDS)/frame_ideal.txt
+	@sed -n 's/^out_step_v = //p' $(RECORDS_FRAME)/run.log > $(RECORDS)/frame_step.txt
+	@test -s $(RECORDS)/frame_ideal.txt && test -s $(RECORDS)/frame_step.txt || { echo "no frame point"; exit 1; }
+	paste -d ' ' $(RECORDS)/frame_ideal.txt $(RECORDS)/frame_step.txt > $(RECORDS)/transistor_frame.dat
+	tclsh scripts/records.tcl $(RECORDS) $(RECORDS_CORNERS)
+	gnuplot -e "folder='$(RECORDS)'; output='doc/model_transfer.png'" scripts/records_transfer.gp
+	gnuplot -e "folder='$(RECORDS)'; output='doc/model_dark.png'" scripts/records_dark.gp
+	gnuplot -e "folder='$(RECORDS)'; output='doc/model_trim.png'" scripts/records_trim.gp
+
+$(RECORDS)/%.log:
+	@mkdir -p $(RECORDS)
+	-signoff sim signoff/lumen.toml model --corner $* --out $(RECORDS)/$* > $@ 2>&1
+
+$(RECORDS)/inl.log:
+	@mkdir -p $(RECORDS)
+	-signoff sim signoff/lumen.toml inl --corner slow --out $(RECORDS)/inl > $@ 2>&1
+
+$(RECORDS)/frame.log:
+	@mkdir -p $(RECORDS)
+	-signoff sim signoff/lumen.toml frame --corner tt --at tint=1e-3 --at iph=5.8e-12 \
+	  --out $(RECORDS)/frame > $@ 2>&1

@@ -27,6 +27,11 @@ rfb xdc xo 1e15
 cin xo xac 1
 vac xac 0 dc 0 ac 0
 
+* AMPLIFIER ON A FIXED INPUT
+xrail xrailg vorail vbp1 vbp2 vbn2 vdd vss lumen_amp
+vxrail xrailg 0 dc 0.4
+crail vorail 0 115f
+
 * LOOP IN PHASE 4
 * Reset open, trk1 off, trk2 and clr on, the selected photodiode on x. An
 * inductor from vo to x gives the DC level and is open in the analysis band.
@@ -100,24 +105,14 @@ alter ii ac = 0
 destroy all
 
 * BOTTOM OF THE RANGE
-* With the servo off and x 0.1 V to either side of vg, vo sits on its rails.
-alter efb gain = 0
+* With x 0.1 V above vg the input device takes all the current and vo sits
+* on its lower rail.
 let over = $vgs + 0.1
-alter vgref dc = $&over
+alter vxrail dc = $&over
 op
-let vo_over = v(voo)
-set vo_over_s = "$&vo_over"
-destroy
-let under = $vgs - 0.1
-alter vgref dc = $&under
-op
-let vo_low = v(voo)
-if $vo_over_s < vo_low
-  let vo_low = $vo_over_s
-end
+let vo_low = v(vorail)
 echo "vo_min_v = $&vo_low"
 destroy
-alter efb gain = 1
 
 * GAIN OVER THE RANGE
 * The gain at vg + 0.4 V, the middle of a full-scale frame, is the model's

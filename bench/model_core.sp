@@ -1,30 +1,45 @@
-lumen model: extracted core with its bias and buffer, one frame on fixed control edges
+lumen model: extracted core with its bias and buffer, a leading frame and a measured frame on fixed control edges
 
 .param t3=60u tint=100u ilit=0 run_temp=-273 step_size=0 sel_on=1
-.param tr=10u tf={tr+20u} t1={tf+t3} t2={t1+tint} tstep={t1+50u} tend={t2+20u}
-.csparam t1={t1} t2={t2} tf={tf} tstep={tstep} tend={tend} run_temp={run_temp} ilit={ilit}
+.param lead_t2=130u fb={lead_t2+15u}
+.param tr={fb+10u} tf={tr+20u} t1={tf+t3} t2={t1+tint} tstep={t1+50u} tend={t2+20u}
+.csparam t1={t1} t2={t2} tf={tf} tstep={tstep} tend={tend} run_temp={run_temp}
 
 .include $ROOT/bench/channel_rig.spice
 xpd1 pd1 0 lumen_pd iph=0
 xpd4 pd4 0 lumen_pd iph=0
-ilit pd1 0 dc 0
 vtestsrc vtest_src 0 pwl(0 0.8 {tstep} 0.8 {tstep+1u} {0.8-step_size})
 
+* PHOTOCURRENT
+* Switched in during the measured frame's reset.
+ilit pd1 0 pwl(0 0 {tr+5u} 0 {tr+5u+1n} {ilit})
+
 * CONTROLS
-* The sequencer's edges for t3 = 60 and tint = 100 clocks, each through
-* 1 kOhm into 5 fF. Test mode is on from phase 2 in every frame, and the
-* test frame steps vtest down by step_size in phase 4 with a 1 us edge. The
-* test frame selects no photodiode (sel_on = 0), as the sequencer does in
-* test mode.
-vrst rst_src 0 pwl(0 0 {tr} 0 {tr+1n} {vdd} {tf} {vdd} {tf+1n} 0)
-vtrk1 trk1_src 0 pwl(0 0 {tr} 0 {tr+1n} {vdd} {t1+1u} {vdd} {t1+1u+1n} 0)
-vref1 ref1_src 0 pwl(0 {vdd} {t1} {vdd} {t1+1n} 0 {t1+2u} 0 {t1+2u+1n} {vdd})
-vsel1 sel1_src 0 pwl(0 0 {tr+2u} 0 {tr+2u+1n} {sel_on*vdd})
-vtrk2 trk2_src 0 pwl(0 {vdd} {t2+1u} {vdd} {t2+1u+1n} 0)
-vclr clr_src 0 pwl(0 {vdd} {t2} {vdd} {t2+1n} 0)
-vxfer xfer_src 0 pwl(0 {vdd} 6u {vdd} {6u+1n} 0 {t2+3u} 0 {t2+3u+1n} {vdd})
-vrd rd_src 0 pwl(0 {vdd} 6u {vdd} {6u+1n} 0 {t2-8u} 0 {t2-8u+1n} {vdd})
-vtestc test_src 0 pwl(0 0 {tr+3u} 0 {tr+3u+1n} {vdd})
+* Two frames on the sequencer's edges: a dark leading frame of 40 us, which
+* starts from the operating point and leaves the buffer's shield hold and the
+* bias at the levels that every later frame starts from, and the measured
+* frame with t3 = 60 and tint clocks. Each control goes through 1 kOhm into
+* 5 fF. rst is also high for the first microsecond, because with x floating
+* the operating point fails at slow and the amplifier starts on its rail.
+* Test mode is on from phase 2 of the leading frame, and the test frame
+* steps vtest down by step_size in phase 4 with a 1 us edge. The test frame
+* selects no photodiode (sel_on = 0), as the sequencer does in test mode.
+vrst rst_src 0 pwl(0 {vdd} 1u {vdd} {1u+1n} 0 10u 0 {10u+1n} {vdd} 30u {vdd} {30u+1n} 0
++ {tr} 0 {tr+1n} {vdd} {tf} {vdd} {tf+1n} 0)
+vtrk1 trk1_src 0 pwl(0 0 10u 0 {10u+1n} {vdd} 91u {vdd} {91u+1n} 0
++ {tr} 0 {tr+1n} {vdd} {t1+1u} {vdd} {t1+1u+1n} 0)
+vref1 ref1_src 0 pwl(0 {vdd} 90u {vdd} {90u+1n} 0 92u 0 {92u+1n} {vdd}
++ {t1} {vdd} {t1+1n} 0 {t1+2u} 0 {t1+2u+1n} {vdd})
+vsel1 sel1_src 0 pwl(0 0 12u 0 {12u+1n} {sel_on*vdd})
+vtrk2 trk2_src 0 pwl(0 {vdd} {lead_t2+1u} {vdd} {lead_t2+1u+1n} 0 {fb+1u} 0 {fb+1u+1n} {vdd}
++ {t2+1u} {vdd} {t2+1u+1n} 0)
+vclr clr_src 0 pwl(0 {vdd} {lead_t2} {vdd} {lead_t2+1n} 0 {fb+1u} 0 {fb+1u+1n} {vdd}
++ {t2} {vdd} {t2+1n} 0)
+vxfer xfer_src 0 pwl(0 {vdd} 6u {vdd} {6u+1n} 0 {lead_t2+3u} 0 {lead_t2+3u+1n} {vdd}
++ {fb+6u} {vdd} {fb+6u+1n} 0 {t2+3u} 0 {t2+3u+1n} {vdd})
+vrd rd_src 0 pwl(0 {vdd} 6u {vdd} {6u+1n} 0 {lead_t2-8u} 0 {lead_t2-8u+1n} {vdd}
++ {fb+6u} {vdd} {fb+6u+1n} 0 {t2-8u} 0 {t2-8u+1n} {vdd})
+vtestc test_src 0 pwl(0 0 13u 0 {13u+1n} {vdd})
 vsel2 sel2 0 0
 vsel3 sel3 0 0
 vsel4 sel4 0 0
@@ -62,7 +77,6 @@ save v(xdut.xcore.vo) v(xdut.cds) v(out) v(vref)
 if run_temp > -100
   option temp = $&run_temp
 end
-alter ilit dc = $&ilit
 tran 0.2u $&tend 0 0.2u
 let at_reset = tf - 0.5u
 let at_early = t1 + 50u

@@ -1,9 +1,9 @@
-lumen model: frames through the sequencer with a photocurrent step from the second frame
+lumen model: frames through the sequencer with a photocurrent step from frame step_frame on
 
-.param tint=40 frames=2 iph_first=0 iph_next=58p
+.param tint=40 frames=3 step_frame=2 iph_first=0 iph_next=58p
 .param seq_tint={tint} seq_trim=0 seq_t3=60 seq_t5=15 seq_mask=1 seq_test=0
 .param frame_length={(30 + seq_t3 + seq_tint - seq_trim + seq_t5) * 1e-6}
-.param step_at={3.5e-6 + frame_length + 15e-6}
+.param step_at={3.5e-6 + step_frame * frame_length + 15e-6}
 .csparam frames={frames} frame_length={frame_length} run_end={3.5e-6 + frames * frame_length + 8e-6}
 
 .include $ROOT/bench/channel_rig.spice
@@ -13,8 +13,8 @@ xpd4 pd4 0 lumen_pd iph=0
 vtestsrc vtest_src 0 0.8
 
 * PHOTOCURRENT STEP
-* The second frame's photocurrent is switched in during its reset, so it is
-* constant from rst falling to the end sample.
+* The photocurrent of frame step_frame (counted from 0) is switched in
+* during its reset, so it is constant from rst falling to the end sample.
 istep pd1 0 pwl(0 0 {step_at} 0 {step_at + 1n} {iph_next - iph_first})
 
 * BENCH-ONLY DC PATH

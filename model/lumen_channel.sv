@@ -11,28 +11,27 @@ module lumen_channel (
 );
 
   // PARAMETERS
-  // First-cut typical values: the MIM unit, vg and the follower from
-  // `signoff sim signoff/lumen.toml loop --corner tt` and `buffer --corner tt`
-  // on the schematic, the x-to-vo coupling (0.87 fF) and the stack gain from
-  // the extracted core's frame figures in the results, the rest estimates.
-  real cfb             = 10.9e-15;   // F
-  real ct              = 10.0e-15;   // F
-  real loop_gain       = 1.0e4;      // V/V
-  real beta            = 0.085;
-  real lag_s           = 5.0e-6;     // s
-  real vg              = 0.419;      // V
-  real vo_min          = 0.20;       // V
-  real vo_max          = 1.36;       // V
-  real reset_step      = 0.0;        // V, vo's step when rst falls
-  real stack_gain      = 0.960;
-  real inj_v           = 0.0;        // V
-  real follower_gain   = 0.9936;
-  real follower_offset = 0.4696;     // V
-  real idark           = 30e-15;     // A
-  real idark_temp      = 27.0;       // C
-  real idark_double_c  = 8.0;        // C
-  real temp            = 27.0;       // C
-  real grid_s          = 0.5e-6;     // s, update interval of vo between control edges
+  // Typical values from `signoff sim signoff/lumen.toml model --corner tt`
+  // (its lumen_params.txt, extracted core).
+  real cfb             = 10.922e-15;  // F
+  real ct              = 10.968e-15;  // F
+  real loop_gain       = 27602.0;     // V/V
+  real beta            = 0.07500;
+  real lag_s           = 6.673e-6;    // s
+  real vg              = 0.41883;     // V
+  real vo_min          = 0.00630;     // V
+  real vo_max          = 1.62825;     // V
+  real reset_step      = 9.27e-3;     // V, vo's step when rst falls
+  real stack_gain      = 0.95210;
+  real inj_v           = -1.286e-3;   // V
+  real follower_gain   = 0.99481;
+  real follower_offset = 0.48640;     // V
+  real idark           = 3.80e-15;    // A
+  real idark_fixed     = 0.17e-15;    // A, part of idark that does not change with temperature
+  real idark_temp      = 27.0;        // C
+  real idark_double_c  = 6.64;        // C
+  real temp            = 27.0;        // C
+  real grid_s          = 0.5e-6;      // s, update interval of vo between control edges
 
   // NODE LEVELS
   real vo;                   // amplifier output, V
@@ -72,6 +71,7 @@ module lumen_channel (
     else if (name == "follower_gain")   follower_gain   = value;
     else if (name == "follower_offset") follower_offset = value;
     else if (name == "idark")           idark           = value;
+    else if (name == "idark_fixed")     idark_fixed     = value;
     else if (name == "idark_temp")      idark_temp      = value;
     else if (name == "idark_double_c")  idark_double_c  = value;
     else if (name == "temp")            temp            = value;
@@ -110,7 +110,7 @@ module lumen_channel (
   endfunction
 
   function automatic real leakage();
-    return idark * $pow(2.0, (temp - idark_temp) / idark_double_c);
+    return idark_fixed + (idark - idark_fixed) * $pow(2.0, (temp - idark_temp) / idark_double_c);
   endfunction
 
   function automatic real x_current();

@@ -24,38 +24,45 @@ lassign [model::line_fit $reads] follower_gain follower_offset follower_residual
 
 # CORE
 # A dark and a lit frame of 100 us give the feedback capacitance, the extra
-# integration time, the stack gain and the injection. Dark frames of 1 ms at
-# the corner and 10 C above it give the leakage on x.
+# integration time, the stack gain and the injection, and a dark one with a
+# test step gives Ct. Dark frames of 1 ms at the corner and 10 and 20 C
+# above it give the leakage on x.
 set ilit 40e-12
 set tint 100e-6
 set tlong 1000e-6
 set dark [model::spice [model::deck bench/model_core.sp model_core_dark {tint 100u}] $model::core_figures]
 set lit [model::spice [model::deck bench/model_core.sp model_core_lit {tint 100u ilit 40p}] $model::core_figures]
+set test [model::spice [model::deck bench/model_core.sp model_core_test {tint 100u step_size 0.1 sel_on 0}] $model::core_figures]
 set long [model::spice [model::deck bench/model_core.sp model_core_long {tint 1000u}] $model::core_figures]
 set hot [model::spice [model::deck bench/model_core.sp model_core_hot \
   [list tint 1000u run_temp [expr {$temp + 10}]]] $model::core_figures]
+set hotter [model::spice [model::deck bench/model_core.sp model_core_hotter \
+  [list tint 1000u run_temp [expr {$temp + 20}]]] $model::core_figures]
 
-set params [model::core_params $amp $dark $lit $long $hot $ilit $tint $tlong $temp]
+set params [model::core_params $amp $dark $lit $long $hot $hotter $test $ilit $tint $tlong 0.1 $temp]
 dict set params follower_gain $follower_gain
 dict set params follower_offset $follower_offset
 set params_file [file join $dir lumen_params.txt]
 model::write_params $params_file $params
 
 # TRANSISTOR FRAMES
-# At 40 us a dark frame and then one at the top of the source's photocurrent
-# range, where the extra integration time weighs most. At 1 ms one frame near
-# full scale, where the leakage and the gain errors weigh most.
+# Each run starts with a dark leading frame that is not compared, because
+# the first frame after the operating point finds the buffer's shield hold
+# off its level (by 55 mV at fast) and reads about 12 mV high. At 40 us a
+# dark frame and then one at the top of the source's photocurrent range,
+# where the extra integration time weighs most. At 1 ms one frame near full
+# scale, where the leakage and the gain errors weigh most.
 set runs {
-  {short 40 2 0 58e-12}
-  {long 1000 1 5.8e-12 5.8e-12}
+  {short 40 3 2 0 58e-12}
+  {long 1000 2 1 0 5.8e-12}
 }
 set transistor {}
 foreach run $runs {
-  lassign $run name tint_clocks frames first next
+  lassign $run name tint_clocks frames step_frame first next
   set figures [model::spice [model::deck bench/model_frame.sp model_frame_$name \
-    [list tint $tint_clocks frames $frames iph_first $first iph_next $next]] \
+    [list tint $tint_clocks frames $frames step_frame $step_frame iph_first $first iph_next $next]] \
     [model::frame_figures $frames]]
-  for {set frame 0} {$frame < $frames} {incr frame} {
+  for {set frame 1} {$frame < $frames} {incr frame} {
     lappend transistor [dict get $figures frame${frame}_out]
   }
 }
@@ -64,12 +71,12 @@ foreach run $runs {
 set model_out {}
 model::compile_model $dir
 foreach run $runs {
-  lassign $run name tint_clocks frames first next
-  set plusargs [list +lumen_params=$params_file +tint=$tint_clocks +frames=$frames +iph0=$first]
-  for {set frame 1} {$frame < $frames} {incr frame} {
-    lappend plusargs +iph$frame=$next
+  lassign $run name tint_clocks frames step_frame first next
+  set plusargs [list +lumen_params=$params_file +tint=$tint_clocks +frames=$frames]
+  for {set frame 0} {$frame < $frames} {incr frame} {
+    lappend plusargs +iph$frame=[expr {$frame < $step_frame ? $first : $next}]
   }
-  lappend model_out {*}[model::run_model $dir model_$name $plusargs $frames]
+  lappend model_out {*}[lrange [model::run_model $dir model_$name $plusargs $frames] 1 end]
 }
 
 # AGREEMENT

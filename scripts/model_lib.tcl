@@ -163,10 +163,11 @@ proc model::get {figures name} {
   return [dict get $figures $name]
 }
 
-# The core bench's fixed edges: rst falls at 30 us, t1 is 60 us later, the
+# The core bench's fixed edges in the measured frame: t1 is 60 us after rst
+# falls, the
 # slope is read from t1 + 50 us to t2 - 1 us, and the test frame steps
 # vtest down by test_drive in phase 4.
-proc model::core_params {amp dark lit long hot test ilit tint tlong test_drive temp} {
+proc model::core_params {amp dark lit long hot hotter test ilit tint tlong test_drive temp} {
   set share [expr {1.0 / (1.0 + 1.0 / ([model::get $amp loop_gain] * [model::get $amp beta]))}]
   set window [expr {$tint - 51e-6}]
   set slope [expr {(([model::get $lit vo_late] - [model::get $lit vo_early])
@@ -182,13 +183,28 @@ proc model::core_params {amp dark lit long hot test ilit tint tlong test_drive t
   set inj [expr {[model::get $dark cds_read] - [model::get $dark vref_read] + $stack * $dark_step}]
 
   # LEAKAGE
+  # The dark current on x is a thermal part that doubles every idark_double_c
+  # and a fixed part (what settles on x after each reset and read), fitted to
+  # dark frames at the corner and 10 and 20 C above it. Where the thermal part
+  # is too small to resolve, as at 0 C, the whole current is taken as fixed
+  # and the doubling is the bench photodiode's stated 8 C.
   set per_amp [expr {$share * ($tlong + $lag) / $cfb}]
   set idark [expr {([model::get $long vo_t2] - [model::get $long vo_t1]) / $per_amp}]
   set idark_hot [expr {([model::get $hot vo_t2] - [model::get $hot vo_t1]) / $per_amp}]
-  if {$idark <= 0 || $idark_hot <= $idark} {
-    model::fail "the leakage on x does not grow with temperature ([format %.3g $idark] A, [format %.3g $idark_hot] A 10 C hotter)"
+  set idark_hotter [expr {([model::get $hotter vo_t2] - [model::get $hotter vo_t1]) / $per_amp}]
+  set rise [expr {$idark_hot - $idark}]
+  set second_rise [expr {$idark_hotter - $idark_hot}]
+  if {$rise > 0 && $second_rise > $rise} {
+    set ratio [expr {$second_rise / $rise}]
+    set thermal [expr {$rise / ($ratio - 1.0)}]
+    set fixed [expr {$idark - $thermal}]
+    set double_c [expr {10.0 / (log($ratio) / log(2.0))}]
+    set resolved 1
+  } else {
+    set fixed $idark
+    set double_c 8.0
+    set resolved 0
   }
-  set double_c [expr {10.0 / (log($idark_hot / $idark) / log(2.0))}]
 
   # RESET LEVEL, STEP AND TEST CAPACITOR
   set vg [model::get $dark vo_reset]
@@ -199,7 +215,8 @@ proc model::core_params {amp dark lit long hot test ilit tint tlong test_drive t
   return [dict create cfb $cfb ct $ct loop_gain [model::get $amp loop_gain] \
     beta [model::get $amp beta] lag_s $lag vg $vg vo_min [model::get $amp vo_min_v] \
     vo_max [model::get $amp vo_max_v] reset_step $reset_step stack_gain $stack inj_v $inj \
-    idark $idark idark_temp $temp idark_double_c $double_c temp $temp \
+    idark $idark idark_fixed $fixed idark_temp $temp idark_double_c $double_c temp $temp \
+    idark_hot $idark_hot idark_hotter $idark_hotter thermal_resolved $resolved \
     c1 [expr {[model::get $amp c1_ff] * 1e-15}] \
     core_follower_gain [expr {([model::get $lit out_read] - [model::get $dark out_read])
                               / ([model::get $lit cds_read] - [model::get $dark cds_read])}]]
@@ -207,7 +224,7 @@ proc model::core_params {amp dark lit long hot test ilit tint tlong test_drive t
 
 # The names the model reads. The others are printed only.
 set model::model_params {cfb ct loop_gain beta lag_s vg vo_min vo_max reset_step stack_gain
-  inj_v follower_gain follower_offset idark idark_temp idark_double_c temp}
+  inj_v follower_gain follower_offset idark idark_fixed idark_temp idark_double_c temp}
 
 proc model::write_params {path params} {
   set lines [list "# channel model parameters at corner $::env(SIGNOFF_CORNER)"]
@@ -244,21 +261,24 @@ proc model::run_model {dir name plusargs frames} {
   if {[catch {exec vvp -n [file join $dir model.vvp] {*}$plusargs >$log 2>@1} message]} {
     model::fail "vvp $name: $message"
   }
-  set text [model::read_text $log]
+  return [model::parse_frames [model::read_text $log] $frames $name]
+}
+
+proc model::parse_frames {text frames name} {
   if {[regexp -line {^.*(FATAL|ERROR|error).*$} $text line]} {
     model::fail "$name: $line"
   }
   set levels {}
   foreach line [split $text "\n"] {
-    if {[regexp {^frame = (\d+) .* out = (\S+)} $line -> frame level]} {
-      if {$frame != [llength $levels] || ![string is double -strict $level]} {
+    if {[regexp {^frame = (\S+) .* out = (\S+)} $line -> frame level]} {
+      if {$frame ne [llength $levels] || ![string is double -strict $level]} {
         model::fail "$name: frame line out of order or garbled: $line"
       }
       lappend levels $level
     }
   }
   if {[llength $levels] != $frames} {
-    model::fail "$name gave [llength $levels] frames of $frames, see $log"
+    model::fail "$name gave [llength $levels] frames of $frames"
   }
   return $levels
 }
@@ -269,7 +289,9 @@ proc model::print_figures {params follower_residual amp transistor model_out} {
     cfb cfb_ff 1e15 ct ct_ff 1e15 loop_gain loop_gain 1 beta beta 1 lag_s lag_us 1e6
     vg vg_v 1 vo_min vo_min_v 1 vo_max vo_max_v 1 reset_step reset_step_mv 1e3
     stack_gain stack_gain 1 inj_v inj_mv 1e3 follower_gain follower_gain 1
-    follower_offset follower_offset_v 1 idark idark_fa 1e15 idark_double_c idark_double_c 1
+    follower_offset follower_offset_v 1 idark idark_fa 1e15 idark_fixed idark_fixed_fa 1e15
+    idark_hot idark_hot_fa 1e15 idark_hotter idark_hotter_fa 1e15 idark_double_c idark_double_c 1
+    thermal_resolved thermal_resolved 1
     core_follower_gain core_follower_gain 1
   }
   foreach {name figure scale} $scaled {
