@@ -57,14 +57,16 @@ foreach corner $corners {
 
   # TRANSFER
   # Sixteen photocurrents a tint, from dark to an ideal step of 0.75 V on
-  # 10 fF, after a dark frame that gives the reference.
+  # 10 fF or to the top of the source's range (58 pA), after a dark frame
+  # that gives the reference. Above 58 pA at short tints phase 3 alone
+  # takes vo to its rail.
   set transfer {}
   set inl_by_tint [dict create]
   foreach tint $tints {
     set plusargs [list +tint=$tint +frames=17 +iph0=0]
     set currents {}
     for {set point 1} {$point <= 16} {incr point} {
-      set current [expr {0.75 * 10e-15 / ($tint * 1e-6) * $point / 16.0}]
+      set current [expr {min(0.75 * 10e-15 / ($tint * 1e-6), 58e-12) * $point / 16.0}]
       lappend currents $current
       lappend plusargs +iph$point=$current
     }

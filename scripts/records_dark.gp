@@ -1,10 +1,11 @@
 # Dark signal of the channel model against temperature
 
-set terminal pngcairo size 760,420 font ",10"
+set terminal pngcairo size 980,420 font ",10"
 set output output
-set title "Channel model, dark signal (make records: signoff sim signoff/lumen.toml model at tt, slow, fast)"
+set termoption noenhanced
+set title "Channel model, dark signal (make records: signoff sim signoff/lumen.toml model at tt, slow, fast)\neach corner's leakage fitted from its own temperature to 20 C above it"
 set grid
-set key top left
+set key outside right
 set xlabel "temperature (C)"
 set ylabel "dark signal at out (mV)"
 model(corner) = sprintf("%s/dark_%s.dat", folder, corner)

@@ -1,10 +1,11 @@
 # Output step of the channel model against the trim register
 
-set terminal pngcairo size 760,420 font ",10"
+set terminal pngcairo size 980,420 font ",10"
 set output output
+set termoption noenhanced
 set title "Channel model, trim register (make records: signoff sim signoff/lumen.toml model at tt, slow, fast)"
 set grid
-set key bottom left
+set key outside right
 set xlabel "tint_trim (clocks)"
 set ylabel "out step (V)"
 model(corner) = sprintf("%s/trim_%s.dat", folder, corner)
