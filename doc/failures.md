@@ -142,3 +142,16 @@ The first two were found by `signoff sim signoff/lumen.toml logic --out build/lo
 - **The clock port carried an input delay of its own.** The SDC took its list of inputs with `all_inputs -no_clocks` before the clock existed, so clk was in the list and OpenSTA refused two of the delays (STA-0441). The list is now taken after create_clock.
 - **Neither temperature bounds a Liberty corner alone.** At 1.60 V the registers and the simple gates are slower at -40 C than at 100 C (dfrtp_1 clock to Q 0.594 ns against 0.572 ns at the lightest load), while the clock buffers and delay cells are slower at 100 C. At 1.95 V the registers and buffers are faster at -40 C and nand2 and inv faster at 100 C. The flow repairs at ss_n40C_1v60 and ff_n40C_1v95, and the bench takes each figure as the worse of the -40 C and 100 C files at its voltage.
 - **Hold at the fast corner failed after the clock tree.** Before repair, 37 endpoints missed hold by up to 0.297 ns, the worst the removal check of count[9] against reset_n, whose input buffer fans out to every register. One delay cell (dlygate4sd3_1) on reset_n cleared them all with the 0.1 ns hold margin.
+
+## Real-number model and its bench
+
+Figures here come from `signoff sim signoff/lumen.toml model --corner C`, with the core extracted.
+
+- **The core bench started with the buffer's bias hold at 0 V.** rd is high at the operating point, so the hold floats and the node shunt takes it to 0 V. When rd first fell it pulled vbp1 from 0.665 to 0.48 V at tt, and the load gate's filter took milliseconds to recover, so vo drifted by -14 mV/ms in the dark and the leakage read -0.22 pA. A bench-only 1e11 Ohm path from the hold to vbp1, as in the buffer bench, gives the hold its level, and the leakage then reads a few femtoamperes at tt.
+- **The follower bench had the same floating hold.** Its offset read 0.598 V against 0.486 V in the channel, and the model missed the dark frame by 0.107 V (agreement 20.3% at tt). The bench now has the same DC path.
+- **The bottom of the amplifier's range was read above vg.** The servo sweep never takes vo below about vg + 0.05 V, so the range's bottom came out at 0.469 V at tt and the model held every dark frame there (agreement 84.1%). The bottom is now vo with the input 0.1 V above vg (6.3 mV at tt).
+- **The core bench found no operating point at slow.** With rst low at time zero x floats, gmin and source stepping failed, and the amplifier started on its rail. rst is now high for the first microsecond.
+- **The first frame after the operating point reads high.** The buffer's first reference sample leaves the shield hold 55 mV under the level of later frames at fast, and the read's shield step then puts about 12 mV more on out (1.1419 V against 1.1295 and 1.1285 V for the next two dark frames). Compared on first frames the model missed by 4.73% at fast. Every transistor run now starts with a dark leading frame that is not compared (1.88% at fast).
+- **A test step with a photodiode selected moves vo by 1.58 units.** With pd1 selected, a 0.1 V step of vtest in phase 4 (1 us edge) moved vo by 0.159 V at tt, and Ct read 17.3 fF. With no photodiode selected, as the sequencer does in test mode, Ct reads 10.97 fF and the step is one unit. The model takes Ct from the second case. The cause of the extra charge was not found.
+- **The leakage on x does not grow with temperature at slow.** Dark frames of 1 ms at 0, 10 and 20 C give 9.85, 9.49 and 10.24 fA, so no thermal part can be fitted. The bench then takes the whole current as fixed and keeps the bench photodiode's doubling of 8 C, and prints thermal_resolved = 0.
+- **At fast the model reads about 10 mV under the transistors on every frame.** The frame bench's operating point leaves vo on its upper rail, and the first reset kicks the filtered load gate, so vbp1 sits at 0.830 to 0.834 V through the first half millisecond against 0.838 V at the operating point. The buffer's current source then holds 0.803 V on its gate at the read against 0.818 V in the buffer bench, and the follower's offset is about 10 mV above the buffer bench's (0.334 against 0.324 V). The agreement at fast is 1.88% against 2%.
