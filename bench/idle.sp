@@ -16,11 +16,13 @@ save v(xdut.xcore.vo) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd i(vdd)
 let idle_end = seq_frame_end + 14e-6
 tran 0.2u $&idle_end 0 0.5u
 .include measure_frame.spice
-let rst_rise = -1
-let rst_rise2 = -1
-meas tran rst_rise when v(rst)=$&half rise=1
-meas tran rst_rise2 when v(rst)=$&half rise=2
-if rst_rise2 < 0
+* rst is high from the sequencer's reset into the first frame, so the frame
+* is taken from one rise of trk1, in phase 2, to the next.
+let trk1_rise = -1
+let trk1_rise2 = -1
+meas tran trk1_rise when v(trk1)=$&half rise=1
+meas tran trk1_rise2 when v(trk1)=$&half rise=2
+if trk1_rise2 < 0
   echo "second_frame_missing = 1"
   quit 1
 end
@@ -32,10 +34,10 @@ meas tran idle_current avg i(vdd) from=$&quiet_from to=$&quiet_to
 let ivdd = -1e9 * idle_current
 echo "ivdd_na = $&ivdd"
 
-* One whole frame, from one rise of rst to the next.
-meas tran frame_current avg i(vdd) from=$&rst_rise to=$&rst_rise2
+* One whole frame.
+meas tran frame_current avg i(vdd) from=$&trk1_rise to=$&trk1_rise2
 let frame_power = -1e9 * frame_current * v(vdd)[0]
-let frame_us = 1e6 * (rst_rise2 - rst_rise)
+let frame_us = 1e6 * (trk1_rise2 - trk1_rise)
 echo "frame_period_us = $&frame_us"
 echo "frame_power_nw = $&frame_power"
 .endc

@@ -8,14 +8,14 @@ module lumen_seq_reset_tb;
   // No photodiode on x, Ct and C1 on vref, cds held at vref with C2
   // tracking, and the buffer on with xfer high so that it samples its
   // reference level before the first frame.
-  localparam logic        RST_RESET   = 1'b0;
+  localparam logic        RST_RESET   = 1'b1;
   localparam logic [3:0]  SEL_RESET   = 4'b0000;
   localparam logic        REF1_RESET  = 1'b1;
   localparam logic        TRK1_RESET  = 1'b0;
   localparam logic        TRK2_RESET  = 1'b1;
   localparam logic        CLR_RESET   = 1'b1;
-  localparam logic        XFER_RESET  = 1'b1;
-  localparam logic        RD_RESET    = 1'b1;
+  localparam logic        XFER_RESET  = 1'b0;
+  localparam logic        RD_RESET    = 1'b0;
   localparam logic        TEST_RESET  = 1'b0;
   localparam logic [2:0]  PHASE_RESET = 3'd0;
   localparam int          OUTPUTS     = 15;

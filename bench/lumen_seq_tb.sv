@@ -228,11 +228,14 @@ module lumen_seq_tb;
     real expected;
     real tint_s;
 
-    check(edges_rst == 2, $sformatf("rst moved %0d times in the frame, not 2", edges_rst));
+    // The first frame starts from the reset levels, with rst high and the
+    // buffer off, so it misses the first rise of rst and the first fall of
+    // rd and xfer.
+    check(edges_rst == (frame == 0 ? 1 : 2), $sformatf("rst moved %0d times in the frame", edges_rst));
     check(edges_ref1 == 2, $sformatf("ref1 moved %0d times in the frame, not 2", edges_ref1));
     check(edges_trk1 == 2, $sformatf("trk1 moved %0d times in the frame, not 2", edges_trk1));
-    check(edges_rd == 4, $sformatf("rd moved %0d times in the frame, not 4", edges_rd));
-    check(edges_xfer == 4, $sformatf("xfer moved %0d times in the frame, not 4", edges_xfer));
+    check(edges_rd == (frame == 0 ? 3 : 4), $sformatf("rd moved %0d times in the frame", edges_rd));
+    check(edges_xfer == (frame == 0 ? 3 : 4), $sformatf("xfer moved %0d times in the frame", edges_xfer));
     check(edges_clr == (frame == 0 ? 1 : 2), $sformatf("clr moved %0d times in the frame", edges_clr));
     check(edges_trk2 == (frame == 0 ? 1 : 2), $sformatf("trk2 moved %0d times in the frame", edges_trk2));
 

@@ -29,8 +29,8 @@ meas tran t1 when v(ref1)=$&half fall=1 td=$after_reset
 meas tran clr_fall when v(clr)=$&half fall=1 td=$after_reset
 meas tran trk2_fall when v(trk2)=$&half fall=1 td=$after_reset
 let t2 = clr_fall
-* xfer is high while the sequencer is held in reset, so its rise is taken
-* after t2.
+* xfer also rises for the buffer's reference sample in phase 1, so its
+* rise is taken after t2.
 set after_sample = "$&clr_fall"
 meas tran xfer_rise when v(xfer)=$&half rise=1 td=$after_sample
 set after_transfer = "$&xfer_rise"

@@ -17,14 +17,6 @@ vtestsrc vtest_src 0 0.8
 * during its reset, so it is constant from rst falling to the end sample.
 istep pd1 0 pwl(0 0 {step_at} 0 {step_at + 1n} {iph_next - iph_first})
 
-* BENCH-ONLY DC PATH
-* The buffer's bias hold floats while rd is high, as it is at the operating
-* point, and would start at the shunt's 0 V and pull vbp1 down by about
-* 0.18 V when rd first falls, from which the load gate's filter takes
-* milliseconds to recover. 1e11 Ohm gives it the level it samples, as in the
-* buffer bench.
-rhold xdut.xbuf.bg xdut.vbp1 1e11 noisy=0
-
 .include $ROOT/bench/held_charge.spice
 
 .control

@@ -31,16 +31,19 @@ let read_end = -1
 let sel1_rise = -1
 let sel2_rise = -1
 let sel1_fall = -1
-let rst_rise2 = -1
-meas tran rst_rise when v(rst)=$half rise=1
+let rst_fall2 = -1
+let trk1_rise = -1
+let trk1_rise2 = -1
+* rst is high while the sequencer is held in reset, so the first frame
+* shows only its fall, and the length of rst is taken in the second frame.
 meas tran rst_fall when v(rst)=$half fall=1
 meas tran t1 when v(ref1)=$half fall=1
 meas tran trk1_fall when v(trk1)=$half fall=1
 set after_t1 = "$&t1"
 meas tran ref1_rise when v(ref1)=$half rise=1 td=$after_t1
 meas tran trk2_fall when v(trk2)=$half fall=1
-* rd and xfer are high while the sequencer is held in reset, so their
-* edges are taken after t1.
+* rd and xfer also rise for the buffer's reference sample in phase 1, so
+* their edges are taken after t1.
 meas tran rd_rise when v(rd)=$half rise=1 td=$after_t1
 meas tran clr_fall when v(clr)=$half fall=1
 let t2 = clr_fall
@@ -53,9 +56,13 @@ meas tran read_end when v(rd)=$half fall=1 td=$after_read
 meas tran sel1_rise when v(sel1)=$half rise=1
 meas tran sel1_fall when v(sel1)=$half fall=1
 meas tran sel2_rise when v(sel2)=$half rise=1
-meas tran rst_rise2 when v(rst)=$half rise=2
+meas tran rst_rise when v(rst)=$half rise=1 td=$after_t1
+set second_frame = "$&rst_rise"
+meas tran rst_fall2 when v(rst)=$half fall=1 td=$second_frame
+meas tran trk1_rise when v(trk1)=$half rise=1
+meas tran trk1_rise2 when v(trk1)=$half rise=2
 
-compose edges values rst_rise rst_fall t1 trk1_fall ref1_rise trk2_fall rd_rise clr_fall xfer_rise xfer_fall clr_rise trk2_rise read_end sel1_rise sel1_fall sel2_rise rst_rise2
+compose edges values rst_fall t1 trk1_fall ref1_rise trk2_fall rd_rise clr_fall xfer_rise xfer_fall clr_rise trk2_rise read_end sel1_rise sel1_fall sel2_rise rst_rise rst_fall2 trk1_rise trk1_rise2
 let events_missing = length(edges) * mean(edges lt 0)
 echo "seq_events_missing = $&events_missing"
 
@@ -64,12 +71,12 @@ let t1_us = t1 * 1e6
 let t2_us = t2 * 1e6
 let tint_us = (t2 - t1) * 1e6
 let t3_us = (t1 - rst_fall) * 1e6
-let rst_us = (rst_fall - rst_rise) * 1e6
+let rst_us = (rst_fall2 - rst_rise) * 1e6
 let rd_rise_us = rd_rise * 1e6
 let clr_fall_us = clr_fall * 1e6
 let xfer_rise_us = xfer_rise * 1e6
 let read_end_us = read_end * 1e6
-let frame_us = (rst_rise2 - rst_rise) * 1e6
+let frame_us = (trk1_rise2 - trk1_rise) * 1e6
 echo "t1_us = $&t1_us"
 echo "t2_us = $&t2_us"
 echo "tint_us = $&tint_us"

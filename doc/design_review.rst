@@ -242,3 +242,12 @@ covering benches are in the README's table of results.
        taken its gate level afresh with rd low.
      - overload bench at every corner (overload_recovery); seq bench; idle
        bench (frame_power)
+   * - T12
+     - The first frame after the sequencer's reset started with vo on its
+       rail and the buffer's current-source hold at 0 V, so it read about
+       12 mV high at fast and every bench that reads one frame carried it.
+     - margin
+     - The sequencer holds rst high and rd and xfer low in reset, the
+       levels of phase 1 after the read.
+     - logic bench (reset levels); model bench (leading and later dark
+       frames at fast)

@@ -80,9 +80,10 @@ module lumen_model_tb;
     end
   end
 
-  // The photocurrent of a frame is applied when its reset starts, so it is
-  // constant from rst falling to the end sample.
-  always @(posedge rst) begin
+  // The photocurrent of a frame is applied when trk1 rises in its reset, so
+  // it is constant from rst falling to the end sample. rst itself is high
+  // from the sequencer's reset into the first frame.
+  always @(posedge trk1) begin
     frame = frame + 1;
     if (frame < frames) begin
       pd1   = iph[frame];

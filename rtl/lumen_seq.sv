@@ -133,16 +133,17 @@ module lumen_seq (
   // Each edge lands on its own clock, except clr with trk2, and rd with xfer.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      rst   <= 1'b0;
+      // The channel is held as in phase 1 after the read: vo in reset, C2
+      // cleared and the buffer off, so that its current source follows the
+      // bias line and the first frame starts as every later one does.
+      rst   <= 1'b1;
       sel   <= '0;
       ref1  <= 1'b1;
       trk1  <= 1'b0;
       trk2  <= 1'b1;
       clr   <= 1'b1;
-      // The buffer samples its reference level while the sequencer is held
-      // in reset, so the first frame already has the shield's level.
-      xfer  <= 1'b1;
-      rd    <= 1'b1;
+      xfer  <= 1'b0;
+      rd    <= 1'b0;
       test  <= 1'b0;
       phase <= 3'd0;
     end else begin

@@ -98,9 +98,9 @@ The sequencer is checked by a self-checking testbench around the channel model i
 
 | Output | rst | sel | ref1 | trk1 | trk2 | clr | xfer | rd | test |
 |---|---|---|---|---|---|---|---|---|---|
-| Level in reset | 0 | 0000 | 1 | 0 | 1 | 1 | 1 | 1 | 0 |
+| Level in reset | 1 | 0000 | 1 | 0 | 1 | 1 | 0 | 0 | 0 |
 
-The buffer is on while the sequencer is held in reset, so that the first frame starts with the shield's reference level sampled.
+These are the levels of phase 1 after the read. vo is held at vg, C2 is cleared and the buffer is off, so that its current source follows the bias line and the first frame after reset starts as every later one does.
 
 The sequencer is hardened on sky130_fd_sc_hd by the kit's stock OpenROAD flow (flow/run.tcl) at its 1 MHz clock. It takes 585 cells after synthesis (70 flip-flops) and 5371 um2 of cells at 50% utilisation in a 111 um square. Timing is checked with a 5% derate at the slow Liberty corners (ss, 1.60 V, -40 C and 100 C) and the fast ones (ff, 1.95 V, -40 C and 100 C), which bound 1.7 to 1.9 V over 0 to 70 C, because the cells do not agree on which temperature is slower. The wire parasitics are the kit's nominal extraction rules scaled by 1.1 and 0.9. The flow's own layout-versus-netlist step fails as installed and was not run, so the routed netlist is not matched against its layout.
 

@@ -85,6 +85,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **One mismatch sample read 261 mV of dark output.** Sample 17 found no DC solution under the compatibility mode, and the transient fallback started the frame with x at 0.18 V and the bias not yet running, which takes milliseconds. The dark spread read 41 mV and the test step of that sample 100%. A 1e15 Ohm shunt on every node of the transient decks, the size of their gmin, gives every sample an operating point. The dark spread is 2.81 mV on the extracted core.
 - **The shunt broke the noise bench's operating point.** The node shunt now sits in the transient decks' common settings (bench/held_charge.spice) and the noise bench keeps its own.
 - **A dark frame after a frame at 580 pA read 1.3% to 2.1% of 0.6 V off.** vo sits at its rail through the bright frame, and it came back only when rst rose in phase 2. p2 followed it through trk2, and C2's bottom plate coupled that step into the shield while it sat on shold, which had been sampled in phase 1. rst now rises at the first clock of phase 1, with the end of the read, and the selection changes in phase 1. That brought the figure at fast to 0.43%. The rest came from the bias lines, because vbp1 and vbp2 sat 15 and 18 mV high while vo was at its rail, and the buffer's current source held the gate level it took before the bright frame's read into the next frame's reference sample, so shold was 12.6 mV off. rd and xfer now fall at the end of the read, the current source takes its gate level afresh while rd is low, and the reference sample runs from phase 1 clock 7 to phase 2 clock 5 with vo, p2 and the bias lines back at their reset levels. The figure is 0.020% at fast and 0.010% at tt, and rd is high two clocks longer a frame (frame power 71.96 nW at tt).
+- **Every bench's first frame started from a state that no later frame saw.** The sequencer held rst low and rd and xfer high in reset, so vo sat on its upper rail at the operating point, and the buffer's current-source hold floated with rd high and started at 0 V. When rd first fell it pulled vbp1 down by about 0.18 V, from which the load gate's filter took milliseconds to recover, and the first dark frame read about 12 mV high at fast. The sequencer now holds the levels of phase 1 after the read in reset (rst high, rd and xfer low), so vo sits at vg and the current source follows vbp1 from the start. The shield's level no longer needs the sample in reset, because every frame takes it in phases 1 and 2. Two dark frames of 40 us at fast now read 1.1305 and 1.1293 V (model bench, transistor frames).
 - **The reset level hid part of the stack's loss at fast.** Balancing x's coupling to rst and rstb raised vo at t1 by 29 to 43 mV, and at fast the stack gain falls with the level, so the test step rose from 5.01% to 5.12% (signoff/pending).
 
 ## Attempts on rows still open
