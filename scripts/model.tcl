@@ -46,9 +46,8 @@ set params_file [file join $dir lumen_params.txt]
 model::write_params $params_file $params
 
 # TRANSISTOR FRAMES
-# Each run starts with a dark leading frame that is not compared, because
-# the first frame after the operating point finds the buffer's shield hold
-# off its level (by 55 mV at fast) and reads about 12 mV high. At 40 us a
+# Each run starts with a dark leading frame that is not compared, so that
+# every compared frame follows another frame, as in use. At 40 us a
 # dark frame and then one at the top of the source's photocurrent range,
 # where the extra integration time weighs most. At 1 ms one frame near full
 # scale, where the leakage and the gain errors weigh most.
