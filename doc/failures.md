@@ -152,7 +152,7 @@ Figures here come from `signoff sim signoff/lumen.toml model --corner C`, with t
 - **The follower bench had the same floating hold.** Its offset read 0.598 V against 0.486 V in the channel, and the model missed the dark frame by 0.107 V (agreement 20.3% at tt). The bench now has the same DC path.
 - **The bottom of the amplifier's range was read above vg.** The servo sweep never takes vo below about vg + 0.05 V, so the range's bottom came out at 0.469 V at tt and the model held every dark frame there (agreement 84.1%). The bottom is now vo with the input 0.1 V above vg (6.3 mV at tt).
 - **The core bench found no operating point at slow.** With rst low at time zero x floats, gmin and source stepping failed, and the amplifier started on its rail. rst is now high for the first microsecond.
-- **The first frame after the operating point reads high.** The buffer's first reference sample leaves the shield hold 55 mV under the level of later frames at fast, and the read's shield step then puts about 12 mV more on out (1.1419 V against 1.1295 and 1.1285 V for the next two dark frames). Compared on first frames the model missed by 4.73% at fast. Every transistor run now starts with a dark leading frame that is not compared (1.88% at fast). The sequencer's reset levels now take this out at its cause (below, and the sequencer's reset in the sampling-level notes): two dark frames of 40 us at fast read 1.1305 and 1.1293 V.
+- **The first frame after the operating point reads high.** The buffer's first reference sample leaves the shield hold 55 mV under the level of later frames at fast, and the read's shield step then puts about 12 mV more on out (1.1419 V against 1.1295 and 1.1285 V for the next two dark frames). Compared on first frames the model missed by 4.73% at fast. Every transistor run now starts with a dark leading frame that is not compared (1.88% at fast). The sequencer's reset levels now take this out at its cause (the note on every bench's first frame, under the integration on the extracted core): two dark frames of 40 us at fast read 1.1305 and 1.1293 V.
 - **A test step with a photodiode selected moves vo by 1.58 units.** With pd1 selected, a 0.1 V step of vtest in phase 4 (1 us edge) moved vo by 0.159 V at tt, and Ct read 17.3 fF. With no photodiode selected, as the sequencer does in test mode, Ct reads 10.97 fF and the step is one unit. The model takes Ct from the second case. The cause of the extra charge was not found.
 - **The leakage on x does not grow with temperature at slow.** Dark frames of 1 ms at 0, 10 and 20 C give 9.85, 9.49 and 10.24 fA, so no thermal part can be fitted. The bench then takes the whole current as fixed and keeps the bench photodiode's doubling of 8 C, and prints thermal_resolved = 0.
 - **At fast the model reads about 10 mV under the transistors on every frame.** The frame bench's operating point leaves vo on its upper rail, and the first reset kicks the filtered load gate, so vbp1 sits at 0.830 to 0.834 V through the first half millisecond against 0.838 V at the operating point. The buffer's current source then holds 0.803 V on its gate at the read against 0.818 V in the buffer bench, and the follower's offset is about 10 mV above the buffer bench's (0.334 against 0.324 V). The agreement at fast is 1.88% against 2%.
