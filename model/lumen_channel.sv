@@ -51,7 +51,9 @@ module lumen_channel (
   string params_file;
   string line;
   string name;
-  string extra;
+  /* verilator lint_off UNUSEDSIGNAL */
+  string extra;              // a third field, which only a garbled line has
+  /* verilator lint_on UNUSEDSIGNAL */
   real   value;
   int    fields;
   int    file;
