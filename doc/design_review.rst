@@ -11,8 +11,7 @@ configuration did not hold. The table keeps
 the findings that held, each with the case that breaks the plan, its
 severity, what was changed and the bench that covers it. Severity is
 *blocks* (a row cannot be met as planned) or *margin* (the row is met with
-less margin than budgeted). A covering run marked *later* belongs to a part
-that is not built yet and stands in signoff/pending. The figures of the
+less margin than budgeted). Every covering run is now built. The figures of the
 covering benches are in the README's table of results.
 
 .. list-table::
@@ -39,12 +38,12 @@ covering benches are in the README's table of results.
      - Switching the buffer on while cds floats puts its gate charge on
        the stack and moves the result.
      - blocks
-     - rd rises one clock after t2 and 8 clocks before clr falls, and
-       stays high until the read ends. The buffer's current-source gate is
-       sampled between reads, so it is biased the moment rd rises.
+     - rd rises 8 clocks before clr falls at t2, while clr still holds
+       cds, and stays high until the read ends. The buffer's current-source
+       gate is sampled between reads, so it is biased the moment rd rises.
      - frame bench (out_ref_v is read while clr still holds cds); the
-       sequencer's own order checks in the seq bench; the sequencer bench
-       with the model is later
+       sequencer's own order checks in the seq bench; the sequencer's
+       testbench around the model (logic bench)
    * - R3
      - A standard PMOS follower has no headroom at slow.
      - blocks
@@ -60,14 +59,14 @@ covering benches are in the README's table of results.
        shield under C2 driven from the buffer's source. The plate
        parasitic is carried in the schematic as an estimate.
      - testmode bench (stack_gain, follower_gain beside step_error_pct) at
-       every corner; after extraction later
+       every corner, on the extracted core
    * - R5
      - C1 leaving vo at t1 adds C1/(beta gm) of integration time, about
        12% at 40 us and 0.5% at 1 ms.
      - margin
      - The sequencer has a trim register. frame_gain is held at 1 ms.
      - frame bench (gain_error_pct at 1 ms, gain_error_40us_pct for
-       information); the model's lag term is later
+       information); the model's lag term (lag_s, model bench)
    * - R6
      - ngspice's default gmin puts picoamps on x, and analyses with Srst
        open have no operating point.
@@ -100,7 +99,7 @@ covering benches are in the README's table of results.
      - margin
      - vref 0.8 V and clr as a stacked pair. The midpoint floats (see S2).
      - frame bench at fast, 1 ms, 5.8 pA with phase 5 doubled (part of
-       settle_pct); the crossing at 1.7 V is later
+       settle_pct); the crossing at 1.7 V (doc/crossings.md)
    * - R10
      - Standard-Vt complementary switches have a dead zone near the top of
        vo at 1.7 V.
@@ -118,8 +117,7 @@ covering benches are in the README's table of results.
        over a shield driven from the buffer's source, and the follower at
        8/3.2 um and 0.23 uA (0.49 fF on cds). Halving C2 was tried and
        cost 5% of gain.
-     - testmode bench (stack_gain, follower_gain); the plate error shows
-       fully only after extraction, later
+     - testmode bench (stack_gain, follower_gain) on the extracted core
    * - S2
      - Holding the clr midpoint at vref puts the whole of cds - vref across
        the inner switch, so the stack gives no benefit.

@@ -14,29 +14,35 @@ dibble-lumen is a photodiode readout channel for a point-of-care reader of later
  ibias --[lumen_bias]-- vbp1 vbp2 vbn2          lumen_seq (SystemVerilog) drives rst, sel, ref1, trk1, trk2, clr, xfer, rd, test
 ```
 
-The leaf cells are xschem schematics in xschem/, the core and channel are SPICE in spice/, the benches are ngspice decks in bench/, and the sequencer is SystemVerilog in rtl/. The core (amplifier, reset switch, selects, sampling switches and capacitors) is drawn by one Magic Tcl script, layout/lumen_core.tcl, and doc/lumen_core.png shows it. doc/datasheet.md describes the channel for its users, doc/design_review.rst keeps the review of the plan and doc/failures.md the design failures met so far.
+The leaf cells are xschem schematics in xschem/, the core and channel are SPICE in spice/, the benches are ngspice decks in bench/ (with the sequencer's SystemVerilog testbenches), the sequencer is SystemVerilog in rtl/, the real-number model of the channel is SystemVerilog in model/, and flow/ holds the sequencer's settings and script for the stock OpenROAD flow. The core (amplifier, reset switch, selects, sampling switches and capacitors) is drawn by one Magic Tcl script, layout/lumen_core.tcl, and doc/lumen_core.png shows it. doc/datasheet.md describes the channel for its users, doc/design_review.rst keeps the review of the plan and doc/failures.md the design failures met so far.
 
 ## Results
 
-The channel is simulated at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 70 C, passives low). The extracted column holds the drawn core as Magic extracts it (capacitance only) with the bias, the buffer and the sequencer around it as schematics, which is what CI judges. The schematic column holds every block as a schematic. Each figure is the worst over the corners that the row names, with where it falls. Nothing here is signed off.
+The channel is simulated at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 70 C, passives low). The extracted column holds the drawn core as Magic extracts it (capacitance only) with the bias, the buffer and the sequencer around it as schematics, which is what CI judges. Each figure is the worst over the corners that the row names, with where it falls. Nothing here is signed off.
 
-Runs: E is `signoff run signoff/lumen.toml` on the integrated tree of 2026-12-23, C is `signoff run signoff/core.toml` of the same day, S is `signoff sim signoff/lumen.toml BENCH --schematic` of the same day, and A is `signoff sim signoff/lumen.toml amp` of the same day, after the start-up transient moved to Gear integration. The fresh-clone CI run of the same day (`.ci/run`, 12 min 28 s on eight cores, SIGNOFF PASS for the core and SIGNOFF OPEN for the channel) gave the same figures as E and C. Blocks that the core does not hold (amplifier, switch, loop, buffer and sequencer benches) read the same in both columns.
+Runs: E is the fresh-clone CI run of 2026-12-23 (`.ci/run`, 20 min 17 s on eight cores), which ran `signoff run signoff/lumen.toml` (SIGNOFF OPEN, every failure on the pending list, faults 3 of 3 caught) and `signoff run signoff/core.toml` (SIGNOFF PASS, DRC, LVS, the core's test-step row and the layout fault). S is `signoff sim signoff/lumen.toml BENCH --schematic` of the same day, made before the sequencer's reset levels and phase 1 changed (T11 and T12 in doc/design_review.rst), so its frame and overload figures are of the earlier timing. A is `signoff sim signoff/lumen.toml amp` of the same day. Blocks that the core does not hold (amplifier, switch, loop, buffer and sequencer benches) read the same in both columns.
 
 | Row | Limit | Schematic (S) | Extracted core (E) | Met |
 |---|---|---|---|---|
 | Output noise after CDS, dark, 1 ms (estimate from .noise) | at most 3 mV rms | 1.76 mV, fast | 1.66 mV, fast (1.09 to 1.66) | yes |
 | Output noise, stretch | at most 2 mV rms | 1.76 mV, fast | 1.66 mV, fast | yes |
-| Dark output spread after CDS, 30 mismatch samples | sigma at most 3 mV | 2.39 mV | 2.81 mV | yes |
-| Integral nonlinearity over 0.6 V at out | at most 1% | 0.088%, slow | 0.059%, slow | yes |
-| Test-mode step against the unit ratio | at most 5% | 4.68%, fast | 4.91%, fast (4.28 to 4.91) | yes |
-| Test-mode step on the drawn core alone (C) | at most 5% | | 4.91%, fast (4.28 to 4.91) | yes |
-| Dark signal over 1 ms | at most 100 mV | 26.7 mV, fast | 6.8 mV, fast | yes |
+| Dark output spread after CDS, 30 mismatch samples | sigma at most 3 mV | 2.39 mV | 2.78 mV | yes |
+| Integral nonlinearity over 0.6 V at out | at most 1% | 0.088%, slow | 0.062%, slow | yes |
+| Test-mode step against the unit ratio | at most 5% | 4.68%, fast | 4.90%, fast (4.29 to 4.90) | yes |
+| Test-mode step on the drawn core alone (core configuration) | at most 5% | | 4.91%, fast (4.28 to 4.91) | yes |
+| Dark signal over 1 ms | at most 100 mV | 26.7 mV, fast | 7.1 mV, fast | yes |
 | Phase margin, transfer configuration | at least 60 deg | 88.4 deg, slow | same bench | yes |
 | Supply current, buffer off | at most 40 nA | 31.1 nA, tt | 31.1 nA, tt | yes |
-| Frame gain, 1 ms and 5.8 pA | at most 5% | 4.10%, tt | 11.6%, tt | no (pending) |
-| Frame settling, 40 us, 5.8 and 58 pA | at most 0.1% | 100 (range) at 58 pA, every corner | 1.29% at fast, 58 pA | no (pending) |
-| Frame settling, 1 ms, 0.58 and 5.8 pA | at most 0.1% | 0.102%, fast, 5.8 pA | 0.138%, fast, 5.8 pA | no (pending) |
-| Average power over a 1 ms frame with its read (own) | at most 75 nW | 70.8 nW, tt | 70.9 nW, tt | yes |
+| Frame gain, 1 ms and 5.8 pA | at most 5% | 4.10%, tt | 12.0%, tt | no (pending) |
+| Frame settling, 40 us, 5.8 and 58 pA | at most 0.1% | 100 (range) at 58 pA, every corner | 1.27% at fast, 58 pA (0.053 to 1.27) | no (pending) |
+| Frame settling, 1 ms, 0.58 and 5.8 pA | at most 0.1% | 0.102%, fast, 5.8 pA | 0.135%, fast, 5.8 pA (0.017 to 0.135) | no (pending) |
+| Real-number model against the transistors, out for a photocurrent step | at most 2% of 0.6 V | | 1.84%, fast (1.15 to 1.84) | yes |
+| Sequencer testbench around the model, failed checks | 0 | | 0 of 100360 checks | yes |
+| Sequencer reset test in Icarus, unknown outputs | 0 | | 0 (1171 checks) | yes |
+| Sequencer through the OpenROAD flow, routing violations | 0 | | 0 | yes |
+| Setup and hold slack, slow, 5% derate | at least 0 ns | | 97.24 ns and 0.633 ns | yes |
+| Setup and hold slack, fast, 5% derate | at least 0 ns | | 99.04 ns and 0.230 ns | yes |
+| Average power over a 1 ms frame with its read (own) | at most 75 nW | 70.8 nW, tt | 71.9 nW, tt | yes |
 | Bias start-up (own, A) | at most 20 ms | 15.4 ms, slow | same bench | yes |
 | Amplifier gain at the top of the range (own, A) | at least 80 dB | 81.1 dB, fast | same bench | yes |
 | Amplifier gain at ff, 1.7 V, 70 C (own, A) | at least 80 dB | 84.7 dB | same bench | yes |
@@ -45,13 +51,12 @@ Runs: E is `signoff run signoff/lumen.toml` on the integrated tree of 2026-12-23
 | Select leakage into x, x at 0.35 V (own) | at most 30 fA | 5.4 fA, fast | same bench | yes |
 | Buffer current-source headroom (own) | at least 0.1 V | 0.25 V, slow | same bench | yes |
 | Sequencer in d_cosim: edges missing, rd to clr, sample order, selection outside reset (own) | 0, 5 us, 0.5 us, 0 | 0, 8 us, 1 us, 0 | same bench | yes |
-| Dark frame after a frame at 580 pA (own) | at most 0.1% of 0.6 V | 0.026%, fast | 2.13%, fast | no (pending) |
-| Test-mode step in each of 30 mismatch samples (own) | at most 5% | 4.68%, sample 19 | 5.12%, sample 21 | no (pending) |
-| Real-number model, sequencer bench, reset test, flow | locked rows | not built yet | | no (pending) |
+| Dark frame after a frame at 580 pA (own) | at most 0.1% of 0.6 V | 0.026%, fast | 0.021%, fast (0.009 to 0.021) | yes |
+| Test-mode step in each of 30 mismatch samples (own) | at most 5% | 4.68%, sample 19 | 5.12%, sample 21 (4.03 to 5.12) | no (pending) |
 
-The drawn core is DRC clean in Magic's full rules and in the kit's KLayout deck and matches its schematic in LVS (run C). Its area is 9114 um2. The planted layout fault (x routed along vo) is caught by the core's test-step row in run C. The crossings of the supply, temperature and process ranges are in doc/crossings.md, made by `make crossings`.
+The drawn core is DRC clean in Magic's full rules and in the kit's KLayout deck and matches its schematic in LVS (run E). Its area is 9114 um2. The planted faults are caught in run E: the switch fault (the low-Vt PMOS gate on en) by switch_on_resistance, the follower-body fault by test_step, the logic fault (the selection applied in phase 3) by sequencer_bench with 1204 failed checks, and the layout fault (x routed along vo) by the core's test-step row. The model bench and the flow bench take about 8 and 4 minutes of CI. The crossings of the supply, temperature and process ranges are in doc/crossings.md, made by `make crossings`.
 
-Rows that are not met, and every part not yet built, are listed with their reasons in signoff/pending, which CI prints.
+Rows that are not met, and what is still open, are listed with their reasons in signoff/pending, which CI prints.
 
 ## Tools
 

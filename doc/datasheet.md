@@ -1,6 +1,6 @@
 # dibble-lumen photodiode readout channel
 
-dibble-lumen reads four 20 um x 20 um photodiodes through one capacitive transimpedance amplifier (CTIA) on SKY130 1.8 V devices, for a reader of lateral flow immunoassay strips. The amplifier integrates the selected photodiode's charge on a 10 fF MIM capacitor (Cfb) and then drives two sampling capacitors, C1 just after reset and C2 at the end of integration. The two samples are stacked in series, so the output is the reference minus the integrated signal, and the reset noise of Cfb, the reset switch's charge injection and the amplifier's offset cancel within the frame (same-frame correlated double sampling). A switched source follower reads the result into 1 pF. The channel draws 31 nA and averages 71 nW over a 1 ms frame, from 1.7 to 1.9 V over 0 to 70 C.
+dibble-lumen reads four 20 um x 20 um photodiodes through one capacitive transimpedance amplifier (CTIA) on SKY130 1.8 V devices, for a reader of lateral flow immunoassay strips. The amplifier integrates the selected photodiode's charge on a 10 fF MIM capacitor (Cfb) and then drives two sampling capacitors, C1 just after reset and C2 at the end of integration. The two samples are stacked in series, so the output is the reference minus the integrated signal, and the reset noise of Cfb, the reset switch's charge injection and the amplifier's offset cancel within the frame (same-frame correlated double sampling). A switched source follower reads the result into 1 pF. The channel draws 31 nA and averages 72 nW over a 1 ms frame, from 1.7 to 1.9 V over 0 to 70 C.
 
 ```
  pd1..pd4 --[lumen_sel]x4--+-- x --+--[Cfb]--+
@@ -24,12 +24,9 @@ Every figure names its run and says whether it comes from the extracted layout, 
 
 | Run | Command | Netlist |
 |---|---|---|
-| E | `signoff run signoff/lumen.toml`, 2026-12-23 | drawn core extracted (capacitance only), bias and buffer as schematics |
-| C | `signoff run signoff/core.toml`, 2026-12-23 | drawn core extracted, with its DRC and LVS |
-| S | `signoff sim signoff/lumen.toml BENCH --schematic`, 2026-12-23 | every block as a schematic with estimated wire loads |
-| P | `make plots`, 2026-12-23 | as E |
-| F | `signoff sim signoff/lumen.toml flow`, 2026-12-23 | the sequencer through the stock OpenROAD flow |
-| L | `signoff sim signoff/lumen.toml logic`, 2026-12-23 | the sequencer and the real-number model in Icarus |
+| E | the fresh-clone CI run of 2026-12-23 (`.ci/run`), which runs `signoff run` on signoff/lumen.toml and signoff/core.toml, with the model, logic and flow benches | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
+| S | `signoff sim signoff/lumen.toml BENCH --schematic`, 2026-12-23, before the sequencer's reset levels and phase 1 changed | every block as a schematic with estimated wire loads |
+| P | `make plots`, `make frame` and `make records`, 2026-12-23, on the tree of run E | as E |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, low). Noise figures are estimates from .noise in each phase's static state, because ngspice has no periodic noise analysis. The crossings of these ranges (ff at 1.7 V, ss with low passives, sf, fs and others) are in crossings.md.
 
@@ -58,10 +55,10 @@ The conversion gain follows the absolute value of the MIM unit, which the kit gi
 | Figure (1 ms, 5.8 pA, run E, extracted) | slow | tt | fast |
 |---|---|---|---|
 | Dark output level out (V) | 1.413 | 1.288 | 1.130 |
-| Output step (V) | 0.431 | 0.512 | 0.607 |
-| Conversion gain at out (uV per electron) | 11.9 | 14.2 | 16.8 |
+| Output step (V) | 0.428 | 0.510 | 0.618 |
+| Conversion gain at out (uV per electron) | 11.8 | 14.1 | 17.1 |
 | Effective Cfb from the vo step (fF) | 12.8 | 10.7 | 8.8 |
-| Error against iph tint / 10 fF (%) | 25.7 | 11.6 | 4.6 |
+| Error against iph tint / 10 fF (%) | 26.1 | 12.0 | 6.6 |
 
 A system must calibrate the conversion gain, because the MIM unit's absolute value sets it. The test mode measures the ratio Ct / Cfb through the whole signal path (below), which checks the stack and follower gains and the capacitor ratio but not the absolute unit.
 
@@ -94,7 +91,7 @@ A frame lasts 30 + t3 + tint - tint_trim + t5 clocks. The benches use t3 = 60 an
 
 ### Verification and hardening of the sequencer
 
-The sequencer is checked by a self-checking testbench around the channel model in Icarus (bench/lumen_seq_tb.sv). It runs 40 frames that take every register to both ends of its range (tint 0 to 2047, trim 0 and 15, t3 0 to 127, t5 0 to 31, all sixteen masks, test mode entered and left), and on every clock it checks the phase order and lengths, that the selection is one-hot and changes only while rst is high, that test mode selects no photodiode, that different controls never move on the same clock except clr with trk2 and rd with xfer, that rd rises at least 5 clocks before clr falls, the sample order and that xfer rises only after both samples. Each frame's out is checked against the model's closed-form result within 50 uV. A reset test (bench/lumen_seq_reset_tb.sv) asserts the asynchronous reset at time zero and in every phase and fails on any output that is x or z, or on a reset level other than those in the table below.
+The sequencer is checked by a self-checking testbench around the channel model in Icarus (bench/lumen_seq_tb.sv). It runs 40 frames that take every register to both ends of its range (tint 0 to 2047, trim 0 and 15, t3 0 to 127, t5 0 to 31, all sixteen masks, test mode entered and left), and on every clock it checks the phase order and lengths, that the selection is one-hot and changes only while rst is high, that test mode selects no photodiode, that different controls never move on the same clock except clr with trk2 and rd with xfer, that rd rises at least 5 clocks before clr falls, the sample order and that xfer rises only after both samples. Each frame's out is checked against the model's closed-form result within 50 uV. In run E it made 100360 checks over 40 frames with no failure. A reset test (bench/lumen_seq_reset_tb.sv) asserts the asynchronous reset at time zero and in every phase and fails on any output that is x or z, or on a reset level other than those in the table below, and in run E it made 1171 checks with no unknown output.
 
 | Output | rst | sel | ref1 | trk1 | trk2 | clr | xfer | rd | test |
 |---|---|---|---|---|---|---|---|---|---|
@@ -104,13 +101,13 @@ These are the levels of phase 1 after the read. vo is held at vg, C2 is cleared 
 
 The sequencer is hardened on sky130_fd_sc_hd by the kit's stock OpenROAD flow (flow/run.tcl) at its 1 MHz clock. It takes 585 cells after synthesis (70 flip-flops) and 5371 um2 of cells at 50% utilisation in a 111 um square. Timing is checked with a 5% derate at the slow Liberty corners (ss, 1.60 V, -40 C and 100 C) and the fast ones (ff, 1.95 V, -40 C and 100 C), which bound 1.7 to 1.9 V over 0 to 70 C, because the cells do not agree on which temperature is slower. The wire parasitics are the kit's nominal extraction rules scaled by 1.1 and 0.9. The flow's own layout-versus-netlist step fails as installed and was not run, so the routed netlist is not matched against its layout.
 
-| Figure (run F) | Value | Limit |
+| Figure (run E) | Value | Limit |
 |---|---|---|
 | Routing violations (detailed route, antenna check, KLayout DRC of the GDS) | 0 | 0 |
-| Setup slack, slow | 97.256 ns | at least 0 |
-| Hold slack, slow | 0.674 ns | at least 0 |
-| Setup slack, fast | 99.044 ns | at least 0 |
-| Hold slack, fast | 0.236 ns | at least 0 |
+| Setup slack, slow | 97.238 ns | at least 0 |
+| Hold slack, slow | 0.633 ns | at least 0 |
+| Setup slack, fast | 99.040 ns | at least 0 |
+| Hold slack, fast | 0.230 ns | at least 0 |
 
 ![The routed sequencer](lumen_seq.png)
 
@@ -138,13 +135,13 @@ With test set, no photodiode is selected and the far plate of Ct moves from vref
 
 | Figure (run E, extracted) | slow | tt | fast |
 |---|---|---|---|
-| Test step at out for 0.3 V (V) | 0.2872 | 0.2869 | 0.2853 |
-| Error against the unit ratio (%) | 4.28 | 4.37 | 4.91 |
-| Ct / Cfb at vo | 1.0005 | 1.0003 | 1.0005 |
+| Test step at out for 0.3 V (V) | 0.2871 | 0.2869 | 0.2853 |
+| Error against the unit ratio (%) | 4.29 | 4.37 | 4.90 |
+| Ct / Cfb at vo | 1.0005 | 1.0003 | 1.0004 |
 | Stack gain | 0.964 | 0.961 | 0.955 |
 | Follower gain | 0.993 | 0.995 | 0.995 |
 
-Over 30 mismatch samples at tt the error ranges from 4.03% to 5.12% (run E), so one sample in the 30 exceeds the 5% that the tester would hold it to.
+Over 30 mismatch samples at tt the error ranges from 4.03% to 5.12% (run E), so one sample in the 30 exceeds the 5% that the tester would hold it to (signoff/pending).
 
 ![Test-mode frame at tt](testmode_tt.png)
 
@@ -155,12 +152,12 @@ Over tt, slow and fast, with the core extracted (run E) unless named otherwise. 
 | Parameter | Conditions | Min | Typ (tt) | Max | Limit | Source |
 |---|---|---|---|---|---|---|
 | Supply current, buffer off | tt, 27 C | | 31.1 nA | | at most 40 nA | E, extracted |
-| Average power over a frame with its read | tt, 1 ms | | 70.9 nW | | at most 75 nW | E, extracted |
+| Average power over a frame with its read | tt, 1 ms | | 71.9 nW | | at most 75 nW | E, extracted |
 | Output noise after CDS, dark | 1 ms | 1.09 mV | 1.27 mV | 1.66 mV | at most 3 mV rms (stretch 2 mV) | E, extracted, .noise estimate |
-| Dark output spread after CDS, sigma | 30 samples, tt | | 2.81 mV | | at most 3 mV | E, extracted |
-| Integral nonlinearity over 0.6 V at out | slow | | | 0.059% | at most 1% | E, extracted |
-| Test-mode step against the unit ratio | | 4.28% | 4.37% | 4.91% | at most 5% | E, extracted |
-| Dark signal over 1 ms | fast, 70 C | | | 6.8 mV | at most 100 mV | E, extracted |
+| Dark output spread after CDS, sigma | 30 samples, tt | | 2.78 mV | | at most 3 mV | E, extracted |
+| Integral nonlinearity over 0.6 V at out | slow | | | 0.062% | at most 1% | E, extracted |
+| Test-mode step against the unit ratio | | 4.29% | 4.37% | 4.90% | at most 5% | E, extracted |
+| Dark signal over 1 ms | fast, 70 C | | | 7.1 mV | at most 100 mV | E, extracted (about 24 mV in the model, signoff/pending) |
 | Phase margin, transfer configuration | | 88.4 deg | 88.5 deg | 88.7 deg | at least 60 deg | E, schematic amplifier |
 | Open-loop gain at the top of the range | | 81.1 dB | 88.8 dB | 88.8 dB | at least 80 dB | E, schematic amplifier |
 | Bias start-up after a 10 us supply ramp | | 7.4 ms | 13.2 ms | 15.4 ms | at most 20 ms | E, schematic bias |
@@ -169,12 +166,49 @@ Over tt, slow and fast, with the core extracted (run E) unless named otherwise. 
 | Select leakage into x | x at 0.35 V | | 0.09 fA | 5.4 fA | at most 30 fA | E, schematic select |
 | Buffer current-source headroom | cds 0.05 to 0.85 V | 0.25 V | 0.47 V | 0.73 V | at least 0.1 V | E, schematic buffer |
 | Buffer current while reading | | 0.20 uA | 0.23 uA | 0.27 uA | | E, schematic buffer |
-| Frame gain against iph tint / 10 fF | tt, 1 ms, 5.8 pA | | 11.6% | | at most 5% | E, extracted, not met |
-| Frame settling, phases 3 and 5 doubled | 1 ms, 0.58 and 5.8 pA | 0.0005% | 0.021% | 0.138% | at most 0.1% of 0.6 V | E, extracted, not met at fast |
-| Frame settling, phases 3 and 5 doubled | 40 us, 5.8 and 58 pA | 0.031% | 0.65% | 1.29% | at most 0.1% of 0.6 V | E, extracted, not met |
-| Dark frame after an overload of 580 pA | 40 us | 1.26% | 1.64% | 2.13% | at most 0.1% of 0.6 V | E, extracted, not met |
+| Frame gain against iph tint / 10 fF | tt, 1 ms, 5.8 pA | | 12.0% | | at most 5% | E, extracted, not met |
+| Frame settling, phases 3 and 5 doubled | 1 ms, 0.58 and 5.8 pA | 0.017% | 0.019% | 0.135% | at most 0.1% of 0.6 V | E, extracted, not met at fast |
+| Frame settling, phases 3 and 5 doubled | 40 us, 5.8 and 58 pA | 0.053% | 0.65% | 1.27% | at most 0.1% of 0.6 V | E, extracted, not met |
+| Dark frame after an overload of 580 pA | 40 us | 0.009% | 0.010% | 0.021% | at most 0.1% of 0.6 V | E, extracted |
+| Real-number model against the transistors | out, photocurrent step | 1.15% | 1.19% | 1.84% | at most 2% of 0.6 V | E, model and extracted |
 
 The rows that are not met are listed with their analysis and attempts in signoff/pending and in failures.md.
+
+## Real-number model
+
+model/lumen_channel.sv is a real-number SystemVerilog model of the channel with the same ports, for system simulation in Icarus. Its equations are those of the transfer function above:
+
+- While rst is high, vo = vg and Cfb is cleared.
+- From rst falling, the charge taken from x is Q = integral of (iph + idark(T)) dt - Ct (drive - drive at reset), where the drive is vtest in test mode and vref otherwise.
+- vo = vg + reset_step + Q / (Cfb (1 + 1 / (A beta))) - s tlag while trk1 is high, limited to the amplifier's range, where s is the ramp's slope. The lag term leaves when trk1 opens, which gives the extra integration time tlag.
+- idark(T) = idark_fixed + (idark - idark_fixed) 2^((T - T0) / T2), fitted to dark frames at the corner and 10 and 20 C above it.
+- vo is sampled when ref1 falls and when clr falls. When xfer rises, cds = vref + inj - Gs (vo(t2) - vo(t1)). While rd is high, out = Vsg + Gf cds.
+
+The model bench measures every parameter at each corner from block benches on the same netlists as the rows (the amplifier and bias, the buffer with 1 pF and its shield, the extracted core with fixed control edges), then runs the model and a transistor frame of the whole channel through the sequencer with the same photocurrent step, and compares out.
+
+| Parameter (model bench, run E) | slow | tt | fast |
+|---|---|---|---|
+| Cfb (fF) | 13.05 | 10.92 | 9.06 |
+| Ct (fF) | 13.10 | 10.97 | 8.87 |
+| Open-loop gain A | 29902 | 27602 | 20211 |
+| beta | 0.090 | 0.075 | 0.061 |
+| tlag (us) | 6.29 | 6.67 | 7.03 |
+| vg (V) | 0.467 | 0.419 | 0.353 |
+| Stack gain Gs | 0.958 | 0.952 | 0.943 |
+| Follower gain Gf | 0.994 | 0.995 | 0.995 |
+| Follower offset Vsg (V) | 0.613 | 0.486 | 0.328 |
+| idark on x (fA) | 9.9 | 3.8 | 229 |
+| Agreement on out, largest difference (% of 0.6 V) | 1.15 | 1.20 | 1.84 |
+
+The limit on the agreement is 2% of 0.6 V. At fast the model reads 9 to 11 mV under the transistors on every compared frame, dark ones included, so most of the difference is the dark level rather than the gain. The core bench's leakage at fast is about three times what the channel's own dark frames show (signoff/pending), so the dark signal that the model gives at fast and 70 C is the larger of the two figures.
+
+Records too long for CI come from the model (`make records`), with the transistor points that CI holds on the same plots. The model is linear within its range, so its nonlinearity is that of its arithmetic, and the channel's nonlinearity is the INL bench's (0.062% at slow, run E).
+
+![Transfer curve and nonlinearity from the model](model_transfer.png)
+
+![Dark signal against temperature from the model](model_dark.png)
+
+![Output against the trim register from the model](model_trim.png)
 
 ## Limits of use
 
@@ -182,7 +216,7 @@ The rows that are not met are listed with their analysis and attempts in signoff
 - The result stays on the C1-C2 stack until the next frame, so out can be read at any time while rd is high. Between frames the stack's charge leaks at the rate of the off switches on p1, p2 and cds.
 - The bench photodiode leaks 5 fA at 27 C, doubling every 8 C, which is an assumption, because no reference gives a measured dark current for this kit's photodiode. With it and the switches, the dark signal at fast and 70 C is 7 mV per millisecond (run E), so the dark signal stays under 10% of full scale for every integration that the register allows. The kit's own photodiode model leaks about 58 fA at 27 C and gives 315 mV over 1 ms at fast and 70 C, which would limit the integration at 70 C to about 0.2 ms for the same share.
 - The integration time register holds up to 2047 clocks (1023 through the d_cosim wrapper of the benches).
-- A frame at ten times the top photocurrent drives vo to its rail, and the next dark frame carries 1.3% to 2.1% of full scale of that overload (run E, not met). A system should discard the frame after an overload.
+- A frame at ten times the top photocurrent drives vo to its rail for the whole frame. The next dark frame reads within 0.021% of full scale of a dark frame after a dark frame (run E), because vo returns at the start of phase 1 and the buffer's reference is sampled after it.
 
 ## Noise budget
 
