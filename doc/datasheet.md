@@ -214,7 +214,15 @@ Records too long for CI come from the model (`make records`), with the transisto
 
 - The amplifier's range runs from vg (0.35 to 0.47 V over the corners) to vdd less about 0.44 V. The frame bench judges a frame unsettled when vo comes within 0.1 V of that top before t2. At ff, 1.7 V and 70 C a 1 ms frame at 5.8 pA comes nearest the top, and the amplifier keeps 84.7 dB of gain there (run E).
 - The result stays on the C1-C2 stack until the next frame, so out can be read at any time while rd is high. Between frames the stack's charge leaks at the rate of the off switches on p1, p2 and cds.
-- The bench photodiode leaks 5 fA at 27 C, doubling every 8 C, which is an assumption, because no reference gives a measured dark current for this kit's photodiode. With it and the switches, the dark signal at fast and 70 C is 7 mV per millisecond (run E), so the dark signal stays under 10% of full scale for every integration that the register allows. The kit's own photodiode model leaks about 58 fA at 27 C and gives 315 mV over 1 ms at fast and 70 C, which would limit the integration at 70 C to about 0.2 ms for the same share.
+- The bench photodiode leaks 5 fA at 27 C, doubling every 8 C, which is an assumption, because no reference gives a measured dark current for this kit's photodiode. With it and the switches the model gives the dark signal in the table below (fast parameters, `make records` on the tree of run E), and the dark bench reads 7.1 mV over 1 ms at fast and 70 C (run E). The two disagree by about three times (signoff/pending), so the table takes the model's larger figure. Even so, every integration that the register allows (up to 2.047 ms) keeps the dark signal under 10% of full scale. The kit's own photodiode model leaks about 58 fA at 27 C and gives 319 mV over 1 ms at fast and 70 C (run E), which would limit the integration at 70 C to about 0.19 ms for the same share.
+
+| Temperature | Dark signal at out per ms (model, fast) | Longest integration for 60 mV of dark signal |
+|---|---|---|
+| 50 C | 1.0 mV | beyond the register |
+| 60 C | 7.9 mV | beyond the register (7.6 ms) |
+| 70 C | 23.9 mV | 2.5 ms, beyond the register |
+
+Below 50 C the fitted fixed part of the leakage is negative at fast and the model's dark signal falls under a millivolt per millisecond.
 - The integration time register holds up to 2047 clocks (1023 through the d_cosim wrapper of the benches).
 - A frame at ten times the top photocurrent drives vo to its rail for the whole frame. The next dark frame reads within 0.021% of full scale of a dark frame after a dark frame (run E), because vo returns at the start of phase 1 and the buffer's reference is sampled after it.
 
