@@ -222,7 +222,7 @@ Records too long for CI come from the model (`make records`), with the transisto
 | 60 C | 7.9 mV | beyond the register (7.6 ms) |
 | 70 C | 23.9 mV | 2.5 ms, beyond the register |
 
-Below 50 C the fitted fixed part of the leakage is negative at fast and the model's dark signal falls under a millivolt per millisecond.
+Below 50 C the model's dark signal with the fast parameters reads up to 4.4 mV below zero over 1 ms, because the fixed part of the leakage fitted at 70 to 90 C is negative (-43 fA). That is an artefact of the fit, not a figure of the channel.
 - The integration time register holds up to 2047 clocks (1023 through the d_cosim wrapper of the benches).
 - A frame at ten times the top photocurrent drives vo to its rail for the whole frame. The next dark frame reads within 0.021% of full scale of a dark frame after a dark frame (run E), because vo returns at the start of phase 1 and the buffer's reference is sampled after it.
 
