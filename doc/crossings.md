@@ -74,27 +74,27 @@ Each row that the bench holds, at each corner. signoff sim judges every row of a
 | buffer | fs_1v8_27c | buffer_headroom | met | 0.620446 V (at least 0.1) at fs_1v8_27c |
 | buffer | ss_passives_low | buffer_headroom | met | 0.250746 V (at least 0.1) at ss_passives_low |
 | buffer | ff_passives_high | buffer_headroom | met | 0.725534 V (at least 0.1) at ff_passives_high |
-| frame | ss_1v7_0c | frame_gain | missed | 12.238 % (at most 5) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
-| frame | ss_1v7_0c | frame_settle_short | met | 0.0175 % of 0.6 V (at most 0.1) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
-| frame | ss_1v7_0c | frame_settle_long | met | 0.0175 % of 0.6 V (at most 0.1) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v7_70c | frame_gain | met | 3.84253 % (at most 5) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v7_70c | frame_settle_short | missed | 0.610617 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v7_70c | frame_settle_long | missed | 0.610617 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v9_0c | frame_gain | missed | 12.1626 % (at most 5) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v9_0c | frame_settle_short | met | 1.85037e-14 % of 0.6 V (at most 0.1) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v9_0c | frame_settle_long | met | 1.85037e-14 % of 0.6 V (at most 0.1) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
-| frame | sf_1v8_27c | frame_gain | missed | 11.7904 % (at most 5) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | sf_1v8_27c | frame_settle_short | met | 0.02885 % of 0.6 V (at most 0.1) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | sf_1v8_27c | frame_settle_long | met | 0.02885 % of 0.6 V (at most 0.1) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | fs_1v8_27c | frame_gain | missed | 12.5525 % (at most 5) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | fs_1v8_27c | frame_settle_short | met | 0.0379667 % of 0.6 V (at most 0.1) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | fs_1v8_27c | frame_settle_long | met | 0.0379667 % of 0.6 V (at most 0.1) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | ss_passives_low | frame_gain | met | 4.85838 % (at most 5) at ss_passives_low iph=5.8e-12 tint=0.001 |
+| frame | ss_1v7_0c | frame_gain | missed | 12.2356 % (at most 5) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
+| frame | ss_1v7_0c | frame_settle_short | met | 0.0171333 % of 0.6 V (at most 0.1) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
+| frame | ss_1v7_0c | frame_settle_long | met | 0.0171333 % of 0.6 V (at most 0.1) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v7_70c | frame_gain | met | 3.7687 % (at most 5) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v7_70c | frame_settle_short | missed | 0.60645 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v7_70c | frame_settle_long | missed | 0.60645 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v9_0c | frame_gain | missed | 12.1604 % (at most 5) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v9_0c | frame_settle_short | met | 0 % of 0.6 V (at most 0.1) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v9_0c | frame_settle_long | met | 0 % of 0.6 V (at most 0.1) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
+| frame | sf_1v8_27c | frame_gain | missed | 11.787 % (at most 5) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | sf_1v8_27c | frame_settle_short | met | 0.0288667 % of 0.6 V (at most 0.1) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | sf_1v8_27c | frame_settle_long | met | 0.0288667 % of 0.6 V (at most 0.1) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | fs_1v8_27c | frame_gain | missed | 12.5571 % (at most 5) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | fs_1v8_27c | frame_settle_short | met | 0.0374667 % of 0.6 V (at most 0.1) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | fs_1v8_27c | frame_settle_long | met | 0.0374667 % of 0.6 V (at most 0.1) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | ss_passives_low | frame_gain | met | 4.86593 % (at most 5) at ss_passives_low iph=5.8e-12 tint=0.001 |
 | frame | ss_passives_low | frame_settle_short | missed | 100 % of 0.6 V (at most 0.1) at ss_passives_low iph=5.8e-12 tint=0.001 |
 | frame | ss_passives_low | frame_settle_long | missed | 100 % of 0.6 V (at most 0.1) at ss_passives_low iph=5.8e-12 tint=0.001 |
-| frame | ff_passives_high | frame_gain | missed | 24.8901 % (at most 5) at ff_passives_high iph=5.8e-12 tint=0.001 |
-| frame | ff_passives_high | frame_settle_short | missed | 0.103167 % of 0.6 V (at most 0.1) at ff_passives_high iph=5.8e-12 tint=0.001 |
-| frame | ff_passives_high | frame_settle_long | missed | 0.103167 % of 0.6 V (at most 0.1) at ff_passives_high iph=5.8e-12 tint=0.001 |
+| frame | ff_passives_high | frame_gain | missed | 24.8614 % (at most 5) at ff_passives_high iph=5.8e-12 tint=0.001 |
+| frame | ff_passives_high | frame_settle_short | missed | 0.1016 % of 0.6 V (at most 0.1) at ff_passives_high iph=5.8e-12 tint=0.001 |
+| frame | ff_passives_high | frame_settle_long | missed | 0.1016 % of 0.6 V (at most 0.1) at ff_passives_high iph=5.8e-12 tint=0.001 |
 
 ## Summary
 
@@ -146,10 +146,10 @@ Every figure that each bench printed, as printed.
 - buffer at fs_1v8_27c: buf_off_na 0.000519, buf_current_ua 0.2033, buf_cin_ff 0.4968, buf_gain_min 0.9934, buf_vsd_min_v 0.6204, out_top_v 1.171, buf_offset_mv 321.4, buf_settle_us 3.297, buf_final_v 0.8425
 - buffer at ss_passives_low: buf_off_na 0.000236, buf_current_ua 0.202, buf_cin_ff 0.5108, buf_gain_min 0.9849, buf_vsd_min_v 0.2507, out_top_v 1.446, buf_offset_mv 595.9, buf_settle_us 4.092, buf_final_v 1.115
 - buffer at ff_passives_high: buf_off_na 0.02541, buf_current_ua 0.2701, buf_cin_ff 0.5121, buf_gain_min 0.9931, buf_vsd_min_v 0.7255, out_top_v 1.163, buf_offset_mv 313.7, buf_settle_us 3, buf_final_v 0.8304
-- frame at ss_1v7_0c: tint_us 1000, vo_t1_v 0.4887, vo_t2_v 1.029, vo_peak_v 1.029, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.5123, out_step_v 0.509, out_ref_v 1.413, cds_gain_error_pct 11.67, gain_error_pct 12.24, out_step_doubled_v 0.5091, vo_peak_doubled_v 1.061, settle_pct 0.0175, level_shift_mv 35.13, step_change_mv 0.105, level_mv_per_v 2.989, level_pct_per_v 0.5871, level_budget_mv_per_v 1.264
-- frame at ff_1v7_70c: tint_us 1000, vo_t1_v 0.3914, vo_t2_v 0.9841, vo_peak_v 0.9841, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.5605, out_step_v 0.5577, out_ref_v 1.13, cds_gain_error_pct 3.363, gain_error_pct 3.843, out_step_doubled_v 0.5614, vo_peak_doubled_v 1.021, settle_pct 0.6106, level_shift_mv 37.88, step_change_mv 3.664, level_mv_per_v 96.72, level_pct_per_v 17.34, level_budget_mv_per_v 1.337
-- frame at ff_1v9_0c: tint_us 1000, vo_t1_v 0.4628, vo_t2_v 1.001, vo_peak_v 1.001, vo_read_kick_v 0, vo_top_v 1.46, ideal_step_v 0.58, cds_step_v 0.512, out_step_v 0.5095, out_ref_v 1.256, cds_gain_error_pct 11.73, gain_error_pct 12.16, out_step_doubled_v 0.5095, vo_peak_doubled_v 1.033, settle_pct 1.85e-14, level_shift_mv 33.63, step_change_mv 1.11e-13, level_mv_per_v 3.3e-12, level_pct_per_v 6.48e-13, level_budget_mv_per_v 1.264
-- frame at sf_1v8_27c: tint_us 1000, vo_t1_v 0.4179, vo_t2_v 0.9585, vo_peak_v 0.9585, vo_read_kick_v 2.5e-05, vo_top_v 1.36, ideal_step_v 0.58, cds_step_v 0.5146, out_step_v 0.5116, out_ref_v 1.431, cds_gain_error_pct 11.28, gain_error_pct 11.79, out_step_doubled_v 0.5118, vo_peak_doubled_v 0.9903, settle_pct 0.02885, level_shift_mv 35.4, step_change_mv 0.1731, level_mv_per_v 4.89, level_pct_per_v 0.9558, level_budget_mv_per_v 1.267
-- frame at fs_1v8_27c: tint_us 1000, vo_t1_v 0.4713, vo_t2_v 1.012, vo_peak_v 1.012, vo_read_kick_v 0, vo_top_v 1.36, ideal_step_v 0.58, cds_step_v 0.5097, out_step_v 0.5072, out_ref_v 1.141, cds_gain_error_pct 12.12, gain_error_pct 12.55, out_step_doubled_v 0.5074, vo_peak_doubled_v 1.044, settle_pct 0.03797, level_shift_mv 34.87, step_change_mv 0.2278, level_mv_per_v 6.533, level_pct_per_v 1.288, level_budget_mv_per_v 1.261
-- frame at ss_passives_low: tint_us 1000, vo_t1_v 0.494, vo_t2_v 1.143, vo_peak_v 1.143, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.612, out_step_v 0.6082, out_ref_v 1.413, cds_gain_error_pct 5.515, gain_error_pct 4.858, out_step_doubled_v 0.6082, vo_peak_doubled_v 1.182, settle_pct 100, level_shift_mv 41.6, step_change_mv 0.0712, level_mv_per_v 1.711, level_pct_per_v 0.2814, level_budget_mv_per_v 1.412
-- frame at ff_passives_high: tint_us 1000, vo_t1_v 0.3805, vo_t2_v 0.8381, vo_peak_v 0.8381, vo_read_kick_v 0.007727, vo_top_v 1.46, ideal_step_v 0.58, cds_step_v 0.4378, out_step_v 0.4356, out_ref_v 1.13, cds_gain_error_pct 24.53, gain_error_pct 24.89, out_step_doubled_v 0.4363, vo_peak_doubled_v 0.8652, settle_pct 0.1032, level_shift_mv 28.58, step_change_mv 0.619, level_mv_per_v 21.66, level_pct_per_v 4.972, level_budget_mv_per_v 1.153
+- frame at ss_1v7_0c: tint_us 1000, vo_t1_v 0.4888, vo_t2_v 1.03, vo_peak_v 1.03, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.5123, out_step_v 0.509, out_ref_v 1.413, cds_gain_error_pct 11.67, gain_error_pct 12.24, out_step_doubled_v 0.5091, vo_peak_doubled_v 1.061, settle_pct 0.01713, level_shift_mv 35.14, step_change_mv 0.1028, level_mv_per_v 2.926, level_pct_per_v 0.5747, level_budget_mv_per_v 1.264
+- frame at ff_1v7_70c: tint_us 1000, vo_t1_v 0.3914, vo_t2_v 0.9846, vo_peak_v 0.9846, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.5609, out_step_v 0.5581, out_ref_v 1.13, cds_gain_error_pct 3.288, gain_error_pct 3.769, out_step_doubled_v 0.5618, vo_peak_doubled_v 1.021, settle_pct 0.6065, level_shift_mv 37.91, step_change_mv 3.639, level_mv_per_v 95.98, level_pct_per_v 17.2, level_budget_mv_per_v 1.337
+- frame at ff_1v9_0c: tint_us 1000, vo_t1_v 0.4629, vo_t2_v 1.002, vo_peak_v 1.002, vo_read_kick_v 0, vo_top_v 1.46, ideal_step_v 0.58, cds_step_v 0.512, out_step_v 0.5095, out_ref_v 1.256, cds_gain_error_pct 11.72, gain_error_pct 12.16, out_step_doubled_v 0.5095, vo_peak_doubled_v 1.033, settle_pct 0, level_shift_mv 33.63, step_change_mv 0, level_mv_per_v 0, level_pct_per_v 0, level_budget_mv_per_v 1.264
+- frame at sf_1v8_27c: tint_us 1000, vo_t1_v 0.4179, vo_t2_v 0.9585, vo_peak_v 0.9585, vo_read_kick_v 2.45e-05, vo_top_v 1.36, ideal_step_v 0.58, cds_step_v 0.5146, out_step_v 0.5116, out_ref_v 1.431, cds_gain_error_pct 11.28, gain_error_pct 11.79, out_step_doubled_v 0.5118, vo_peak_doubled_v 0.9903, settle_pct 0.02887, level_shift_mv 35.4, step_change_mv 0.1732, level_mv_per_v 4.893, level_pct_per_v 0.9563, level_budget_mv_per_v 1.267
+- frame at fs_1v8_27c: tint_us 1000, vo_t1_v 0.4714, vo_t2_v 1.012, vo_peak_v 1.012, vo_read_kick_v 0, vo_top_v 1.36, ideal_step_v 0.58, cds_step_v 0.5097, out_step_v 0.5072, out_ref_v 1.141, cds_gain_error_pct 12.12, gain_error_pct 12.56, out_step_doubled_v 0.5074, vo_peak_doubled_v 1.044, settle_pct 0.03747, level_shift_mv 34.87, step_change_mv 0.2248, level_mv_per_v 6.446, level_pct_per_v 1.271, level_budget_mv_per_v 1.261
+- frame at ss_passives_low: tint_us 1000, vo_t1_v 0.4941, vo_t2_v 1.144, vo_peak_v 1.144, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.612, out_step_v 0.6082, out_ref_v 1.413, cds_gain_error_pct 5.523, gain_error_pct 4.866, out_step_doubled_v 0.6083, vo_peak_doubled_v 1.182, settle_pct 100, level_shift_mv 41.6, step_change_mv 0.0699, level_mv_per_v 1.68, level_pct_per_v 0.2762, level_budget_mv_per_v 1.412
+- frame at ff_passives_high: tint_us 1000, vo_t1_v 0.3805, vo_t2_v 0.8382, vo_peak_v 0.8382, vo_read_kick_v 0.007721, vo_top_v 1.46, ideal_step_v 0.58, cds_step_v 0.4379, out_step_v 0.4358, out_ref_v 1.13, cds_gain_error_pct 24.5, gain_error_pct 24.86, out_step_doubled_v 0.4364, vo_peak_doubled_v 0.8654, settle_pct 0.1016, level_shift_mv 28.59, step_change_mv 0.6096, level_mv_per_v 21.32, level_pct_per_v 4.893, level_budget_mv_per_v 1.154

@@ -249,7 +249,7 @@ The shot noise grows with the leakage on x and dominates the rise at fast and 70
 - The bias, the buffer and the sequencer are not drawn. Their wire loads are estimates.
 - The photodiode is a bench model with an assumed dark current.
 - Mismatch was run at tt only, with 30 fixed-seed samples.
-- The crossings outside CI were run once (crossings.md), with an earlier order of phase 1 and before the sequencer's reset levels changed, and are not part of CI.
+- The crossings outside CI were run once on the tree of run E (crossings.md) and are not part of CI.
 - The routed sequencer is not matched against its layout, because the stock flow's layout-versus-netlist step fails as installed. Its wire parasitics are the kit's nominal rules scaled by 1.1 and 0.9, not maximum and minimum rule sets, and its clock power was not computed.
 - The model's records (transfer, dark signal and trim) are checked against the transistors only at the points shown on their plots. The model has no dependence on the length of phase 3, because its lag term is measured at t3 = 60 clocks.
 - The leakage on x at fast differs by about three times between the model bench's core frames and the channel's dark frames, and the cause is not found (signoff/pending).
