@@ -29,7 +29,7 @@ Runs: E is the fresh-clone CI run of 2026-12-23 (`.ci/run`, 20 min 17 s on eight
 | Dark output spread after CDS, 30 mismatch samples | sigma at most 3 mV | 2.39 mV | 2.78 mV | yes |
 | Integral nonlinearity over 0.6 V at out | at most 1% | 0.088%, slow | 0.062%, slow | yes |
 | Test-mode step against the unit ratio | at most 5% | 4.68%, fast | 4.90%, fast (4.29 to 4.90) | yes |
-| Test-mode step on the drawn core alone (core configuration) | at most 5% | | 4.91%, fast (4.28 to 4.91) | yes |
+| Test-mode step on the drawn core alone (core configuration) | at most 5% | | 4.90%, fast (4.29 to 4.90) | yes |
 | Dark signal over 1 ms | at most 100 mV | 26.7 mV, fast | 7.1 mV, fast | yes |
 | Phase margin, transfer configuration | at least 60 deg | 88.4 deg, slow | same bench | yes |
 | Supply current, buffer off | at most 40 nA | 31.1 nA, tt | 31.1 nA, tt | yes |
