@@ -3,27 +3,8 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts measure.tcl]
 
-set passed 0
-set failed 0
+source [file join $here check.tcl]
 set pi [expr {acos(-1.0)}]
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAILED: $name"
-    }
-}
-
-proc close_to {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance * abs($expected)}
-}
-
-proc fails {script} {
-    expr {[catch {uplevel 1 $script}] == 1}
-}
 
 proc log_grid {start stop per_decade} {
     set points {}
@@ -159,5 +140,4 @@ check "crossings, cut log listed as failed" {[string first "- amp at corner_a: l
 check "crossings, missing run listed as failed" {[string first "- switch at corner_b: no log" $report] >= 0}
 check "crossings, met row in the table" {[string first "| switch | corner_a | reset_leakage | met |" $report] >= 0}
 
-puts "measure: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish measure

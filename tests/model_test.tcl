@@ -9,26 +9,7 @@ proc model::fail {message} {
   error $message
 }
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-  global passed failed
-  if {[uplevel 1 [list expr $condition]]} {
-    incr passed
-  } else {
-    incr failed
-    puts "FAILED: $name"
-  }
-}
-
-proc close_to {value expected tolerance} {
-  expr {abs($value - $expected) <= $tolerance * abs($expected)}
-}
-
-proc fails {script} {
-  expr {[catch {uplevel 1 $script}] == 1}
-}
+source [file join $here check.tcl]
 
 # FIGURE LINES
 set figures [model::parse [model::read_text [file join $cases figures.log]]]
@@ -119,7 +100,4 @@ check "garbled level fails" {[fails {model::parse_frames [model::read_text [file
 check "fatal model fails" {[fails {model::parse_frames [model::read_text [file join $cases frames_fatal.log]] 0 fatal}]}
 check "empty log fails" {[fails {model::parse_frames "" 1 empty}]}
 
-puts "model_test: $passed passed, $failed failed"
-if {$failed > 0} {
-  exit 1
-}
+finish model_test
