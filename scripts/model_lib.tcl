@@ -93,9 +93,20 @@ proc model::deck {bench name overrides} {
 # ngspice's echo lines "name = value" are the figures. A run that exits
 # non-zero, prints an error or leaves a wanted figure out fails the bench.
 proc model::spice {deck wanted} {
+  return [model::finish $deck [model::start $deck] $wanted]
+}
+
+# Several decks can run at once: start each, then finish each in turn. The
+# pipe's close waits for its ngspice and reports a non-zero exit.
+proc model::start {deck} {
   set dir [file dirname $deck]
   set log [file rootname $deck].log
-  set status [catch {exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' >'$log' 2>&1"} message]
+  return [open "|sh -c {cd '$dir' && exec ngspice -b '[file tail $deck]' >'$log' 2>&1}" r]
+}
+
+proc model::finish {deck pipe wanted} {
+  set log [file rootname $deck].log
+  set status [catch {close $pipe} message]
   set text [model::read_text $log]
   if {$status} {
     model::fail "[file tail $deck] failed ($message), see $log"
