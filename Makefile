@@ -1,6 +1,6 @@
 # dibble-lumen build
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES    := lumen_amp lumen_bias lumen_sw lumen_rstsw lumen_sel lumen_caps lumen_buf
+LEAVES    := lumen_amp lumen_bias lumen_sw lumen_clrsw lumen_rstsw lumen_sel lumen_caps lumen_buf
 NETLISTS  := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -105,7 +105,7 @@ build/crossings/%.log:
 # The drawn core and the netlist it is matched against: the core's own
 # level and the leaf cells it holds.
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE_LEAVES := lumen_amp lumen_rstsw lumen_sel lumen_sw lumen_caps
+CORE_LEAVES := lumen_amp lumen_rstsw lumen_sel lumen_sw lumen_clrsw lumen_caps
 
 .PHONY: layout plot
 

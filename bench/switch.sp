@@ -53,10 +53,9 @@ vleak2b leak2_b 0 1.4
 xleak2 leak2_a leak2_b 0 vdd 0 lumen_sw
 
 * CLR PAIR LEAKAGE
-* Two cells in series with the midpoint left floating, cds at its lowest level
+* The stacked NMOS pair with its midpoint floating, cds at its lowest level
 vclrref clr_vref 0 0.8
-xclr1 clr_vref clr_mid 0 vdd 0 lumen_sw
-xclr2 clr_cds clr_mid 0 vdd 0 lumen_sw
+xclr clr_cds clr_vref 0 0 lumen_clrsw
 vclrcds clr_cds 0 0.03
 
 * LUMEN_RSTSW LEAKAGE
@@ -126,7 +125,7 @@ let sw_leak = max(abs(i(vleak1b)), abs(i(vleak2b)))*1e15
 echo "sw_leak_fa = $&sw_leak"
 let clr_leak = abs(i(vclrcds))*1e15
 echo "clr_leak_fa = $&clr_leak"
-let clr_mid = v(clr_mid)
+let clr_mid = v(xclr.mid)
 echo "clr_mid_v = $&clr_mid"
 let rstsw_leak = abs(i(vrstx))*1e15
 echo "rstsw_leak_fa = $&rstsw_leak"

@@ -21,6 +21,8 @@ transistor_row sw    M4 nfet_01v8     0.42 0.15 enb en vss      ;# minimum size 
 transistor_row sw    M3 pfet_01v8     0.42 0.15 enb en vdd      ;# minimum size logic
 transistor_row sw    M1 nfet_01v8     0.42 0.15 a en b          ;# minimum L keeps the halo Vt high
 transistor_row sw    M2 pfet_01v8_lvt 0.42 0.8  b enb a         ;# long L limits leakage near 1.55 V
+transistor_row clrsw M1 nfet_01v8     0.42 0.15 a en mid          ;# minimum junction on cds
+transistor_row clrsw M2 nfet_01v8     0.42 0.15 mid en b          ;# same device, stacked for leakage
 transistor_row rstsw M5 nfet_01v8     0.42 0.15 rstb rst vss    ;# minimum size logic
 transistor_row rstsw M4 pfet_01v8     0.42 0.15 rstb rst vdd    ;# minimum size logic
 transistor_row rstsw M2 pfet_01v8     0.42 0.5  x rstb vo       ;# long L blocks leakage from vo
@@ -54,8 +56,7 @@ set capacitor(dummy) {shield shield 4.85}         ;# C1's plate, both plates on 
 # the input gate, so that the downward stubs of vo never cross x there.
 # Island transistors stand under the stack's row. A gap leaves a free
 # column for the vdd link around the island. A name ending in /f swaps the
-# device's drain and source, so that clra's PMOS has its gate line beside
-# clrmid rather than cds.
+# device's drain and source.
 set sel_rest {M6 M5 M3 M8 M9}
 set floorplan [subst {
     part  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2} {M4 M5 M6 M7}
@@ -76,14 +77,13 @@ set floorplan [subst {
     group stack -8.0
     island trk1 sw    {a vo b p1 en trk1} {M2 M1}
     island xfer sw    {a p1 b p2 en xfer} {M1 M2}
-    island clra sw    {a cds b clrmid en clr} {M1 M2/f}
+    island clr  clrsw {a cds b vref en clr mid clrmid} {M1}
     island trk2 sw    {a vo b p2 en trk2} {M2 M1}
     gap   right
     part  trk1  sw    {a vo b p1 en trk1} {M4 M3}
     part  xfer  sw    {a p1 b p2 en xfer} {M4 M3}
     part  trk2  sw    {a vo b p2 en trk2} {M4 M3}
-    part  clra  sw    {a cds b clrmid en clr} {M4 M3}
-    cell  clrb  sw    {a clrmid b vref en clr}
+    part  clr   clrsw {a cds b vref en clr mid clrmid} {M2}
     cell  ref1  sw    {a r1 b vref en ref1}
 }]
 
@@ -100,7 +100,7 @@ set tracks {
     {clrmid n2}
     {vbn2 vtest xfer.enb sel4}
     {vbp2 trk2.enb pd1}
-    {vbp1 drive clra.enb}
+    {vbp1 drive}
     {pd2 s3 xfer}
     {trk2 pd3}
     {clr pd4}
@@ -512,7 +512,8 @@ foreach {net x half} $plate_drops {
 }
 dict for {net xs} $island_pins {
     set y [dict get $island_y $net]
-    hwire m3 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] 0.19
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
+    hwire m3 $y $x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $x1 + 0.7)}] 0.19
 }
 
 # TRACKS

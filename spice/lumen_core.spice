@@ -33,9 +33,9 @@ xtrk1 vo p1 trk1 vdd vss lumen_sw
 xtrk2 vo p2 trk2 vdd vss lumen_sw
 xxfer p1 p2 xfer vdd vss lumen_sw
 
-* The clr stack floats at its midpoint while off. Holding the midpoint at vref
-* would put the whole of cds - vref across the inner switch.
-xclra cds clrmid clr vdd vss lumen_sw
-xclrb clrmid vref clr vdd vss lumen_sw
+* clr only ever passes vref, so it is a stacked NMOS pair with no PMOS or
+* inverter on cds. Its midpoint floats while off, which keeps the outer
+* device's Vds small when cds falls near ground.
+xclr cds vref clr vss lumen_clrsw
 
 .ends lumen_core
