@@ -14,9 +14,13 @@ if {[catch {open $netlist} channel]} {
 set inside 0
 set total [dict create]
 set found 0
+set nets [dict create]
 while {[gets $channel line] >= 0} {
     if {[regexp -nocase {^\.subckt\s+lumen_core\s} $line]} { set inside 1; continue }
     if {[regexp -nocase {^\.ends} $line]} { set inside 0; continue }
+    if {$inside} {
+        foreach word [lrange $line 1 end] { dict set nets [string tolower $word] 1 }
+    }
     if {!$inside || ![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f?\s*$} $line -> a b value]} continue
     if {[string match *f $line]} { set value [expr {$value * 1e-15}] }
     incr found
@@ -52,6 +56,20 @@ proc pair {a b} {
     return [expr {[dict get $total "$a $b"] * 1e15}]
 }
 
+# A photodiode line and the drive need not couple at all, so a missing pair
+# reads as zero, but both nets must be in the core.
+proc coupling {a b} {
+    global total nets netlist
+    foreach net [list $a $b] {
+        if {![dict exists $nets $net]} {
+            puts stderr "no net $net in lumen_core in $netlist"
+            exit 1
+        }
+    }
+    if {![dict exists $total "$a $b"]} { return 0.0 }
+    return [expr {[dict get $total "$a $b"] * 1e15}]
+}
+
 # FIGURES
 foreach {name value} [list \
     cap_p2_ff      [sum p2 {shield cds p1}] \
@@ -64,6 +82,10 @@ foreach {name value} [list \
     cap_x_rst_ff   [pair x rst] \
     cap_x_rstb_ff  [pair x xrst_rstb] \
     cap_vo_ff      [sum vo] \
-    cap_p1_ff      [sum p1 {p2 r1}]] {
+    cap_p1_ff      [sum p1 {p2 r1}] \
+    cap_pd1_drive_ff [coupling pd1 drive] \
+    cap_pd2_drive_ff [coupling pd2 drive] \
+    cap_pd3_drive_ff [coupling pd3 drive] \
+    cap_pd4_drive_ff [coupling pd4 drive]] {
     puts [format "%s = %.4g" $name $value]
 }

@@ -60,7 +60,6 @@ set capacitor(dummy) {shield shield 4.85}         ;# C1's plate, both plates on 
 set sel_rest {M6 M5 M3 M8 M9}
 set floorplan [subst {
     part  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2} {M4 M5 M6 M7}
-    cell  drive sel   {pd drive x vtest vref vref sel test}
     part  sel1  sel   {pd pd1 x x vref vref sel sel1} {$sel_rest}
     part  sel2  sel   {pd pd2 x x vref vref sel sel2} {$sel_rest}
     part  sel3  sel   {pd pd3 x x vref vref sel sel3} {$sel_rest}
@@ -69,6 +68,7 @@ set floorplan [subst {
     island sel3 sel   {pd pd3 x x vref vref sel sel3} {M1 M7}
     island sel2 sel   {pd pd2 x x vref vref sel sel2} {M1 M7}
     island sel1 sel   {pd pd1 x x vref vref sel sel1} {M1 M7}
+    cell  drive sel   {pd drive x vtest vref vref sel test}
     link  x x.over
     group feedback 0.0
     island rst  rstsw {x x.over vo vo rst rst} {M5 M4 M2 M1 M3}
@@ -95,12 +95,12 @@ set tracks {
     {sel1 en rst test s1}
     {selb enb rstb n1 vdd_link}
     {vo sel2}
-    {s2 trk1.enb sel3}
+    {s2 trk1.enb sel3 vtest}
     {vref}
     {clrmid n2}
-    {vbn2 vtest xfer.enb sel4}
+    {vbn2 drive xfer.enb sel4}
     {vbp2 trk2.enb pd1}
-    {vbp1 drive}
+    {vbp1}
     {pd2 s3 xfer}
     {trk2 pd3}
     {clr pd4}
