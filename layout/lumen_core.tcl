@@ -37,8 +37,9 @@ transistor_row amp   M5 pfet_01v8     2    10   s2 vbp2 s1      ;# series load s
 transistor_row amp   M4 pfet_01v8     2    10   s1 vbp2 vdd     ;# series load stack, low gm
 
 # Capacitors: top plate, bottom plate, side of the square plate
-set capacitor(Cfb) {x vo 2.085}                   ;# one 10 fF unit sets the gain
-set capacitor(Ct)  {x drive 2.085}                ;# same unit as Cfb
+set unit_side 1.96                                 ;# centres the extracted conversion gain at tt
+set capacitor(Cfb) [list x vo $unit_side]         ;# one unit sets the gain
+set capacitor(Ct)  [list x drive $unit_side]      ;# same unit as Cfb
 set capacitor(C1a) {p1 r1 4.85}                   ;# half of C1
 set capacitor(C2)  {cds p2 6.9}                   ;# one plate, least perimeter on p2
 set capacitor(C1b) {p1 r1 4.85}                   ;# half of C1
@@ -291,15 +292,34 @@ proc transistor {inst type w l left gate right formals x {upper 0}} {
 # CAPACITORS
 # Magic's cap_mim_m3_1 places the capacitor square centred 0.73 um left of
 # the cell origin, with the bottom plate's via3 strap on its right.
-# Cfb and Ct take one column of top-plate contacts (ccov 1). The extraction
+# Cfb and Ct take one column of top-plate contacts. The extraction
 # counts the edge of the metal4 over the top plate as coupling to the bottom
 # plate, 0.55 fF with the full contact array against 0.31 fF with one column,
 # and on Cfb that adds straight to the gain capacitor.
 proc capacitor {inst x side} {
     global cap_y
     set y [expr {$cap_y + $side / 2.0 + 0.2}]
-    set contacts [expr {$inst in {Cfb Ct} ? 1 : 100}]
-    place $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $side l $side ccov $contacts
+    if {$inst in {Cfb Ct}} {
+        unit $x $y $side
+    } else {
+        place $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $side l $side ccov 100
+    }
+}
+
+# The feedback unit is painted, because the generator stops at 2 um on a
+# side while the kit's rule allows a MIM 1 um wide. It copies the
+# generator's cell with one contact column (its plate enclosures, strap and
+# origin), so the drops and walls find it where they found the cell.
+proc unit {x y side} {
+    set centre [expr {$x - 0.73}]
+    set half [expr {$side / 2.0}]
+    set right [expr {$centre + $half}]
+    rect m3 [expr {$centre - $half - 0.2}] [expr {$y - $half - 0.2}] [expr {$right + 1.66}] [expr {$y + $half + 0.2}]
+    rect m4 [expr {$right + 1.16}] [expr {$y - $half - 0.14}] [expr {$right + 1.64}] [expr {$y + $half + 0.14}]
+    rect m4 [expr {$centre - 0.165}] [expr {$y - $half + 0.195}] [expr {$centre + 0.165}] [expr {$y + $half - 0.195}]
+    rect mimcap [expr {$centre - $half}] [expr {$y - $half}] $right [expr {$y + $half}]
+    rect mimcc [expr {$centre - 0.16}] [expr {$y - $half + 0.2}] [expr {$centre + 0.16}] [expr {$y + $half - 0.2}]
+    rect via3 [expr {$right + 1.24}] [expr {$y - $half - 0.06}] [expr {$right + 1.56}] [expr {$y + $half + 0.06}]
 }
 
 # Drop from a plate to its rise column: a metal4 strip from the top plate,

@@ -16,11 +16,11 @@ T {Terminal c0 is the top plate (capm, met4 side) and c1 the met3 bottom plate,
 as the extraction rules of the PDK's Magic technology file order them. No bottom
 plate may sit on x or cds.} -40 -260 0 0 0.2 0.2 {}
 T {INTEGRATION AND TEST UNITS} -40 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cfb model=cap_mim_m3_1 W=2.085 L=2.085 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cfb model=cap_mim_m3_1 W=1.96 L=1.96 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=x}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=vo}
 T {one 10 fF unit sets gain} 30 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 0 0 0 {name=Ct model=cap_mim_m3_1 W=2.085 L=2.085 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 0 0 0 {name=Ct model=cap_mim_m3_1 W=1.96 L=1.96 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 160 -30 0 1 {name=l3 lab=x}
 C {devices/lab_pin.sym} 160 30 0 1 {name=l4 lab=drive}
 T {same unit as Cfb} 190 40 0 0 0.2 0.2 {}
