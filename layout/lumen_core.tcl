@@ -57,7 +57,9 @@ set capacitor(dummy) {shield shield 4.85}         ;# C1's plate, both plates on 
 # the input gate, so that the downward stubs of vo never cross x there.
 # Island transistors stand under the stack's row. A gap leaves a free
 # column for the vdd link around the island. A name ending in /f swaps the
-# device's drain and source.
+# device's drain and source. clr stands between the two halves of trk2, so
+# that the stubs beside cds are p2's, which C2 spans, and not p1's. trk2's
+# NMOS is swapped so that its gate line passes under vo rather than p2.
 set sel_rest {M6 M5 M3 M8 M9}
 set floorplan [subst {
     part  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2} {M4 M5 M6 M7}
@@ -78,8 +80,9 @@ set floorplan [subst {
     group stack -8.0
     island trk1 sw    {a vo b p1 en trk1} {M2 M1}
     island xfer sw    {a p1 b p2 en xfer} {M1 M2}
+    island trk2 sw    {a vo b p2 en trk2} {M2}
     island clr  clrsw {a cds b vref en clr mid clrmid} {M1}
-    island trk2 sw    {a vo b p2 en trk2} {M2 M1}
+    island trk2 sw    {a vo b p2 en trk2} {M1/f}
     gap   right
     part  trk1  sw    {a vo b p1 en trk1} {M4 M3}
     part  xfer  sw    {a p1 b p2 en xfer} {M4 M3}
