@@ -156,3 +156,14 @@ Figures here come from `signoff sim signoff/lumen.toml model --corner C`, with t
 - **A test step with a photodiode selected moves vo by 1.58 units.** With pd1 selected, a 0.1 V step of vtest in phase 4 (1 us edge) moved vo by 0.159 V at tt, and Ct read 17.3 fF. With no photodiode selected, as the sequencer does in test mode, Ct reads 10.97 fF and the step is one unit. The model takes Ct from the second case. The cause of the extra charge was not found.
 - **The leakage on x does not grow with temperature at slow.** Dark frames of 1 ms at 0, 10 and 20 C give 9.85, 9.49 and 10.24 fA, so no thermal part can be fitted. The bench then takes the whole current as fixed and keeps the bench photodiode's doubling of 8 C, and prints thermal_resolved = 0.
 - **At fast the model reads about 10 mV under the transistors on every frame.** The frame bench's operating point leaves vo on its upper rail, and the first reset kicks the filtered load gate, so vbp1 sits at 0.830 to 0.834 V through the first half millisecond against 0.838 V at the operating point. The buffer's current source then holds 0.803 V on its gate at the read against 0.818 V in the buffer bench, and the follower's offset is about 10 mV above the buffer bench's (0.334 against 0.324 V). The agreement at fast is 1.88% against 2%.
+
+## Stack gain, test drive and the painted unit
+
+Figures here come from `signoff sim signoff/core.toml testmode --corner C` on the drawn core (the extracted capacitances from its summary) unless another command is named. Before these changes `signoff sim signoff/lumen.toml testmode --corner fast --samples 0` gave a test step of 4.90% at fast with a stack gain of 0.955, p2 carried 1.25 fF and cds 0.64 fF of wiring, and the drive coupled 6.37 fF to pd1 and 4.44 fF to pd2.
+
+- **The complementary clr pair on cds cost 1.4% of stack gain at fast.** cds only ever receives vref, so clr is now a stacked NMOS pair (lumen_clrsw) with no PMOS and no inverter. cds fell to 0.41 fF, and the stack gain rose to 0.969 at fast and 0.974 at tt (test step 3.48% and 3.11%). The pair still holds cds at 0.03 V against vref at fast with its midpoint floating: `signoff sim signoff/lumen.toml switch --corner fast` prints clr_leak_fa = 68.9 against 85.3 for the former pair.
+- **Moving the drive off the photodiode lines unbalanced the unit ratio.** The drive cell now stands between the select islands and the link to x.over, so the drive runs about 24 um, beside no photodiode line. Its track sets its coupling to x against x to vo (0.87 fF). On the track four under x it read 1.09 fF (unit ratio 1.021 at fast, which hid the stack loss behind a test step of 1.61%), nine under x 0.62 fF (0.973, 6.16%), five under x 1.01 fF (1.012, 2.43%), and six under x, with vtest moved down to the track of trk1.enb, 0.87 fF (0.997, 3.86%). The last is kept. The drive now couples to no photodiode line, and x carries 19.3 fF of wiring against 17.2 fF, because x now passes over the drive cell.
+- **A selected photodiode slows the test step's settling.** The first test-mode bench with a dark photodiode on x stepped vtest in the middle of a 40 us phase 4, and with pd1 selected the unit ratio read 0.881 against 0.997 with none, at fast (`signoff sim signoff/lumen.toml testmode_select --corner fast`). The photodiode's 82 fF cuts the loop's feedback factor, and the step settles with about 9.4 us against 20 us to t2. The bench now steps 10 us into an 80 us phase 4, and the largest change is 0.18% at fast.
+- **The junctions and wiring on p2 and cds are the rest of the stack's loss.** On the deck of the extracted fast run, 1 fF more on p2 lowered the stack gain from 0.9688 to 0.9589 and 1 fF more on cds to 0.9479. Zeroing the junction areas and perimeters of the four switch devices on p2 raised it to 0.9740 and of clr's device on cds to 0.9716, so the junctions are about 0.5% and 0.3% and the devices' own wiring (their li and metal1 over the well and the substrate) is most of the rest. Standing clr between the two halves of trk2, so that cds's neighbours are p2's stubs rather than p1's, and turning trk2's NMOS so that its gate line passes under vo, took p2 from 1.15 to 1.02 fF and cds to p1 from 0.23 to 0.07 fF, but the stack gain did not move (0.9684 and 0.9683 at fast).
+- **The smaller unit let the loop settle less by t2.** With Cfb and Ct painted at 1.96 um the frame gain error is 0.18% at tt (`signoff sim signoff/lumen.toml frame --corner tt --at tint=1e-3 --at iph=5.8e-12`), but the feedback factor fell with the unit and with the longer x. The unit ratio of the test step reads 0.994 at fast 20 us after the step, against 1.006 when the step has 70 us (testmode_select with no photodiode). The test step is 4.26% at fast, 3.70% at tt and 3.64% at slow (stack gain 0.968, 0.973 and 0.974), and the worst of 30 mismatch samples at tt reads 4.37% (`signoff sim signoff/lumen.toml testmode --corner tt`, sample 18).
+- **The smaller unit widened the swing and the long frame's settling error at fast.** At fast, 1 ms and 5.8 pA the output step is now 0.707 V and cds ends at 0.089 V, and frame settling reads 0.164% against 0.135% in the fresh-clone CI run (`signoff sim signoff/lumen.toml frame --corner fast --at tint=1e-3 --at iph=5.8e-12`), since the doubled run moves the result by a fixed part of its level, which is now larger. The frame gain at tt is 0.24% after the island's rearrangement.
