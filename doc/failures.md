@@ -165,6 +165,6 @@ Figures here come from `signoff sim signoff/core.toml testmode --corner C` on th
 - **Moving the drive off the photodiode lines unbalanced the unit ratio.** The drive cell now stands between the select islands and the link to x.over, so the drive runs about 24 um, beside no photodiode line. Its track sets its coupling to x against x to vo (0.87 fF). On the track four under x it read 1.09 fF (unit ratio 1.021 at fast, which hid the stack loss behind a test step of 1.61%), nine under x 0.62 fF (0.973, 6.16%), five under x 1.01 fF (1.012, 2.43%), and six under x, with vtest moved down to the track of trk1.enb, 0.87 fF (0.997, 3.86%). The last is kept. The drive now couples to no photodiode line, and x carries 19.3 fF of wiring against 17.2 fF, because x now passes over the drive cell.
 - **A selected photodiode slows the test step's settling.** The first test-mode bench with a dark photodiode on x stepped vtest in the middle of a 40 us phase 4, and with pd1 selected the unit ratio read 0.881 against 0.997 with none, at fast (`signoff sim signoff/lumen.toml testmode_select --corner fast`). The photodiode's 82 fF cuts the loop's feedback factor, and the step settles with about 9.4 us against 20 us to t2. The bench now steps 10 us into an 80 us phase 4, and the largest change is 0.18% at fast.
 - **The junctions and wiring on p2 and cds are the rest of the stack's loss.** On the deck of the extracted fast run, 1 fF more on p2 lowered the stack gain from 0.9688 to 0.9589 and 1 fF more on cds to 0.9479. Zeroing the junction areas and perimeters of the four switch devices on p2 raised it to 0.9740 and of clr's device on cds to 0.9716, so the junctions are about 0.5% and 0.3% and the devices' own wiring (their li and metal1 over the well and the substrate) is most of the rest. Standing clr between the two halves of trk2, so that cds's neighbours are p2's stubs rather than p1's, and turning trk2's NMOS so that its gate line passes under vo, took p2 from 1.15 to 1.02 fF and cds to p1 from 0.23 to 0.07 fF, but the stack gain did not move (0.9684 and 0.9683 at fast).
-- **The smaller unit let the loop settle less by t2.** With Cfb and Ct painted at 1.96 um the frame gain error is 0.18% at tt (`signoff sim signoff/lumen.toml frame --corner tt --at tint=1e-3 --at iph=5.8e-12`), but the feedback factor fell with the unit and with the longer x. The unit ratio of the test step reads 0.994 at fast 20 us after the step, against 1.006 when the step has 70 us (testmode_select with no photodiode). The test step is 4.26% at fast, 3.70% at tt and 3.64% at slow (stack gain 0.968, 0.973 and 0.974), and the worst of 30 mismatch samples at tt reads 4.37% (`signoff sim signoff/lumen.toml testmode --corner tt`, sample 18).
+- **The smaller unit let the loop settle less by t2.** With Cfb and Ct painted at 1.96 um the frame gain error is 0.18% at tt (`signoff sim signoff/lumen.toml frame --corner tt --at tint=1e-3 --at iph=5.8e-12`), but the feedback factor fell with the unit and with the longer x. The unit ratio of the test step reads 0.994 at fast 20 us after the step, against 1.006 when the step has 70 us (testmode_select with no photodiode). The test step is 4.26% at fast, 3.70% at tt and 3.57% at slow (stack gain 0.968, 0.973 and 0.975, `signoff run signoff/core.toml`), and the worst of 30 mismatch samples at tt reads 4.37% (`signoff sim signoff/lumen.toml testmode --corner tt`, sample 18).
 - **The smaller unit widened the swing and the long frame's settling error at fast.** At fast, 1 ms and 5.8 pA the output step is now 0.707 V and cds ends at 0.089 V, and frame settling reads 0.164% against 0.135% in the fresh-clone CI run (`signoff sim signoff/lumen.toml frame --corner fast --at tint=1e-3 --at iph=5.8e-12`). The swing is about a tenth larger, and how much of the change comes with the level and how much does not was not separated. The frame gain at tt is 0.24% after the island's rearrangement.
 - **The crossing ff, 1.7 V, 70 C keeps its range with the smaller unit.** At 1 ms and 5.8 pA vo reaches 1.062 V at t2 against a top of 1.26 V, the settling error is 0.70% against 0.61% in the table of crossings, and the gain error is 10.4% (`signoff sim crossings/lumen_crossings.toml frame --corner ff_1v7_70c --at tint=1e-3 --at iph=5.8e-12`). The noise at fast is 1.78 mV rms against 1.66 mV (`signoff sim signoff/lumen.toml noise --corner fast`).
