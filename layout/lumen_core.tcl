@@ -21,6 +21,8 @@ transistor_row sw    M4 nfet_01v8     0.42 0.15 enb en vss      ;# minimum size 
 transistor_row sw    M3 pfet_01v8     0.42 0.15 enb en vdd      ;# minimum size logic
 transistor_row sw    M1 nfet_01v8     0.42 0.15 a en b          ;# minimum L keeps the halo Vt high
 transistor_row sw    M2 pfet_01v8_lvt 0.42 0.8  b enb a         ;# long L limits leakage near 1.55 V
+transistor_row clrsw M1 nfet_01v8     0.42 0.15 a en mid          ;# minimum junction on cds
+transistor_row clrsw M2 nfet_01v8     0.42 0.15 mid en b          ;# same device, stacked for leakage
 transistor_row rstsw M5 nfet_01v8     0.42 0.15 rstb rst vss    ;# minimum size logic
 transistor_row rstsw M4 pfet_01v8     0.42 0.15 rstb rst vdd    ;# minimum size logic
 transistor_row rstsw M2 pfet_01v8     0.42 0.5  x rstb vo       ;# long L blocks leakage from vo
@@ -35,8 +37,9 @@ transistor_row amp   M5 pfet_01v8     2    10   s2 vbp2 s1      ;# series load s
 transistor_row amp   M4 pfet_01v8     2    10   s1 vbp2 vdd     ;# series load stack, low gm
 
 # Capacitors: top plate, bottom plate, side of the square plate
-set capacitor(Cfb) {x vo 2.085}                   ;# one 10 fF unit sets the gain
-set capacitor(Ct)  {x drive 2.085}                ;# same unit as Cfb
+set unit_side 1.96                                 ;# centres the extracted conversion gain at tt
+set capacitor(Cfb) [list x vo $unit_side]         ;# one unit sets the gain
+set capacitor(Ct)  [list x drive $unit_side]      ;# same unit as Cfb
 set capacitor(C1a) {p1 r1 4.85}                   ;# half of C1
 set capacitor(C2)  {cds p2 6.9}                   ;# one plate, least perimeter on p2
 set capacitor(C1b) {p1 r1 4.85}                   ;# half of C1
@@ -54,12 +57,12 @@ set capacitor(dummy) {shield shield 4.85}         ;# C1's plate, both plates on 
 # the input gate, so that the downward stubs of vo never cross x there.
 # Island transistors stand under the stack's row. A gap leaves a free
 # column for the vdd link around the island. A name ending in /f swaps the
-# device's drain and source, so that clra's PMOS has its gate line beside
-# clrmid rather than cds.
+# device's drain and source. clr stands between the two halves of trk2, so
+# that the stubs beside cds are p2's, which C2 spans, and not p1's. trk2's
+# NMOS is swapped so that its gate line passes under vo rather than p2.
 set sel_rest {M6 M5 M3 M8 M9}
 set floorplan [subst {
     part  amp   amp   {x x vo vo vbn2 vbn2 vbp1 vbp1 vbp2 vbp2} {M4 M5 M6 M7}
-    cell  drive sel   {pd drive x vtest vref vref sel test}
     part  sel1  sel   {pd pd1 x x vref vref sel sel1} {$sel_rest}
     part  sel2  sel   {pd pd2 x x vref vref sel sel2} {$sel_rest}
     part  sel3  sel   {pd pd3 x x vref vref sel sel3} {$sel_rest}
@@ -68,6 +71,7 @@ set floorplan [subst {
     island sel3 sel   {pd pd3 x x vref vref sel sel3} {M1 M7}
     island sel2 sel   {pd pd2 x x vref vref sel sel2} {M1 M7}
     island sel1 sel   {pd pd1 x x vref vref sel sel1} {M1 M7}
+    cell  drive sel   {pd drive x vtest vref vref sel test}
     link  x x.over
     group feedback 0.0
     island rst  rstsw {x x.over vo vo rst rst} {M5 M4 M2 M1 M3}
@@ -76,14 +80,14 @@ set floorplan [subst {
     group stack -8.0
     island trk1 sw    {a vo b p1 en trk1} {M2 M1}
     island xfer sw    {a p1 b p2 en xfer} {M1 M2}
-    island clra sw    {a cds b clrmid en clr} {M1 M2/f}
-    island trk2 sw    {a vo b p2 en trk2} {M2 M1}
+    island trk2 sw    {a vo b p2 en trk2} {M2}
+    island clr  clrsw {a cds b vref en clr mid clrmid} {M1}
+    island trk2 sw    {a vo b p2 en trk2} {M1/f}
     gap   right
     part  trk1  sw    {a vo b p1 en trk1} {M4 M3}
     part  xfer  sw    {a p1 b p2 en xfer} {M4 M3}
     part  trk2  sw    {a vo b p2 en trk2} {M4 M3}
-    part  clra  sw    {a cds b clrmid en clr} {M4 M3}
-    cell  clrb  sw    {a clrmid b vref en clr}
+    part  clr   clrsw {a cds b vref en clr mid clrmid} {M2}
     cell  ref1  sw    {a r1 b vref en ref1}
 }]
 
@@ -95,12 +99,12 @@ set tracks {
     {sel1 en rst test s1}
     {selb enb rstb n1 vdd_link}
     {vo sel2}
-    {s2 trk1.enb sel3}
+    {s2 trk1.enb sel3 vtest}
     {vref}
     {clrmid n2}
-    {vbn2 vtest xfer.enb sel4}
+    {vbn2 drive xfer.enb sel4}
     {vbp2 trk2.enb pd1}
-    {vbp1 drive clra.enb}
+    {vbp1}
     {pd2 s3 xfer}
     {trk2 pd3}
     {clr pd4}
@@ -291,15 +295,34 @@ proc transistor {inst type w l left gate right formals x {upper 0}} {
 # CAPACITORS
 # Magic's cap_mim_m3_1 places the capacitor square centred 0.73 um left of
 # the cell origin, with the bottom plate's via3 strap on its right.
-# Cfb and Ct take one column of top-plate contacts (ccov 1). The extraction
+# Cfb and Ct take one column of top-plate contacts. The extraction
 # counts the edge of the metal4 over the top plate as coupling to the bottom
 # plate, 0.55 fF with the full contact array against 0.31 fF with one column,
 # and on Cfb that adds straight to the gain capacitor.
 proc capacitor {inst x side} {
     global cap_y
     set y [expr {$cap_y + $side / 2.0 + 0.2}]
-    set contacts [expr {$inst in {Cfb Ct} ? 1 : 100}]
-    place $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $side l $side ccov $contacts
+    if {$inst in {Cfb Ct}} {
+        unit $x $y $side
+    } else {
+        place $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $side l $side ccov 100
+    }
+}
+
+# The feedback unit is painted, because the generator stops at 2 um on a
+# side while the kit's rule allows a MIM 1 um wide. It copies the
+# generator's cell with one contact column (its plate enclosures, strap and
+# origin), so the drops and walls find it where they found the cell.
+proc unit {x y side} {
+    set centre [expr {$x - 0.73}]
+    set half [expr {$side / 2.0}]
+    set right [expr {$centre + $half}]
+    rect m3 [expr {$centre - $half - 0.2}] [expr {$y - $half - 0.2}] [expr {$right + 1.66}] [expr {$y + $half + 0.2}]
+    rect m4 [expr {$right + 1.16}] [expr {$y - $half - 0.14}] [expr {$right + 1.64}] [expr {$y + $half + 0.14}]
+    rect m4 [expr {$centre - 0.165}] [expr {$y - $half + 0.195}] [expr {$centre + 0.165}] [expr {$y + $half - 0.195}]
+    rect mimcap [expr {$centre - $half}] [expr {$y - $half}] $right [expr {$y + $half}]
+    rect mimcc [expr {$centre - 0.16}] [expr {$y - $half + 0.2}] [expr {$centre + 0.16}] [expr {$y + $half - 0.2}]
+    rect via3 [expr {$right + 1.24}] [expr {$y - $half - 0.06}] [expr {$right + 1.56}] [expr {$y + $half + 0.06}]
 }
 
 # Drop from a plate to its rise column: a metal4 strip from the top plate,
@@ -512,7 +535,8 @@ foreach {net x half} $plate_drops {
 }
 dict for {net xs} $island_pins {
     set y [dict get $island_y $net]
-    hwire m3 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] 0.19
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
+    hwire m3 $y $x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $x1 + 0.7)}] 0.19
 }
 
 # TRACKS
