@@ -18,7 +18,9 @@ let xfer_rise = -1
 let xfer_fall = -1
 let clr_rise = -1
 * A deck that reads a later frame sets frame_from to a time before its reset.
-let measure_from = 0
+* The first frame is read from 1 us, after the controls have left their
+* operating-point levels.
+let measure_from = 1e-6
 if $?frame_from
   let measure_from = $frame_from
 end

@@ -36,16 +36,18 @@ let trk1_rise = -1
 let trk1_rise2 = -1
 * rst is high while the sequencer is held in reset, so the first frame
 * shows only its fall, and the length of rst is taken in the second frame.
-meas tran rst_fall when v(rst)=$half fall=1
-meas tran t1 when v(ref1)=$half fall=1
-meas tran trk1_fall when v(trk1)=$half fall=1
+* The controls leave their operating-point levels for a few nanoseconds at
+* the start, so edges are taken from 1 us on.
+meas tran rst_fall when v(rst)=$half fall=1 td=1u
+meas tran t1 when v(ref1)=$half fall=1 td=1u
+meas tran trk1_fall when v(trk1)=$half fall=1 td=1u
 set after_t1 = "$&t1"
 meas tran ref1_rise when v(ref1)=$half rise=1 td=$after_t1
-meas tran trk2_fall when v(trk2)=$half fall=1
+meas tran trk2_fall when v(trk2)=$half fall=1 td=1u
 * rd and xfer also rise for the buffer's reference sample in phase 1, so
 * their edges are taken after t1.
 meas tran rd_rise when v(rd)=$half rise=1 td=$after_t1
-meas tran clr_fall when v(clr)=$half fall=1
+meas tran clr_fall when v(clr)=$half fall=1 td=1u
 let t2 = clr_fall
 meas tran xfer_rise when v(xfer)=$half rise=1 td=$after_t1
 set after_read = "$&xfer_rise"
@@ -53,14 +55,14 @@ meas tran xfer_fall when v(xfer)=$half fall=1 td=$after_read
 meas tran clr_rise when v(clr)=$half rise=1 td=$after_read
 meas tran trk2_rise when v(trk2)=$half rise=1 td=$after_read
 meas tran read_end when v(rd)=$half fall=1 td=$after_read
-meas tran sel1_rise when v(sel1)=$half rise=1
-meas tran sel1_fall when v(sel1)=$half fall=1
-meas tran sel2_rise when v(sel2)=$half rise=1
+meas tran sel1_rise when v(sel1)=$half rise=1 td=1u
+meas tran sel1_fall when v(sel1)=$half fall=1 td=1u
+meas tran sel2_rise when v(sel2)=$half rise=1 td=1u
 meas tran rst_rise when v(rst)=$half rise=1 td=$after_t1
 set second_frame = "$&rst_rise"
 meas tran rst_fall2 when v(rst)=$half fall=1 td=$second_frame
-meas tran trk1_rise when v(trk1)=$half rise=1
-meas tran trk1_rise2 when v(trk1)=$half rise=2
+meas tran trk1_rise when v(trk1)=$half rise=1 td=1u
+meas tran trk1_rise2 when v(trk1)=$half rise=2 td=1u
 
 compose edges values rst_fall t1 trk1_fall ref1_rise trk2_fall rd_rise clr_fall xfer_rise xfer_fall clr_rise trk2_rise read_end sel1_rise sel1_fall sel2_rise rst_rise rst_fall2 trk1_rise trk1_rise2
 let events_missing = length(edges) * mean(edges lt 0)

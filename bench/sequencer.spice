@@ -13,29 +13,50 @@ vbit level 0 {vdd * (floor(value / pwr(2, bit)) - 2 * floor(value / pwr(2, bit +
 abit [level] [d] to_logic
 .ends
 
+* Bit of the integration time, first for the first frame, then value. The
+* sequencer takes its registers at the start of each frame, so the change
+* at 10 us reaches the second frame.
+.subckt config_bit_first d value=0 first=0 bit=0
+.param level_first={vdd * (floor(first / pwr(2, bit)) - 2 * floor(first / pwr(2, bit + 1)))}
+.param level_next={vdd * (floor(value / pwr(2, bit)) - 2 * floor(value / pwr(2, bit + 1)))}
+vbit level 0 pwl(0 {level_first} 10u {level_first} 10.001u {level_next})
+abit [level] [d] to_logic
+.ends
+
 * CLOCK AND RESET
-* d_cosim outputs are undefined until its first input event, so reset is
-* released after the first clock edge.
+* d_cosim has no outputs at the operating point and until its first input
+* event, and the bridges then drive every control low. That leaves x free
+* and vo on its rail, and the amplifier's bias takes milliseconds to recover
+* from it, which moved the result of a 1 ms frame by about 10 mV for each
+* millisecond that the frame started later. The operating point therefore
+* holds the controls at the sequencer's reset levels, and reset_n falls at
+* 10 ns as d_cosim's first event, so the controls leave those levels for a
+* few nanoseconds only. Benches take their edges from 1 us on.
+.ic v(rst)={vdd} v(ref1)={vdd} v(trk2)={vdd} v(clr)={vdd} v(trk1)=0 v(xfer)=0 v(rd)=0 v(test)=0
++ v(sel1)=0 v(sel2)=0 v(sel3)=0 v(sel4)=0
 vclock clock_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 rclock clock_src clock 1k
 cclock clock 0 5f
 aclock [clock] [clk_d] to_logic
-vreset reset_src 0 pwl(0 0 2u 0 2.001u {vdd})
+vreset reset_src 0 pwl(0 {vdd} 10n {vdd} 11n 0 2u 0 2.001u {vdd})
 rreset reset_src reset_n 1k
 creset reset_n 0 5f
 areset [reset_n] [reset_n_d] to_logic
 
 * CONFIGURATION
-xtint9 tint9 config_bit value={seq_tint} bit=9
-xtint8 tint8 config_bit value={seq_tint} bit=8
-xtint7 tint7 config_bit value={seq_tint} bit=7
-xtint6 tint6 config_bit value={seq_tint} bit=6
-xtint5 tint5 config_bit value={seq_tint} bit=5
-xtint4 tint4 config_bit value={seq_tint} bit=4
-xtint3 tint3 config_bit value={seq_tint} bit=3
-xtint2 tint2 config_bit value={seq_tint} bit=2
-xtint1 tint1 config_bit value={seq_tint} bit=1
-xtint0 tint0 config_bit value={seq_tint} bit=0
+* A deck that converts a shorter first frame sets seq_tint_first after
+* including this file (the last .param wins).
+.param seq_tint_first={seq_tint}
+xtint9 tint9 config_bit_first value={seq_tint} first={seq_tint_first} bit=9
+xtint8 tint8 config_bit_first value={seq_tint} first={seq_tint_first} bit=8
+xtint7 tint7 config_bit_first value={seq_tint} first={seq_tint_first} bit=7
+xtint6 tint6 config_bit_first value={seq_tint} first={seq_tint_first} bit=6
+xtint5 tint5 config_bit_first value={seq_tint} first={seq_tint_first} bit=5
+xtint4 tint4 config_bit_first value={seq_tint} first={seq_tint_first} bit=4
+xtint3 tint3 config_bit_first value={seq_tint} first={seq_tint_first} bit=3
+xtint2 tint2 config_bit_first value={seq_tint} first={seq_tint_first} bit=2
+xtint1 tint1 config_bit_first value={seq_tint} first={seq_tint_first} bit=1
+xtint0 tint0 config_bit_first value={seq_tint} first={seq_tint_first} bit=0
 xtrim2 trim2 config_bit value={seq_trim} bit=2
 xtrim1 trim1 config_bit value={seq_trim} bit=1
 xtrim0 trim0 config_bit value={seq_trim} bit=0
