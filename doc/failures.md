@@ -156,3 +156,7 @@ Figures here come from `signoff sim signoff/lumen.toml model --corner C`, with t
 - **A test step with a photodiode selected moves vo by 1.58 units.** With pd1 selected, a 0.1 V step of vtest in phase 4 (1 us edge) moved vo by 0.159 V at tt, and Ct read 17.3 fF. With no photodiode selected, as the sequencer does in test mode, Ct reads 10.97 fF and the step is one unit. The model takes Ct from the second case. The cause of the extra charge was not found.
 - **The leakage on x does not grow with temperature at slow.** Dark frames of 1 ms at 0, 10 and 20 C give 9.85, 9.49 and 10.24 fA, so no thermal part can be fitted. The bench then takes the whole current as fixed and keeps the bench photodiode's doubling of 8 C, and prints thermal_resolved = 0.
 - **At fast the model reads about 10 mV under the transistors on every frame.** The frame bench's operating point leaves vo on its upper rail, and the first reset kicks the filtered load gate, so vbp1 sits at 0.830 to 0.834 V through the first half millisecond against 0.838 V at the operating point. The buffer's current source then holds 0.803 V on its gate at the read against 0.818 V in the buffer bench, and the follower's offset is about 10 mV above the buffer bench's (0.334 against 0.324 V). The agreement at fast is 1.88% against 2%.
+
+## Long frame and the channel's start
+
+- **The 1 ms frame's result drifted with the time since the operating point.** d_cosim has no outputs at the operating point, so every control sat low there, x floated and vo started on its rail, and the amplifier's bias took milliseconds to recover. A frame that started later read higher by about 10 mV per millisecond, so the doubled run (60 us later) moved the result at fast by 0.61 mV in the dark and 0.69 mV at 0.58 pA, while doubling phase 5 alone moved it by 0.05 mV. A dark leading frame of 40 us made it worse (1.10 mV), because it delays the measured frame further. These figures come from copies of the frame deck of `signoff sim signoff/lumen.toml frame --corner fast --at tint=1e-3 --at iph=5.8e-13` with phase 3 or phase 5 doubled alone. The operating point now holds the controls at the sequencer's reset levels and reset_n falls at 10 ns as d_cosim's first event. Doubling phase 3 alone then moves the result by 0.03 mV, and frame_settle_long at fast reads 0.0125% at 0.58 pA and 0.0317% at 5.8 pA (0.122% and 0.135% before), with 0.0616% at ff 1.7 V 70 C and 0.0250% at ff with passives high (`signoff sim crossings/lumen_crossings.toml frame --corner NAME --at tint=1e-3 --at iph=5.8e-12`, schematic bias and buffer). The dark signal of a 1 ms frame at fast rises from about 10 to 27 mV with the correct start, because the recovering bias had read as a negative current on x.
