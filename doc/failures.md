@@ -160,3 +160,13 @@ Figures here come from `signoff sim signoff/lumen.toml model --corner C`, with t
 ## Long frame and the channel's start
 
 - **The 1 ms frame's result drifted with the time since the operating point.** d_cosim has no outputs at the operating point, so every control sat low there, x floated and vo started on its rail, and the amplifier's bias took milliseconds to recover. A frame that started later read higher by about 10 mV per millisecond, so the doubled run (60 us later) moved the result at fast by 0.61 mV in the dark and 0.69 mV at 0.58 pA, while doubling phase 5 alone moved it by 0.05 mV. A dark leading frame of 40 us made it worse (1.10 mV), because it delays the measured frame further. These figures come from copies of the frame deck of `signoff sim signoff/lumen.toml frame --corner fast --at tint=1e-3 --at iph=5.8e-13` with phase 3 or phase 5 doubled alone. The operating point now holds the controls at the sequencer's reset levels and reset_n falls at 10 ns as d_cosim's first event. Doubling phase 3 alone then moves the result by 0.03 mV, and frame_settle_long at fast reads 0.0125% at 0.58 pA and 0.0317% at 5.8 pA (0.122% and 0.135% before), with 0.0616% at ff 1.7 V 70 C and 0.0250% at ff with passives high (`signoff sim crossings/lumen_crossings.toml frame --corner NAME --at tint=1e-3 --at iph=5.8e-12`, schematic bias and buffer). The dark signal of a 1 ms frame at fast rises from about 10 to 27 mV with the correct start, because the recovering bias had read as a negative current on x.
+
+## C2 off vo through phase 3
+
+The arrangement of the design review's finding on frame_settle_short was simulated at fast, 40 us and 58 pA (limit 0.1% of 0.6 V), with the sequencer changed so that trk2 opens at clock 8 of phase 2 while rst holds vo, C2 keeps its reset charge through phase 3 with clr closed (cds stays at vref, so the buffer's reference sample in phases 1 and 2 is unchanged), and trk2 closes at clock 2 of phase 4, a clock after trk1 opens, with ref1 closing at clock 3. The sequencer bench (`signoff sim signoff/lumen.toml seq --corner tt`) and the logic bench (failures = 0) passed with it. The frame figures are from `signoff sim signoff/lumen.toml frame --corner fast --at tint=4e-5 --at iph=5.8e-11`.
+
+1. Phase 3 of 60 us (doubled 120 us), extracted core: 3.63% (5.8 pA: 0.223%). From the normal run's vo, C2's kick is about 175 mV, it decays with about 7.4 us and leaves about 0.2 mV at t2, and C2's ramp lag at t2 is about 49 mV. The kick is not the problem. The doubled run raises both samples by 375 mV, and the result falls by 21.8 mV, because C2's lag now enters the end sample alone, while the start sample carries C1's lag at a level 0.25 V lower. The two lags no longer cancel in the difference, and each depends on the amplifier's gm at its own level.
+2. Phase 3 of 40 us (doubled 80 us), extracted core: 2.03%, the result falling by 12.2 mV for a 252 mV shift.
+3. Phase 3 of 40 us with the schematic core (`--schematic`): 0.283%, the result falling by 1.7 mV for a 283 mV shift.
+
+With C2 on vo through phase 3 as before, the row reads 1.27% at fast on the extracted core (fresh-clone CI of 2026-12-23), so the arrangement is worse on the drawn core and was not kept. Only the fast corner was simulated, so tau, kick, lag and residue are not recorded for tt and slow.
