@@ -169,4 +169,6 @@ The arrangement of the design review's finding on frame_settle_short was simulat
 2. Phase 3 of 40 us (doubled 80 us), extracted core: 2.03%, the result falling by 12.2 mV for a 252 mV shift.
 3. Phase 3 of 40 us with the schematic core (`--schematic`): 0.283%, the result falling by 1.7 mV for a 283 mV shift.
 
+4. Phase 3 of 40 us with C2 drawn 6.0 um on a side (about 75 fF, a local edit of the capacitor schematic, not kept) and the schematic core: 0.016%, the result falling by 0.10 mV for a 284 mV shift, with a gain error of 18.6% at 40 us against 4.4% with C2 at its present size. The extracted core with the smaller C2 was not run, because the layout draws C2, and the gain cost of the smaller C2 on frame_gain and test_step was not checked.
+
 With C2 on vo through phase 3 as before, the row reads 1.27% at fast on the extracted core (fresh-clone CI of 2026-12-23), so the arrangement is worse on the drawn core and was not kept. Only the fast corner was simulated, so tau, kick, lag and residue are not recorded for tt and slow.
