@@ -163,7 +163,7 @@ Figures here come from `signoff sim signoff/lumen.toml model --corner C`, with t
 
 ## C2 off vo through phase 3
 
-The arrangement of the design review's finding on frame_settle_short was simulated at fast, 40 us and 58 pA (limit 0.1% of 0.6 V), with the sequencer changed so that trk2 opens at clock 8 of phase 2 while rst holds vo, C2 keeps its reset charge through phase 3 with clr closed (cds stays at vref, so the buffer's reference sample in phases 1 and 2 is unchanged), and trk2 closes at clock 2 of phase 4, a clock after trk1 opens, with ref1 closing at clock 3. The sequencer bench (`signoff sim signoff/lumen.toml seq --corner tt`) and the logic bench (failures = 0) passed with it. The frame figures are from `signoff sim signoff/lumen.toml frame --corner fast --at tint=4e-5 --at iph=5.8e-11`.
+The arrangement with C2 on vo only from t1 was simulated at fast, 40 us and 58 pA (limit 0.1% of 0.6 V), with the sequencer changed so that trk2 opens at clock 8 of phase 2 while rst holds vo, C2 keeps its reset charge through phase 3 with clr closed (cds stays at vref, so the buffer's reference sample in phases 1 and 2 is unchanged), and trk2 closes at clock 2 of phase 4, a clock after trk1 opens, with ref1 closing at clock 3. The sequencer bench (`signoff sim signoff/lumen.toml seq --corner tt`) and the logic bench (failures = 0) passed with it. The frame figures are from `signoff sim signoff/lumen.toml frame --corner fast --at tint=4e-5 --at iph=5.8e-11`.
 
 1. Phase 3 of 60 us (doubled 120 us), extracted core: 3.63% (5.8 pA: 0.223%). From the normal run's vo, C2's kick is about 175 mV, it decays with about 7.4 us and leaves about 0.2 mV at t2, and C2's ramp lag at t2 is about 49 mV. The kick is not the problem. The doubled run raises both samples by 375 mV, and the result falls by 21.8 mV, because C2's lag now enters the end sample alone, while the start sample carries C1's lag at a level 0.25 V lower. The two lags no longer cancel in the difference, and each depends on the amplifier's gm at its own level.
 2. Phase 3 of 40 us (doubled 80 us), extracted core: 2.03%, the result falling by 12.2 mV for a 252 mV shift.
