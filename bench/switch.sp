@@ -92,6 +92,19 @@ vselxl sell_x 0 0.35
 xsellpd sell_pd 0 lumen_pd
 xsell sell_pd sell_x sel_vref 0 vdd 0 lumen_sel
 
+* The same cell without its junction balance (M7 to M9), printed for
+* information: the n+ drains of the select and park gates alone, as a silicon
+* cell would leak if the p+ drains facing them did not cancel.
+.subckt sel_unbalanced pd x vref sel vdd vss
+xpass pd sel x vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpark vref selb pd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvp selb sel vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvn selb sel vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+vselux selu_x 0 0.35
+xselupd selu_pd 0 lumen_pd
+xselu selu_pd selu_x sel_vref 0 vdd 0 sel_unbalanced
+
 * A selected cell with pd joined to x, photodiode left out
 vselonx selon_x 0 0.45
 xselon selon_x selon_x sel_vref vdd vdd 0 lumen_sel
@@ -136,6 +149,10 @@ let sel_leak = abs(i(vselx))*1e15
 echo "sel_leak_fa = $&sel_leak"
 let sel_leak_low = abs(i(vselxl))*1e15
 echo "sel_leak_low_fa = $&sel_leak_low"
+let sel_unbalanced_leak = i(vselux)*1e15
+echo "sel_unbalanced_leak_fa = $&sel_unbalanced_leak"
+let sel_signed_leak = i(vselxl)*1e15
+echo "sel_signed_leak_fa = $&sel_signed_leak"
 let sel_on_leak = abs(i(vselonx))*1e15
 echo "sel_on_leak_fa = $&sel_on_leak"
 let sel_ron = 0.01/abs(i(vselrp))/1e3
