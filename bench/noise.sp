@@ -92,5 +92,50 @@ setplot noise1
 let total = onoise_spectrum
 wrdata buf.dat total
 destroy all
+
+* TEST MODE
+* Phases 3 and 4 again with test set, so that Ct's far plate sits on vtest,
+* first with no photodiode on x, as the sequencer runs test mode, then with
+* the dark pd1 selected. The clr and read samples do not see x and are
+* shared with the normal frame.
+alterparam s_test=1
+alterparam s_sel=0
+alterparam s_ref1=1
+alterparam s_trk1=1
+alterparam s_trk2=1
+alterparam s_clr=1
+alterparam s_xfer=0
+alterparam s_rd=0
+reset
+noise v(xdut.xcore.p1) vtestsrc dec 20 1 1e9 1
+set parts_file = t1_test.dat
+.include noise_parts.spice
+destroy all
+alterparam s_ref1=0
+alterparam s_trk1=0
+alterparam s_rd=1
+reset
+noise v(xdut.xcore.p2, xdut.cds) vtestsrc dec 20 1 1e9 1
+set parts_file = t2_test.dat
+.include noise_parts.spice
+destroy all
+
+alterparam s_sel=1
+alterparam s_ref1=1
+alterparam s_trk1=1
+alterparam s_rd=0
+reset
+noise v(xdut.xcore.p1) vtestsrc dec 20 1 1e9 1
+set parts_file = t1_test_pd.dat
+.include noise_parts.spice
+destroy all
+alterparam s_ref1=0
+alterparam s_trk1=0
+alterparam s_rd=1
+reset
+noise v(xdut.xcore.p2, xdut.cds) vtestsrc dec 20 1 1e9 1
+set parts_file = t2_test_pd.dat
+.include noise_parts.spice
+destroy all
 .endc
 .end

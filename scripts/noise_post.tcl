@@ -23,6 +23,10 @@ lassign [spectrum $folder t2] f2 t2
 lassign [spectrum $folder clr] fc clr
 lassign [spectrum $folder buf] fb buf
 lassign [spectrum $folder t2_dc10] fd t2_dc10
+lassign [spectrum $folder t1_test] f1_test t1_test
+lassign [spectrum $folder t2_test] f2_test t2_test
+lassign [spectrum $folder t1_test_pd] f1_test_pd t1_test_pd
+lassign [spectrum $folder t2_test_pd] f2_test_pd t2_test_pd
 
 # SAMPLES ALONE
 set t1_power [measure::plain_power $f1 [measure::column $t1 total]]
@@ -45,6 +49,15 @@ set buf_power [measure::plain_power $fb [measure::column $buf total]]
 
 set out_power [expr {$amp_power + $clr_power + $buf_power}]
 
+# TEST MODE
+# The clr and read samples are those of the normal frame.
+set test_amp_power [expr {0.5 * ([measure::cds_power $f1_test [measure::column $t1_test total] $tint]
+                                 + [measure::cds_power $f2_test [measure::column $t2_test total] $tint])}]
+set test_pd_amp_power [expr {0.5 * ([measure::cds_power $f1_test_pd [measure::column $t1_test_pd total] $tint]
+                                    + [measure::cds_power $f2_test_pd [measure::column $t2_test_pd total] $tint])}]
+set test_power [expr {$test_amp_power + $clr_power + $buf_power}]
+set test_pd_power [expr {$test_pd_amp_power + $clr_power + $buf_power}]
+
 puts [format "out_mv = %.4f" [expr {1e3 * sqrt($out_power)}]]
 puts [format "t1_mv = %.4f" [expr {1e3 * sqrt($t1_power)}]]
 puts [format "t2_mv = %.4f" [expr {1e3 * sqrt($t2_power)}]]
@@ -54,3 +67,7 @@ puts [format "clr_mv = %.4f" [expr {1e3 * sqrt($clr_power)}]]
 puts [format "buf_mv = %.4f" [expr {1e3 * sqrt($buf_power)}]]
 puts [format "dcpath_change_pct = %.3f" [expr {100.0 * abs(sqrt($dc10_cds / $t2_cds) - 1.0)}]]
 puts [format "shot_share_pct = %.2f" [expr {100.0 * $shot_power / $t2_cds}]]
+puts [format "test_out_mv = %.4f" [expr {1e3 * sqrt($test_power)}]]
+puts [format "test_pd_out_mv = %.4f" [expr {1e3 * sqrt($test_pd_power)}]]
+puts [format "test_amp_cds_mv = %.4f" [expr {1e3 * sqrt($test_amp_power)}]]
+puts [format "test_pd_amp_cds_mv = %.4f" [expr {1e3 * sqrt($test_pd_amp_power)}]]
