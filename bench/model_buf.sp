@@ -20,18 +20,19 @@ xbuf cds out shield rd xfer clr vbp1 vdd vss lumen_buf
 cload out 0 1p
 cshield shield 0 10f
 
-* BENCH-ONLY DC PATH
-* The current source's gate hold floats while rd is high, as it is at the
-* operating point. 1e11 Ohm gives it the level it samples.
-rbg xbuf.bg vbp1 1e11 noisy=0
-
 * READ CONTROLS
-* The sequencer's read: rd and xfer high for six clocks while the buffer
+* The channel's hold sequence: rd is low at the operating point, so the
+* current source's gate samples vbp1 as it does between reads. Then the
+* sequencer's read: rd and xfer high for six clocks while the buffer
 * samples its reference, rd again 8 us before the end sample, clr opening at
 * the end sample and xfer 3 us later. out is read 15.8 us after the end
 * sample, as the frame benches read it.
-vrd rd_src 0 pwl(0 {vdd} 6u {vdd} {6u+1n} 0 20u 0 {20u+1n} {vdd})
-vxfer xfer_src 0 pwl(0 {vdd} 6u {vdd} {6u+1n} 0 31u 0 {31u+1n} {vdd})
+* Each rise of rd kicks the gate hold down and each fall kicks it back, so
+* vbp1 keeps its level. A bench that starts with rd high and the hold at vbp1
+* gets only the second kick, and vbp1 sits about 7 mV high at fast for
+* milliseconds.
+vrd rd_src 0 pwl(0 0 2u 0 {2u+1n} {vdd} 8u {vdd} {8u+1n} 0 20u 0 {20u+1n} {vdd})
+vxfer xfer_src 0 pwl(0 0 2u 0 {2u+1n} {vdd} 8u {vdd} {8u+1n} 0 31u 0 {31u+1n} {vdd})
 vclr clr_src 0 pwl(0 {vdd} 28u {vdd} {28u+1n} 0)
 rrd rd_src rd 1k
 crd rd 0 5f

@@ -158,6 +158,8 @@ proc model::line_fit {points} {
 
 # CORE PARAMETERS
 set model::core_figures {vo_reset vo_t1 vo_early vo_late vo_t2 cds_read out_read vref_read}
+set model::leak_figures {frame0_vo_reset frame0_vo_t1 frame0_vo_t2 frame1_vo_reset frame1_vo_t1
+  frame1_vo_t2 frame2_vo_reset frame2_vo_t1 frame2_vo_t2}
 
 proc model::get {figures name} {
   return [dict get $figures $name]
@@ -183,15 +185,18 @@ proc model::core_params {amp dark lit long hot hotter test ilit tint tlong test_
   set inj [expr {[model::get $dark cds_read] - [model::get $dark vref_read] + $stack * $dark_step}]
 
   # LEAKAGE
-  # The dark current on x is a thermal part that doubles every idark_double_c
+  # Each leakage run holds three consecutive 1 ms frames, and the current is
+  # fitted to the second and third, because the load gate's filter settles
+  # over the first millisecond after the operating point and a drift of vg
+  # reads as a current on the floating x. The dark current on x is a thermal part that doubles every idark_double_c
   # and a fixed part (what settles on x after each reset and read), fitted to
   # dark frames at the corner and 10 and 20 C above it. Where the thermal part
   # is too small to resolve, as at 0 C, the whole current is taken as fixed
   # and the doubling is the bench photodiode's stated 8 C.
   set per_amp [expr {$share * ($tlong + $lag) / $cfb}]
-  set idark [expr {([model::get $long vo_t2] - [model::get $long vo_t1]) / $per_amp}]
-  set idark_hot [expr {([model::get $hot vo_t2] - [model::get $hot vo_t1]) / $per_amp}]
-  set idark_hotter [expr {([model::get $hotter vo_t2] - [model::get $hotter vo_t1]) / $per_amp}]
+  set idark [model::frame_leakage $long $per_amp]
+  set idark_hot [model::frame_leakage $hot $per_amp]
+  set idark_hotter [model::frame_leakage $hotter $per_amp]
   set rise [expr {$idark_hot - $idark}]
   set second_rise [expr {$idark_hotter - $idark_hot}]
   if {$rise > 0 && $second_rise > $rise} {
@@ -212,7 +217,7 @@ proc model::core_params {amp dark lit long hot hotter test ilit tint tlong test_
   set test_step [expr {[model::get $test vo_t2] - [model::get $test vo_t1] - $dark_step}]
   set ct [expr {$test_step * $cfb / ($share * $test_drive)}]
 
-  return [dict create cfb $cfb ct $ct loop_gain [model::get $amp loop_gain] \
+  return [dict create leak_frames [model::leak_frames $long $per_amp] cfb $cfb ct $ct loop_gain [model::get $amp loop_gain] \
     beta [model::get $amp beta] lag_s $lag vg $vg vo_min [model::get $amp vo_min_v] \
     vo_max [model::get $amp vo_max_v] reset_step $reset_step stack_gain $stack inj_v $inj \
     idark $idark idark_fixed $fixed idark_temp $temp idark_double_c $double_c temp $temp \
@@ -220,6 +225,38 @@ proc model::core_params {amp dark lit long hot hotter test ilit tint tlong test_
     c1 [expr {[model::get $amp c1_ff] * 1e-15}] \
     core_follower_gain [expr {([model::get $lit out_read] - [model::get $dark out_read])
                               / ([model::get $lit cds_read] - [model::get $dark cds_read])}]]
+}
+
+# Leakage in one frame of a run of consecutive frames, from its rise between
+# t1 and t2
+proc model::frame_current {figures frame per_amp} {
+  return [expr {([model::get $figures frame${frame}_vo_t2] - [model::get $figures frame${frame}_vo_t1]) / $per_amp}]
+}
+
+# Mean of the second and third frames
+proc model::frame_leakage {figures per_amp} {
+  return [expr {([model::frame_current $figures 1 $per_amp] + [model::frame_current $figures 2 $per_amp]) / 2.0}]
+}
+
+# vo in reset and the leakage read in each of the three frames
+proc model::leak_frames {figures per_amp} {
+  set frames {}
+  foreach frame {0 1 2} {
+    lappend frames [list [model::get $figures frame${frame}_vo_reset] [model::frame_current $figures $frame $per_amp]]
+  }
+  return $frames
+}
+
+# Largest difference between two lists of levels, in % of 0.6 V
+proc model::worst_difference {levels others} {
+  if {[llength $levels] != [llength $others] || [llength $levels] == 0} {
+    model::fail "compared [llength $levels] levels with [llength $others]"
+  }
+  set worst 0.0
+  foreach level $levels other $others {
+    set worst [expr {max($worst, 100.0 * abs($other - $level) / 0.6)}]
+  }
+  return $worst
 }
 
 # The names the model reads. The others are printed only.
@@ -300,6 +337,13 @@ proc model::print_figures {params follower_residual amp transistor model_out} {
   puts "follower_residual_mv = [format %.4g [expr {1e3 * $follower_residual}]]"
   puts "amp_vg_v = [format %.6g [dict get $amp amp_vg_v]]"
   puts "beta_gm_ns = [format %.4g [expr {1e9 * [dict get $params c1] / [dict get $params lag_s]}]]"
+  set frame 0
+  foreach pair [dict get $params leak_frames] {
+    lassign $pair vo_reset current
+    puts "leak_frame${frame}_vo_reset_v = [format %.6g $vo_reset]"
+    puts "leak_frame${frame}_fa = [format %.4g [expr {1e15 * $current}]]"
+    incr frame
+  }
   set frame 0
   foreach level $transistor modelled $model_out {
     puts "frame${frame}_out_v = [format %.6g $level]"

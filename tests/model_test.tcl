@@ -66,9 +66,22 @@ set dark [frame_figures [expr {0.419 + $reset_step + $dark_rate * 60e-6}] $dark_
   [expr {$dark_rate * $window}] [expr {$vref + $inj - $stack * $dark_step}]]
 set lit [frame_figures 0.6 $lit_step [expr {$lit_rate * $window}] [expr {$vref + $inj - $stack * $lit_step}]]
 set per_amp [expr {$share * ($tlong + $lag) / $cfb}]
-set long [frame_figures 0.43 [expr {10e-15 * $per_amp}] 0.0 0.8]
-set hot [frame_figures 0.43 [expr {18e-15 * $per_amp}] 0.0 0.8]
-set hotter [frame_figures 0.43 [expr {34e-15 * $per_amp}] 0.0 0.8]
+
+# Three consecutive frames: the first reads low while vg settles, and the
+# second and third read the current less and more than it by the same amount.
+proc leak_run {current} {
+  global per_amp
+  set figures [frame_figures 0.43 [expr {$current * $per_amp}] 0.0 0.8]
+  foreach frame {0 1 2} part {0.5 0.9 1.1} vo_reset {0.425 0.4195 0.419} {
+    dict set figures frame${frame}_vo_reset $vo_reset
+    dict set figures frame${frame}_vo_t1 0.43
+    dict set figures frame${frame}_vo_t2 [expr {0.43 + $part * $current * $per_amp}]
+  }
+  return $figures
+}
+set long [leak_run 10e-15]
+set hot [leak_run 18e-15]
+set hotter [leak_run 34e-15]
 set test [frame_figures 0.43 [expr {$dark_step + $share * $ct * 0.1 / $cfb}] 0.0 0.8]
 
 set params [model::core_params $amp $dark $lit $long $hot $hotter $test $ilit $tint $tlong 0.1 27]
@@ -83,6 +96,15 @@ check "thermal part resolved" {[dict get $params thermal_resolved] == 1}
 check "test capacitor" {[close_to [dict get $params ct] $ct 1e-6]}
 check "reset step" {[close_to [dict get $params reset_step] $reset_step 1e-6]}
 check "reset level" {[dict get $params vg] == 0.419}
+set leak_frames [dict get $params leak_frames]
+check "three leakage frames" {[llength $leak_frames] == 3}
+check "first frame's leakage printed apart" {[close_to [lindex $leak_frames 0 1] 5e-15 1e-6]}
+check "vo in reset of each frame" {[lindex $leak_frames 0 0] == 0.425 && [lindex $leak_frames 2 0] == 0.419}
+check "leakage of the second and third frames" {[close_to [model::frame_leakage $long $per_amp] 10e-15 1e-9]}
+set no_third [dict remove $long frame2_vo_t2]
+check "missing third frame fails" {[fails {model::frame_leakage $no_third $per_amp}]}
+set garbled [dict replace $long frame1_vo_t1 0.43x]
+check "garbled frame fails" {[fails {model::frame_leakage $garbled $per_amp}]}
 
 check "lit and dark swapped fail" {[fails {model::core_params $amp $lit $dark $long $hot $hotter $test $ilit $tint $tlong 0.1 27}]}
 set flat [model::core_params $amp $dark $lit $hot $long $hotter $test $ilit $tint $tlong 0.1 27]
@@ -90,6 +112,13 @@ check "leakage falling with temperature is all fixed" {[dict get $flat thermal_r
   && [close_to [dict get $flat idark_fixed] [dict get $flat idark] 1e-12] && [dict get $flat idark_double_c] == 8.0}
 set broken [dict remove $lit vo_late]
 check "missing figure fails" {[fails {model::core_params $amp $dark $broken $long $hot $test $ilit $tint $tlong 0.1 27}]}
+
+# AGREEMENT
+check "worst difference" {[close_to [model::worst_difference {1.0 0.5} {1.006 0.497}] 1.0 1e-9]}
+check "worst difference in the other order" {[close_to [model::worst_difference {0.5 1.0} {0.497 1.006}] 1.0 1e-9]}
+check "worst difference of either sign" {[close_to [model::worst_difference {1.006 0.497} {1.0 0.5}] 1.0 1e-9]}
+check "unequal lists fail" {[fails {model::worst_difference {1.0 0.5} {1.0}}]}
+check "no levels fail" {[fails {model::worst_difference {} {}}]}
 
 # MODEL FRAMES
 set levels [model::parse_frames [model::read_text [file join $cases frames_good.log]] 2 good]
