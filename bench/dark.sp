@@ -1,6 +1,7 @@
 lumen dark signal: dark frames of 1 ms and 40 us, and the kit photodiode's case
 
 .param seq_tint=1000 seq_trim=0 seq_t3=60 seq_t5=15 seq_mask=1 seq_test=0
+.csparam frame_length={(30 + seq_t3 + seq_tint - seq_trim + seq_t5) * 1e-6}
 
 .include channel_rig.spice
 .include sequencer.spice
@@ -13,11 +14,23 @@ vtestsrc vtest_src 0 0.8
 .control
 save v(xdut.xcore.vo) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
 
+* LEADING FRAMES
+* The run starts from an operating point with vo on its rail, and its fall at
+* the first reset kicks the load gate's filter. vg then drifts down for about
+* 3 ms, and on the floating x that drift takes about half the first 1 ms
+* frame's dark rise away at fast. Each figure is therefore read in a frame
+* that follows about 3 ms of frames: the twenty-first 40 us frame and the
+* fourth 1 ms frame.
+
 * The fixed offset of the switches is taken out with a 40 us frame, and the
 * difference is scaled to 1 ms.
 alterparam seq_tint=40
 reset
-tran 0.2u $&seq_frame_end 0 0.5u
+let lead = 20
+let run_end = seq_frame_end + lead * frame_length
+let from = 3.5u + lead * frame_length - 1u
+set frame_from = "$&from"
+tran 0.2u $&run_end 0 0.5u
 .include measure_frame.spice
 set short_step = "$&step"
 set short_tint = "$&t2"
@@ -28,7 +41,11 @@ echo "dark_40us_mv = $&dark_40us_mv"
 * BENCH PHOTODIODE, 1 MS
 alterparam seq_tint=1000
 reset
-tran 0.2u $&seq_frame_end 0 0.5u
+let lead = 3
+let run_end = seq_frame_end + lead * frame_length
+let from = 3.5u + lead * frame_length - 1u
+set frame_from = "$&from"
+tran 0.2u $&run_end 0 0.5u
 .include measure_frame.spice
 let scale = 1e-3 / ((t2 - t1) - ($short_tint - $short_t1))
 set frame_scale = "$&scale"
@@ -37,10 +54,28 @@ let dark_1ms_mv = 1e3 * step
 echo "dark_1ms_mv = $&dark_1ms_mv"
 echo "signal_mv = $&signal"
 
+* EACH 1 MS FRAME
+* vo in reset and the rise of vo from t1 to t2 in every frame of the run
+let frame = 0
+while frame <= lead
+  let from = 3.5u + frame * frame_length - 1u
+  set frame_from = "$&from"
+  .include measure_frame.spice
+  let at_reset = rst_fall - 0.5u
+  meas tran vo_reset find v(xdut.xcore.vo) at=$&at_reset
+  let rise = 1e3 * (vo_t2 - vo_t1)
+  set index = "$&frame"
+  echo "frame{$index}_vo_reset_v = $&vo_reset"
+  echo "frame{$index}_rise_mv = $&rise"
+  let frame = frame + 1
+end
+
 * KIT PHOTODIODE, 1 MS
-* The fourth input carries the kit's photodiode device.
+* The fourth input carries the kit's photodiode device. Its leakage is
+* picoamperes, far above the drift of vg, so its first frame is read.
 alterparam seq_mask=8
 reset
+set frame_from = "0"
 tran 0.2u $&seq_frame_end 0 0.5u
 .include measure_frame.spice
 let kit = 1e3 * abs(step - $short_step) * $frame_scale
