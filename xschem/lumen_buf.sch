@@ -13,12 +13,12 @@ C {devices/ipin.sym} -400 -330 0 0 {name=p10 lab=clr}
 C {devices/ipin.sym} -400 -320 0 0 {name=p4 lab=vbp1}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=6.4 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=3.2 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l1 lab=src}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=cds}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l3 lab=fd}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=src}
-T {51 um2 for mismatch, grown in L because W sets the overlap on cds} 60 180 0 0 0.2 0.2 {}
+T {25 um2 for 2.2 mV mismatch} 60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M48 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l_M48_d lab=fd}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l_M48_g lab=rd}
@@ -26,12 +26,12 @@ C {devices/lab_pin.sym} 220 330 0 1 {name=l_M48_s lab=vss}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l_M48_b lab=vss}
 T {opens the follower's drain between reads, so its source keeps the
 reference level and does not step onto 1 pF when rd rises; L 1 for leakage} 260 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M10 L=16 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M10 L=8 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=bg}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=cs}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 lab=vdd}
-T {96 um2, its current mismatch reaches the follower offset} 60 -220 0 0 0.2 0.2 {}
+T {24 um2 for current matching} 60 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l125 lab=src}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l126 lab=rd}
