@@ -156,3 +156,24 @@ Figures here come from `signoff sim signoff/lumen.toml model --corner C`, with t
 - **A test step with a photodiode selected moves vo by 1.58 units.** With pd1 selected, a 0.1 V step of vtest in phase 4 (1 us edge) moved vo by 0.159 V at tt, and Ct read 17.3 fF. With no photodiode selected, as the sequencer does in test mode, Ct reads 10.97 fF and the step is one unit. The model takes Ct from the second case. The cause of the extra charge was not found.
 - **The leakage on x does not grow with temperature at slow.** Dark frames of 1 ms at 0, 10 and 20 C give 9.85, 9.49 and 10.24 fA, so no thermal part can be fitted. The bench then takes the whole current as fixed and keeps the bench photodiode's doubling of 8 C, and prints thermal_resolved = 0.
 - **At fast the model reads about 10 mV under the transistors on every frame.** The frame bench's operating point leaves vo on its upper rail, and the first reset kicks the filtered load gate, so vbp1 sits at 0.830 to 0.834 V through the first half millisecond against 0.838 V at the operating point. The buffer's current source then holds 0.803 V on its gate at the read against 0.818 V in the buffer bench, and the follower's offset is about 10 mV above the buffer bench's (0.334 against 0.324 V). The agreement at fast is 1.88% against 2%.
+
+## Leakage fit, follower bench and dark spread
+
+Figures here come from `signoff sim signoff/lumen.toml BENCH --corner C` with the core extracted, where BENCH and C are named with each figure.
+
+- **The dark bench read a third of the core bench's leakage.** The dark bench's 1 ms frame was the first after the operating point, where vo sits on its rail because the sequencer's outputs are undefined. Its fall at the first reset kicks the load gate's filter about 8 mV low at fast, vbp1 recovers over about 2 ms, and vg drifts down with it for about 3 ms. x floats during integration, so the drift takes about (1 + Cx / Cfb) times itself off vo. Four consecutive 1 ms dark frames in the dark bench at fast rise 12.8, 15.0, 19.3 and 21.7 mV while vo in reset falls 355.7, 354.7, 354.1 and 353.8 mV (dark, fast). The core bench holds rst high at its operating point, so its three consecutive frames rise 25.4, 24.7 and 24.7 mV with vo in reset steady within 0.03 mV (model, fast). The model now fits the leakage on the core bench's second and third frames (222 fA at fast), the dark bench reads its 40 us and 1 ms frames after about 3 ms of frames (20.6 mV over 1 ms at fast, against 7.1 mV on the first frame), and the model's compared frames follow 1.5 ms of 40 us frames and 3.3 ms of 1 ms frames. The remaining tenth between the dark bench and the model is the drift still left in the fourth frame.
+- **The follower bench's current source held its gate 7 mV above the channel's.** The bench started with rd high and the gate hold at vbp1 through its bench-only path, so it met only the kick of rd falling and not that of rd rising before it. vbp1 then sat 7 mV high for milliseconds, the gate held 0.8175 V at the read against 0.8103 V in the channel, and the follower's offset read 0.3277 V against 0.3329 V in the channel's later 1 ms frames (fast). The bench now starts with rd low, as between reads, and needs no DC path. It holds 0.8103 V and reads 0.3328 V. With the leading frames above the model's agreement at fast went from 1.84% to 0.38% (model, fast).
+- **A longer follower and a larger current source met the dark spread but broke the test step.** The follower at W/L = 8/6.4 um (twice the area, the same overlap on cds) and the current source at 6/16 um (four times the area, the same W/L) gave a dark spread of 2.19 mV against 2.78 mV (offset, tt, 30 samples), but the test step's error at fast rose from 4.90% to 5.46% (testmode, fast), with the stack gain at 0.9485 and the follower's gain at 0.9963. The larger gate on cds costs more stack gain than its small-signal input capacitance suggests (0.61 against 0.49 fF at tt in the buffer bench), and the larger current source cost a further 0.15% of stack gain at tt. The buffer is back at 8/3.2 and 3/8 um. The trade was mapped on the core bench's dark and lit 100 us frames (stack gain) and the follower bench (gain) at fast, and the follower bench at cds 0.8 V with the kit's mismatch on, 30 fixed seeds at tt, run by hand (buffer spread, today 2.45 mV there):
+
+  | Follower W/L (um) | Current source W/L (um) | Stack gain x follower gain, fast | Buffer spread, tt (mV) |
+  |---|---|---|---|
+  | 8/3.2 (today) | 3/8 | 0.9388 | 2.45 |
+  | 8/6.4 | 6/16 | 0.9355 | 1.88 |
+  | 8/6.4 | 3/8 | 0.9381 | |
+  | 8/3.2 | 6/16 | 0.9381 | 2.32 |
+  | 8/3.2 | 3/16 (half the current) | 0.9383 | 2.32 |
+  | 6/3.2 | 8/16 | 0.9404 | |
+  | 12/3.2 | 3/8 | 0.9328 | 2.10 |
+  | 16/3.2 | 3/8 | 0.9269 | 1.90 |
+
+  The current source's own share of the spread is about 0.9 mV and that of the bias lines behind vbp1 about 0.95 mV, so the current source alone cannot bring the channel under 2.5 mV. The follower's threshold (about 2.05 mV) is the rest, and every added follower area costs stack gain. A narrower follower gains stack gain (6/3.2 um, +0.17%) but raises the spread. The dark spread row needs stack gain from elsewhere (the clr pair on cds) before the follower can grow.
