@@ -27,6 +27,7 @@ Every figure names its run and says whether it comes from the extracted layout, 
 | E | the fresh-clone CI run of 2026-12-23 (`.ci/run`), which runs `signoff run` on signoff/lumen.toml and signoff/core.toml, with the model, logic and flow benches | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
 | S | `signoff sim signoff/lumen.toml BENCH --schematic`, 2026-12-23, before the sequencer's reset levels and phase 1 changed | every block as a schematic with estimated wire loads |
 | P | `make plots`, `make frame` and `make records`, 2026-12-23, on the tree of run E | as E |
+| C | `signoff sim signoff/lumen.toml BENCH --corner C` for the model, dark, noise and switch benches, 2026-12-23, after the leakage fit, the follower bench's hold sequence and the dark bench's leading frames | as E |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, low). Noise figures are estimates from .noise in each phase's static state, because ngspice has no periodic noise analysis. The crossings of these ranges (ff at 1.7 V, ss with low passives, sf, fs and others) are in crossings.md.
 
@@ -129,6 +130,17 @@ Phase 3 must let the loop settle the reset step and the start of the ramp before
 
 tint_trim shortens the integration by whole clocks, to take out the extra integration tlag (about 5 us, half a percent at 1 ms and 12% at 40 us) or a system's own gain error. One clock is 0.1% of a 1 ms frame.
 
+## Photodiode select
+
+Each photodiode reaches x through an NMOS pass gate (lumen_sel), and an unselected photodiode is parked at vref by a second NMOS. The specification names a transmission gate. The select is an NMOS pass instead, because x sits at vg (0.35 to 0.47 V) and pd stays under 0.9 V, so the PMOS half of a transmission gate would never conduct and would only add leakage: with its gate at vdd it gave 46 fA of GIDL and 66 fA from its p+ drain into x at fast (the first cut's cell, failures.md). The NMOS's n+ drains take current out of x and pd, so the cell carries a p+ drain facing each of them, gates at vref, which never conducts and returns the same junction current.
+
+| Select leakage into x, x at 0.35 V (run C, `signoff sim signoff/lumen.toml switch`) | tt | fast |
+|---|---|---|
+| Cell as drawn, with its balance devices | 0.09 fA | 5.4 fA |
+| Pass and park gates alone, without the balance | 0.65 fA | 71.1 fA out of x |
+
+The balance holds in simulation at every corner because the kit's junction models are saturation currents with no corner. In silicon the n+ generation current and the p+ drains' current need not match, so up to about 70 fA a cell of either sign is to be expected at 70 C, about 40 mV over 1 ms on x for the four selects and the test drive (worked estimate). That still meets the dark-signal row. The first cut's transmission gate read 42 fA a cell at fast, which also meets it.
+
 ## Test mode
 
 With test set, no photodiode is selected and the far plate of Ct moves from vref to vtest. A tester holds vtest at vref and steps it down by 0.3 V within phase 4, and the output step is then 0.3 V x Ct / Cfb x Gs Gf, which is one unit ratio less the stack and follower gains. The step's error against the unit ratio is the gain figure that a production tester reads, and its spread over repeated frames is the channel's noise without light.
@@ -142,6 +154,14 @@ With test set, no photodiode is selected and the far plate of Ct moves from vref
 | Follower gain | 0.993 | 0.995 | 0.995 |
 
 Over 30 mismatch samples at tt the error ranges from 4.03% to 5.12% (run E), so one sample in the 30 exceeds the 5% that the tester would hold it to (signoff/pending).
+
+With no photodiode on x the amplifier's noise gain is about 5 instead of 13, so test mode reads the amplifier's noise low. A production tester that holds one dark photodiode selected in test mode reads the noise of a normal frame.
+
+| Output noise after CDS, 1 ms, test mode (run C, `signoff sim signoff/lumen.toml noise --corner fast`) | fast |
+|---|---|
+| No photodiode selected, as the sequencer runs test mode | 0.91 mV rms |
+| Dark pd1 selected | 1.66 mV rms |
+| Normal frame, dark pd1 selected | 1.66 mV rms |
 
 ![Test-mode frame at tt](testmode_tt.png)
 
@@ -157,20 +177,20 @@ Over tt, slow and fast, with the core extracted (run E) unless named otherwise. 
 | Dark output spread after CDS, sigma | 30 samples, tt | | 2.78 mV | | at most 3 mV | E, extracted |
 | Integral nonlinearity over 0.6 V at out | slow | | | 0.062% | at most 1% | E, extracted |
 | Test-mode step against the unit ratio | | 4.29% | 4.37% | 4.90% | at most 5% | E, extracted |
-| Dark signal over 1 ms | fast, 70 C | | | 7.1 mV | at most 100 mV | E, extracted (about 24 mV in the model, signoff/pending) |
+| Dark signal over 1 ms | fast, 70 C | | | 20.6 mV | at most 100 mV | C (dark, fast), extracted, fourth 1 ms frame |
 | Phase margin, transfer configuration | | 88.4 deg | 88.5 deg | 88.7 deg | at least 60 deg | E, schematic amplifier |
 | Open-loop gain at the top of the range | | 81.1 dB | 88.8 dB | 88.8 dB | at least 80 dB | E, schematic amplifier |
 | Bias start-up after a 10 us supply ramp | | 7.4 ms | 13.2 ms | 15.4 ms | at most 20 ms | E, schematic bias |
 | Sampling switch on resistance, 0 to 1.4 V | | 32 kOhm | 58 kOhm | 248 kOhm | at most 1 MOhm | E, schematic switch |
 | Reset switch leakage into x | vo - x at 1.2 V | 11.5 fA | 24.4 fA | 24.4 fA | at most 150 fA | E, schematic switch |
-| Select leakage into x | x at 0.35 V | | 0.09 fA | 5.4 fA | at most 30 fA | E, schematic select |
+| Select leakage into x | x at 0.35 V | | 0.09 fA | 5.4 fA | at most 30 fA | E, schematic select (71 fA at fast without the balance, C) |
 | Buffer current-source headroom | cds 0.05 to 0.85 V | 0.25 V | 0.47 V | 0.73 V | at least 0.1 V | E, schematic buffer |
 | Buffer current while reading | | 0.20 uA | 0.23 uA | 0.27 uA | | E, schematic buffer |
 | Frame gain against iph tint / 10 fF | tt, 1 ms, 5.8 pA | | 12.0% | | at most 5% | E, extracted, not met |
 | Frame settling, phases 3 and 5 doubled | 1 ms, 0.58 and 5.8 pA | 0.017% | 0.019% | 0.135% | at most 0.1% of 0.6 V | E, extracted, not met at fast |
 | Frame settling, phases 3 and 5 doubled | 40 us, 5.8 and 58 pA | 0.053% | 0.65% | 1.27% | at most 0.1% of 0.6 V | E, extracted, not met |
 | Dark frame after an overload of 580 pA | 40 us | 0.009% | 0.010% | 0.021% | at most 0.1% of 0.6 V | E, extracted |
-| Real-number model against the transistors | out, photocurrent step | 1.15% | 1.19% | 1.84% | at most 2% of 0.6 V | E, model and extracted |
+| Real-number model against the transistors | out, photocurrent step | 0.38% | 0.65% | 0.65% | at most 2% of 0.6 V | C (model at each corner), extracted |
 
 The rows that are not met are listed with their analysis and attempts in signoff/pending and in failures.md.
 
@@ -181,10 +201,10 @@ model/lumen_channel.sv is a real-number SystemVerilog model of the channel with 
 - While rst is high, vo = vg and Cfb is cleared.
 - From rst falling, the charge taken from x is Q = integral of (iph + idark(T)) dt - Ct (drive - drive at reset), where the drive is vtest in test mode and vref otherwise.
 - vo = vg + reset_step + Q / (Cfb (1 + 1 / (A beta))) - s tlag while trk1 is high, limited to the amplifier's range, where s is the ramp's slope. The lag term leaves when trk1 opens, which gives the extra integration time tlag.
-- idark(T) = idark_fixed + (idark - idark_fixed) 2^((T - T0) / T2), fitted to dark frames at the corner and 10 and 20 C above it.
+- idark(T) = idark_fixed + (idark - idark_fixed) 2^((T - T0) / T2), fitted to the second and third of three consecutive 1 ms dark frames of the core bench at the corner and 10 and 20 C above it.
 - vo is sampled when ref1 falls and when clr falls. When xfer rises, cds = vref + inj - Gs (vo(t2) - vo(t1)). While rd is high, out = Vsg + Gf cds.
 
-The model bench measures every parameter at each corner from block benches on the same netlists as the rows (the amplifier and bias, the buffer with 1 pF and its shield, the extracted core with fixed control edges), then runs the model and a transistor frame of the whole channel through the sequencer with the same photocurrent step, and compares out.
+The model bench measures every parameter at each corner from block benches on the same netlists as the rows (the amplifier and bias, the buffer with 1 pF and its shield on the channel's hold sequence, the extracted core with fixed control edges), then runs the model and transistor frames of the whole channel through the sequencer with the same photocurrent step, and compares out. The compared frames follow 1.5 ms of 40 us frames or 3.3 ms of 1 ms frames, because the sequencer benches start with vo on its rail and the load gate's filter takes about 3 ms to recover from the first reset. The model does not hold that start-up drift.
 
 | Parameter (model bench, run E) | slow | tt | fast |
 |---|---|---|---|
@@ -196,11 +216,11 @@ The model bench measures every parameter at each corner from block benches on th
 | vg (V) | 0.467 | 0.419 | 0.353 |
 | Stack gain Gs | 0.958 | 0.952 | 0.943 |
 | Follower gain Gf | 0.994 | 0.995 | 0.995 |
-| Follower offset Vsg (V) | 0.613 | 0.486 | 0.328 |
-| idark on x (fA) | 9.9 | 3.8 | 229 |
-| Agreement on out, largest difference (% of 0.6 V) | 1.15 | 1.20 | 1.84 |
+| Follower offset Vsg (V) | 0.613 | 0.486 | 0.333 (C) |
+| idark on x (fA) | 9.9 | 3.8 | 222 (C) |
+| Agreement on out, largest difference (% of 0.6 V) | 0.52 (C) | 0.65 (C) | 0.38 (C) |
 
-The limit on the agreement is 2% of 0.6 V. At fast the model reads 9 to 11 mV under the transistors on every compared frame, dark ones included, so most of the difference is the dark level rather than the gain. The core bench's leakage at fast is about three times what the channel's own dark frames show (signoff/pending), so the dark signal that the model gives at fast and 70 C is the larger of the two figures.
+The slow and tt columns are run E except the agreement (run C), and the fast figures marked C come from `signoff sim signoff/lumen.toml model --corner fast`. The limit on the agreement is 2% of 0.6 V. The core bench's three 1 ms frames at fast read 229, 223 and 222 fA with vo in reset steady within 0.03 mV, so the leakage is settled there (run C).
 
 Records too long for CI come from the model (`make records`), with the transistor points that CI holds on the same plots. The model is linear within its range, so its nonlinearity is that of its arithmetic, and the channel's nonlinearity is the INL bench's (0.062% at slow, run E).
 
@@ -214,7 +234,7 @@ Records too long for CI come from the model (`make records`), with the transisto
 
 - The amplifier's range runs from vg (0.35 to 0.47 V over the corners) to vdd less about 0.44 V. The frame bench judges a frame unsettled when vo comes within 0.1 V of that top before t2. At ff, 1.7 V and 70 C a 1 ms frame at 5.8 pA comes nearest the top, and the amplifier keeps 84.7 dB of gain there (run E).
 - The result stays on the C1-C2 stack until the next frame, so out can be read at any time while rd is high. Between frames the stack's charge leaks at the rate of the off switches on p1, p2 and cds.
-- The bench photodiode leaks 5 fA at 27 C, doubling every 8 C, which is an assumption, because no reference gives a measured dark current for this kit's photodiode. With it and the switches the model gives the dark signal in the table below (fast parameters, `make records` on the tree of run E), and the dark bench reads 7.1 mV over 1 ms at fast and 70 C (run E). The two disagree by about three times (signoff/pending), so the table takes the model's larger figure. Even so, every integration that the register allows (up to 2.047 ms) keeps the dark signal under 10% of full scale. The kit's own photodiode model leaks about 58 fA at 27 C and gives 319 mV over 1 ms at fast and 70 C (run E), which would limit the integration at 70 C to about 0.19 ms for the same share.
+- The bench photodiode leaks 5 fA at 27 C, doubling every 8 C, which is an assumption, because no reference gives a measured dark current for this kit's photodiode. With it and the switches the model gives the dark signal in the table below (fast parameters, `make records` on the tree of run E). The dark bench reads 20.6 mV over 1 ms at fast and 70 C in its fourth 1 ms frame (run C, `signoff sim signoff/lumen.toml dark --corner fast`). Its four frames rise 12.8, 15.0, 19.3 and 21.7 mV at vo while vo in reset falls 355.7, 354.7, 354.1 and 353.8 mV, because vg is still drifting down after the first reset, and x floats, so the drift takes about 13 times itself off vo. The core bench's settled frames rise 24.7 mV (222 fA), and the tenth that remains between the two is the drift still left in the dark bench's fourth frame. Even so, every integration that the register allows (up to 2.047 ms) keeps the dark signal under 10% of full scale. The kit's own photodiode model leaks about 58 fA at 27 C and gives 319 mV over 1 ms at fast and 70 C (run E), which would limit the integration at 70 C to about 0.19 ms for the same share.
 
 | Temperature | Dark signal at out per ms (model, fast) | Longest integration for 60 mV of dark signal |
 |---|---|---|
@@ -252,4 +272,4 @@ The shot noise grows with the leakage on x and dominates the rise at fast and 70
 - The crossings outside CI were run once on the tree of run E (crossings.md) and are not part of CI.
 - The routed sequencer is not matched against its layout, because the stock flow's layout-versus-netlist step fails as installed. Its wire parasitics are the kit's nominal rules scaled by 1.1 and 0.9, not maximum and minimum rule sets, and its clock power was not computed.
 - The model's records (transfer, dark signal and trim) are checked against the transistors only at the points shown on their plots. The model has no dependence on the length of phase 3, because its lag term is measured at t3 = 60 clocks.
-- The leakage on x at fast differs by about three times between the model bench's core frames and the channel's dark frames, and the cause is not found (signoff/pending).
+- The first 3 ms after the sequencer's reset, while the load gate's filter recovers from the first reset, are not held by the model, and the benches that read frames through the sequencer read later frames.
