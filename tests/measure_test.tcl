@@ -104,6 +104,12 @@ foreach f [log_grid 1.0 1e6 20] { lappend single "$f 1e-6" }
 write_table [file join $run t2_dc10.dat] "frequency total" $single
 write_table [file join $run clr.dat] "frequency total" $single
 write_table [file join $run buf.dat] "frequency total" $single
+write_table [file join $run t1_test.dat] "frequency total" $single
+write_table [file join $run t2_test.dat] "frequency total" $single
+set double {}
+foreach f [log_grid 1.0 1e6 20] { lappend double "$f 2e-6" }
+write_table [file join $run t1_test_pd.dat] "frequency total" $double
+write_table [file join $run t2_test_pd.dat] "frequency total" $double
 lassign [run_post noise_post.tcl 1e-3 $run] code output
 set plain [expr {1e-12 * (1e6 - 1.0)}]
 set cds [measure::cds_power [log_grid 1.0 1e6 20] [lmap f [log_grid 1.0 1e6 20] {expr {1e-6}}] 1e-3]
@@ -111,6 +117,8 @@ set expected [expr {1e3 * sqrt($cds + 2.0 * $plain)}]
 check "noise post, white spectra" {$code == 0 && abs([figure $output out_mv] / $expected - 1.0) < 1e-3}
 check "noise post, one sample" {abs([figure $output t1_mv] / (1e3 * sqrt($plain)) - 1.0) < 1e-3}
 check "noise post, unchanged DC path" {[figure $output dcpath_change_pct] == 0}
+check "noise post, test mode as the frame" {abs([figure $output test_out_mv] / $expected - 1.0) < 1e-3}
+check "noise post, test mode with a photodiode" {abs([figure $output test_pd_out_mv] / (1e3 * sqrt(4.0 * $cds + 2.0 * $plain)) - 1.0) < 1e-3}
 
 write_table [file join $run buf.dat] "frequency total" {"1 1e-6" "10 oops" "100 1e-6"}
 lassign [run_post noise_post.tcl 1e-3 $run] code output
