@@ -15,18 +15,15 @@ vtestsrc vtest_src 0 0.8
 save v(xdut.xcore.vo) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
 
 * LEADING FRAMES
-* The run starts from an operating point with vo on its rail, and its fall at
-* the first reset kicks the load gate's filter. vg then drifts down for about
-* 3 ms, and on the floating x that drift takes about half the first 1 ms
-* frame's dark rise away at fast. Each figure is therefore read in a frame
-* that follows about 3 ms of frames: the twenty-first 40 us frame and the
-* fourth 1 ms frame.
+* A frame that follows a frame is the channel's normal state, so each figure
+* is read in the second frame of its run, and the rise of vo is printed for
+* both frames to show that the start has settled.
 
 * The fixed offset of the switches is taken out with a 40 us frame, and the
 * difference is scaled to 1 ms.
 alterparam seq_tint=40
 reset
-let lead = 20
+let lead = 1
 let run_end = seq_frame_end + lead * frame_length
 let from = 3.5u + lead * frame_length - 1u
 set frame_from = "$&from"
@@ -41,7 +38,7 @@ echo "dark_40us_mv = $&dark_40us_mv"
 * BENCH PHOTODIODE, 1 MS
 alterparam seq_tint=1000
 reset
-let lead = 3
+let lead = 1
 let run_end = seq_frame_end + lead * frame_length
 let from = 3.5u + lead * frame_length - 1u
 set frame_from = "$&from"

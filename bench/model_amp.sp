@@ -40,8 +40,7 @@ xcaps xn vo drive p1 p2 cds vref vref lumen_caps
 xrst xn vo rst vdd vss lumen_rstsw
 xtrk1 vo p1 trk1 vdd vss lumen_sw
 xtrk2 vo p2 trk vdd vss lumen_sw
-xclra cds clrmid trk vdd vss lumen_sw
-xclrb clrmid vref trk vdd vss lumen_sw
+xclr cds vref trk vss lumen_clrsw
 xdrive drive vref vref 0 vdd vss lumen_sel
 xsel1 pd1 xn vref trk vdd vss lumen_sel
 xsel2 pd2 xn vref 0 vdd vss lumen_sel
