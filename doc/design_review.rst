@@ -7,7 +7,9 @@ reading of the plan gave the cases S1 to S3. Nothing was simulated in
 either. S4 is a change made while building the first cut. T1 to T10 come
 from the review of the first cut, which read its netlists, decks and
 waveforms and ran its frame and test-mode benches at cases that the
-configuration did not hold. The table keeps
+configuration did not hold. U1 to U8 come from a review of the drawn
+core and the full channel, which read its netlists, layout script,
+benches and failure notes and simulated nothing. The table keeps
 the findings that held, each with the case that breaks the plan, its
 severity, what was changed and the bench that covers it. Severity is
 *blocks* (a row cannot be met as planned) or *margin* (the row is met with
@@ -249,3 +251,98 @@ covering benches are in the README's table of results.
        levels of phase 1 after the read.
      - logic bench (reset levels); model bench (leading and later dark
        frames at fast)
+   * - U1
+     - frame_gain read 12.0% at tt on the extracted core and was taken as
+       out of reach, because the feedback unit was drawn at the layout
+       generator's 2 um floor (2.085 um) where the kit's capm.1 allows
+       1.0 um.
+     - blocks
+     - Cfb and Ct are one 1.96 um unit painted by the layout script, the
+       schematic carrying the same size, after the stack's loss was cut
+       (U8). frame_gain reads 0.14% at tt (`signoff sim signoff/lumen.toml
+       frame --corner tt --at tint=1e-3 --at iph=5.8e-12`). Noise at fast
+       and the frame at ff, 1.7 V, 70 C were rerun with the smaller unit.
+     - frame bench at tt (frame_gain); noise bench at fast; make crossings
+   * - U2
+     - The recorded attempt with C2 joining vo at t1 used the wrong time
+       constant and was never simulated.
+     - blocks
+     - Simulated on the extracted core at every corner with C2 off vo
+       through phase 3 and joining a clock after trk1: the kick settles
+       (about 0.2 mV left at fast), but the ramp lags of C1 and C2 are then
+       taken at two levels and stop cancelling, so the row reads 1.09% to
+       3.63%, worse than the present arrangement. Not kept. C2 near 75 fF
+       met the row on the schematic core only. The attempts are in
+       doc/failures.md and the row stays in signoff/pending.
+     - frame bench at 40 us, 5.8 and 58 pA, every corner
+       (frame_settle_short)
+   * - U3
+     - Most of the long frame's settling change did not depend on the
+       sampling level.
+     - blocks
+     - d_cosim has no outputs at the operating point, so every bench
+       started with all controls low, vo on its rail and the bias
+       recovering for milliseconds, and a frame that started later read
+       higher by about 10 mV/ms. The operating point now holds the controls
+       at the sequencer's reset levels, the frame bench converts a 40 us
+       dark leading frame first, and it prints the phase 5 part, the phase 3
+       part, the fixed part and the slope apart. frame_settle_long reads
+       0.051% and 0.006% at fast at 5.8 and 0.58 pA.
+     - frame bench at 1 ms, every corner (frame_settle_long); make
+       crossings (ff_1v7_70c, ff_passives_high)
+   * - U4
+     - The test drive's track ran beside pd1 and pd2 (6.4 and 4.4 fF), so
+       a test step with pd1 selected read 1.58 unit ratios.
+     - margin
+     - The drive cell stands beside Ct with no photodiode line beside the
+       drive, and the extracted summary prints each photodiode's coupling
+       to the drive (0 fF). A step with each dark photodiode selected reads
+       within 0.18% of the step with none.
+     - testmode_select bench at every corner (test_step_selected); the
+       core's testmode run (cap_pdN_drive_ff)
+   * - U5
+     - Leakage read from vo's slope near the operating point saw the bias
+       still settling, and the model's leakage and the dark bench's
+       disagreed by about three times.
+     - margin
+     - The drift came from the start with vo on its rail (U3). The model
+       fits the leakage on the second and third of three 1 ms core frames
+       with vo in reset printed for each, its compared frames and the dark
+       bench's figures follow a frame, and the follower's bench runs the
+       channel's hold sequence. Model agreement is 0.63%, 0.59% and 0.77% at
+       tt, slow and fast (`signoff sim signoff/lumen.toml model --corner
+       C`).
+     - model bench at every corner (agreement_pct, leak_frameN figures);
+       dark bench at fast (frameN_rise_mv)
+   * - U6
+     - The select's junction balance holds only in the models.
+     - margin
+     - The datasheet states that the select is an NMOS pass where the
+       specification names a transmission gate, with the reason, and gives
+       its leakage at fast with the balance devices (5.4 fA) and without
+       (71 fA out of x).
+     - switch bench at fast (sel_unbalanced_leak_fa, printed for
+       information)
+   * - U7
+     - dark_spread, test_step and model agreement sat inside the error of
+       their own estimates.
+     - margin
+     - Model agreement is now under 1% at every corner (U5) and the test
+       step's worst mismatch sample reads 4.37% against 5.12%. The dark
+       spread stays near 2.8 mV: the current source alone holds about
+       0.9 mV of it, and a larger follower that met 2.5 mV cost 0.56% of
+       test step at fast. The test step keeps less than 1% of margin at
+       fast (4.26%). Both are listed in signoff/pending.
+     - offset bench (30 samples); testmode bench (test_step,
+       test_step_spread); model bench
+   * - U8
+     - The clear switch on cds carried a PMOS and an inverter it does not
+       need.
+     - margin
+     - clr is a stacked NMOS pair (lumen_clrsw), which cds only ever needs
+       to pass vref through. cds carries 0.45 fF of wiring against
+       0.64 fF, and the stack gain is 0.968, 0.973 and 0.975 at fast, tt
+       and slow against 0.955 at fast. The follower's gate-drain overlap is
+       kept, because the offset does not allow a smaller follower.
+     - the core's testmode run at every corner (core_test_step,
+       stack_gain); switch bench at fast (clr_leak_fa)

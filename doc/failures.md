@@ -205,3 +205,14 @@ Figures here come from `signoff sim signoff/lumen.toml BENCH --corner C` with th
   | 16/3.2 | 3/8 | 0.9269 | 1.90 |
 
   The current source's own share of the spread is about 0.9 mV and that of the bias lines behind vbp1 about 0.95 mV, so the current source alone cannot bring the channel under 2.5 mV. The follower's threshold (about 2.05 mV) is the rest, and every added follower area costs stack gain. A narrower follower gains stack gain (6/3.2 um, +0.17%) but raises the spread. The dark spread row needs stack gain from elsewhere (the clr pair on cds) before the follower can grow.
+
+The same arrangement (C2 off vo through phase 3, joining a clock after trk1) was then run at tt and slow on the extracted core, at 40 us and 58 pA, after the stack and unit changes above (`signoff sim signoff/lumen.toml frame --corner C --at tint=4e-5 --at iph=5.8e-11` on a copy with the sequencer changed, not kept):
+
+| Phase 3 | Corner | vo at t1 (V) | vo at t2 (V) | Level shift of the doubled run (mV) | Result change (mV) | settle_pct |
+|---|---|---|---|---|---|---|
+| 40 us | tt | 0.603 | 0.844 | 230 | -10.2 | 1.70% |
+| 40 us | slow | 0.615 | 0.823 | 198 | -6.5 | 1.09% |
+| 60 us | tt | 0.730 | 0.960 | 343 | -17.4 | 100 (doubled vo 1.296 V against a top of 1.36 V) |
+| 60 us | slow | 0.726 | 0.920 | 288 | -11.4 | 100 (doubled vo 1.203 V against 1.26 V) |
+
+At every corner the result falls with the sampling level by 30 to 45 mV per volt, as at fast, so the lags of C1 and C2 taken at two levels are what is left, not the kick. The kick and its residue were read from the waveform at fast alone (about 175 mV and 0.2 mV). The phase 3 time constant with C1 alone is about 7.4 us at fast by the model bench's lag term (lag_us, `signoff sim signoff/lumen.toml model --corner fast`), which is the same bench that reads the channel as it is.
