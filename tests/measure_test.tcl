@@ -99,17 +99,19 @@ set rows {}
 foreach f [log_grid 1.0 1e6 20] { lappend rows "$f 1e-6 0" }
 write_table [file join $run t1.dat] "frequency total shot" $rows
 write_table [file join $run t2.dat] "frequency total shot" $rows
+# The test-mode spectra with a photodiode are twice as large in amplitude.
 set single {}
-foreach f [log_grid 1.0 1e6 20] { lappend single "$f 1e-6" }
-write_table [file join $run t2_dc10.dat] "frequency total" $single
-write_table [file join $run clr.dat] "frequency total" $single
-write_table [file join $run buf.dat] "frequency total" $single
-write_table [file join $run t1_test.dat] "frequency total" $single
-write_table [file join $run t2_test.dat] "frequency total" $single
 set double {}
-foreach f [log_grid 1.0 1e6 20] { lappend double "$f 2e-6" }
-write_table [file join $run t1_test_pd.dat] "frequency total" $double
-write_table [file join $run t2_test_pd.dat] "frequency total" $double
+foreach f [log_grid 1.0 1e6 20] {
+    lappend single "$f 1e-6"
+    lappend double "$f 2e-6"
+}
+foreach name {t2_dc10 clr buf t1_test t2_test} {
+    write_table [file join $run $name.dat] "frequency total" $single
+}
+foreach name {t1_test_pd t2_test_pd} {
+    write_table [file join $run $name.dat] "frequency total" $double
+}
 lassign [run_post noise_post.tcl 1e-3 $run] code output
 set plain [expr {1e-12 * (1e6 - 1.0)}]
 set cds [measure::cds_power [log_grid 1.0 1e6 20] [lmap f [log_grid 1.0 1e6 20] {expr {1e-6}}] 1e-3]

@@ -10,7 +10,7 @@ dibble-lumen reads four 20 um x 20 um photodiodes through one capacitive transim
                  +----------[trk1]-----------------+--------[trk2]--------+
                  p1 --[C1]-- r1 --[ref1]-- vref                 p2 --[C2]-- cds --[lumen_buf]-- out (1 pF)
                  +----------------[xfer]----------------------+          |
-                                                                      [clr x2]-- vref
+                                                                      [clr, NMOS pair]-- vref
  ibias --[lumen_bias]-- vbp1 vbp2 vbn2                  shield under C2, on the buffer's source
 ```
 
@@ -204,7 +204,7 @@ model/lumen_channel.sv is a real-number SystemVerilog model of the channel with 
 - idark(T) = idark_fixed + (idark - idark_fixed) 2^((T - T0) / T2), fitted to the second and third of three consecutive 1 ms dark frames of the core bench at the corner and 10 and 20 C above it.
 - vo is sampled when ref1 falls and when clr falls. When xfer rises, cds = vref + inj - Gs (vo(t2) - vo(t1)). While rd is high, out = Vsg + Gf cds.
 
-The model bench measures every parameter at each corner from block benches on the same netlists as the rows (the amplifier and bias, the buffer with 1 pF and its shield on the channel's hold sequence, the extracted core with fixed control edges), then runs the model and transistor frames of the whole channel through the sequencer with the same photocurrent step, and compares out. The compared frames follow 1.5 ms of 40 us frames or 3.3 ms of 1 ms frames, because the sequencer benches start with vo on its rail and the load gate's filter takes about 3 ms to recover from the first reset. The model does not hold that start-up drift.
+The model bench measures every parameter at each corner from block benches on the same netlists as the rows (the amplifier and bias, the buffer with 1 pF and its shield on the channel's hold sequence, the extracted core with fixed control edges), then runs the model and transistor frames of the whole channel through the sequencer with the same photocurrent step, and compares out. Every compared frame follows a dark leading frame, as in use. The benches start from an operating point with the controls at the sequencer's reset levels, so vo sits at vg and the bias is settled from the start. The six block runs and the two frame runs are independent, and the bench starts them at once.
 
 | Parameter (model bench, run E) | slow | tt | fast |
 |---|---|---|---|
