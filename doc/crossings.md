@@ -39,13 +39,13 @@ Each row that the bench holds, at each corner. signoff sim judges every row of a
 | amp | ff_passives_high | bias_startup | met | 7.43407 ms (at most 20) at ff_passives_high |
 | amp | ff_passives_high | amp_gain | met | 81.0611 dB (at least 80) at ff_passives_high |
 | amp | ff_passives_high | amp_gain_low_supply | met | 84.6659 dB (at least 80) at ff_passives_high vdd=1.7 |
-| loop | ss_1v7_0c | phase_margin | met | 88.4905 deg (at least 60) at ss_1v7_0c |
-| loop | ff_1v7_70c | phase_margin | met | 88.6864 deg (at least 60) at ff_1v7_70c |
-| loop | ff_1v9_0c | phase_margin | met | 88.4474 deg (at least 60) at ff_1v9_0c |
-| loop | sf_1v8_27c | phase_margin | met | 88.5247 deg (at least 60) at sf_1v8_27c |
-| loop | fs_1v8_27c | phase_margin | met | 88.4891 deg (at least 60) at fs_1v8_27c |
-| loop | ss_passives_low | phase_margin | met | 88.5641 deg (at least 60) at ss_passives_low |
-| loop | ff_passives_high | phase_margin | met | 88.5239 deg (at least 60) at ff_passives_high |
+| loop | ss_1v7_0c | phase_margin | met | 88.6621 deg (at least 60) at ss_1v7_0c |
+| loop | ff_1v7_70c | phase_margin | met | 88.8427 deg (at least 60) at ff_1v7_70c |
+| loop | ff_1v9_0c | phase_margin | met | 88.606 deg (at least 60) at ff_1v9_0c |
+| loop | sf_1v8_27c | phase_margin | met | 88.6764 deg (at least 60) at sf_1v8_27c |
+| loop | fs_1v8_27c | phase_margin | met | 88.6493 deg (at least 60) at fs_1v8_27c |
+| loop | ss_passives_low | phase_margin | met | 88.7396 deg (at least 60) at ss_passives_low |
+| loop | ff_passives_high | phase_margin | met | 88.6649 deg (at least 60) at ff_passives_high |
 | switch | ss_1v7_0c | switch_on_resistance | met | 248.485 kOhm (at most 1000) at ss_1v7_0c |
 | switch | ss_1v7_0c | reset_leakage | met | 11.5408 fA (at most 150) at ss_1v7_0c |
 | switch | ss_1v7_0c | select_leakage | met | 0.00173935 fA (at most 30) at ss_1v7_0c |
@@ -74,27 +74,27 @@ Each row that the bench holds, at each corner. signoff sim judges every row of a
 | buffer | fs_1v8_27c | buffer_headroom | met | 0.620446 V (at least 0.1) at fs_1v8_27c |
 | buffer | ss_passives_low | buffer_headroom | met | 0.250746 V (at least 0.1) at ss_passives_low |
 | buffer | ff_passives_high | buffer_headroom | met | 0.725534 V (at least 0.1) at ff_passives_high |
-| frame | ss_1v7_0c | frame_gain | missed | 12.2356 % (at most 5) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
-| frame | ss_1v7_0c | frame_settle_short | met | 0.0171333 % of 0.6 V (at most 0.1) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
-| frame | ss_1v7_0c | frame_settle_long | met | 0.0171333 % of 0.6 V (at most 0.1) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v7_70c | frame_gain | met | 3.7687 % (at most 5) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v7_70c | frame_settle_short | missed | 0.60645 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v7_70c | frame_settle_long | missed | 0.60645 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v9_0c | frame_gain | missed | 12.1604 % (at most 5) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v9_0c | frame_settle_short | met | 0 % of 0.6 V (at most 0.1) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v9_0c | frame_settle_long | met | 0 % of 0.6 V (at most 0.1) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
-| frame | sf_1v8_27c | frame_gain | missed | 11.787 % (at most 5) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | sf_1v8_27c | frame_settle_short | met | 0.0288667 % of 0.6 V (at most 0.1) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | sf_1v8_27c | frame_settle_long | met | 0.0288667 % of 0.6 V (at most 0.1) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | fs_1v8_27c | frame_gain | missed | 12.5571 % (at most 5) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | fs_1v8_27c | frame_settle_short | met | 0.0374667 % of 0.6 V (at most 0.1) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | fs_1v8_27c | frame_settle_long | met | 0.0374667 % of 0.6 V (at most 0.1) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
-| frame | ss_passives_low | frame_gain | met | 4.86593 % (at most 5) at ss_passives_low iph=5.8e-12 tint=0.001 |
+| frame | ss_1v7_0c | frame_gain | met | 0.343398 % (at most 5) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
+| frame | ss_1v7_0c | frame_settle_short | met | 0.0367833 % of 0.6 V (at most 0.1) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
+| frame | ss_1v7_0c | frame_settle_long | met | 0.0367833 % of 0.6 V (at most 0.1) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v7_70c | frame_gain | missed | 25.7037 % (at most 5) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v7_70c | frame_settle_short | missed | 100 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v7_70c | frame_settle_long | missed | 100 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v9_0c | frame_gain | met | 0.223843 % (at most 5) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v9_0c | frame_settle_short | met | 0.0128 % of 0.6 V (at most 0.1) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v9_0c | frame_settle_long | met | 0.0128 % of 0.6 V (at most 0.1) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
+| frame | sf_1v8_27c | frame_gain | met | 0.108674 % (at most 5) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | sf_1v8_27c | frame_settle_short | met | 0.0348333 % of 0.6 V (at most 0.1) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | sf_1v8_27c | frame_settle_long | met | 0.0348333 % of 0.6 V (at most 0.1) at sf_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | fs_1v8_27c | frame_gain | met | 0.333722 % (at most 5) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | fs_1v8_27c | frame_settle_short | met | 0.0635667 % of 0.6 V (at most 0.1) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | fs_1v8_27c | frame_settle_long | met | 0.0635667 % of 0.6 V (at most 0.1) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
+| frame | ss_passives_low | frame_gain | missed | 19.7265 % (at most 5) at ss_passives_low iph=5.8e-12 tint=0.001 |
 | frame | ss_passives_low | frame_settle_short | missed | 100 % of 0.6 V (at most 0.1) at ss_passives_low iph=5.8e-12 tint=0.001 |
 | frame | ss_passives_low | frame_settle_long | missed | 100 % of 0.6 V (at most 0.1) at ss_passives_low iph=5.8e-12 tint=0.001 |
-| frame | ff_passives_high | frame_gain | missed | 24.8614 % (at most 5) at ff_passives_high iph=5.8e-12 tint=0.001 |
-| frame | ff_passives_high | frame_settle_short | missed | 0.1016 % of 0.6 V (at most 0.1) at ff_passives_high iph=5.8e-12 tint=0.001 |
-| frame | ff_passives_high | frame_settle_long | missed | 0.1016 % of 0.6 V (at most 0.1) at ff_passives_high iph=5.8e-12 tint=0.001 |
+| frame | ff_passives_high | frame_gain | missed | 12.5828 % (at most 5) at ff_passives_high iph=5.8e-12 tint=0.001 |
+| frame | ff_passives_high | frame_settle_short | met | 0.03415 % of 0.6 V (at most 0.1) at ff_passives_high iph=5.8e-12 tint=0.001 |
+| frame | ff_passives_high | frame_settle_long | met | 0.03415 % of 0.6 V (at most 0.1) at ff_passives_high iph=5.8e-12 tint=0.001 |
 
 ## Summary
 
@@ -102,17 +102,13 @@ Every run completed.
 
 Rows missed:
 - amp_gain at ff_1v9_0c (amp)
-- frame_gain at ss_1v7_0c (frame)
+- frame_gain at ff_1v7_70c (frame)
 - frame_settle_short at ff_1v7_70c (frame)
 - frame_settle_long at ff_1v7_70c (frame)
-- frame_gain at ff_1v9_0c (frame)
-- frame_gain at sf_1v8_27c (frame)
-- frame_gain at fs_1v8_27c (frame)
+- frame_gain at ss_passives_low (frame)
 - frame_settle_short at ss_passives_low (frame)
 - frame_settle_long at ss_passives_low (frame)
 - frame_gain at ff_passives_high (frame)
-- frame_settle_short at ff_passives_high (frame)
-- frame_settle_long at ff_passives_high (frame)
 
 ## Figures
 
@@ -125,20 +121,20 @@ Every figure that each bench printed, as printed.
 - amp at fs_1v8_27c: range_v 0.8, vg_v 0.4479, ivdd_na 31.09, iamp_na 10.53, vbp1_v 0.7149, vbp2_v 0.8038, vbn2_v 0.9282, stack_vsd_v 0.19, cgg_ff 22.34, gain_db 88.68, vo_top_v 1.5, vo_bottom_v 0.43, start_ms 18.41
 - amp at ss_passives_low: range_v 0.8, vg_v 0.4669, ivdd_na 30.53, iamp_na 10.16, vbp1_v 0.5251, vbp2_v 0.6085, vbn2_v 0.9757, stack_vsd_v 0.1775, cgg_ff 22.73, gain_db 88.84, vo_top_v 1.41, vo_bottom_v 0.46, start_ms 15.42
 - amp at ff_passives_high: range_v 1.2, vg_v 0.3534, ivdd_na 32.01, iamp_na 11.23, vbp1_v 0.8384, vbp2_v 0.9439, vbn2_v 0.7074, stack_vsd_v 0.2158, cgg_ff 22.12, gain_db 81.06, vo_top_v 1.56, vo_bottom_v 0.36, start_ms 7.434
-- loop at ss_1v7_0c: x_v 0.4669, vo_v 0.4669, pd_v 0.4669, cfb_ff 10.04, pm_deg 88.49, loop_gain_db 54.31, beta_gm_ns 20, pm_reset_deg 76.32
-- loop at ff_1v7_70c: x_v 0.3518, vo_v 0.3518, pd_v 0.3518, cfb_ff 8.19, pm_deg 88.69, loop_gain_db 49.44, beta_gm_ns 15.88, pm_reset_deg 75.82
-- loop at ff_1v9_0c: x_v 0.435, vo_v 0.435, pd_v 0.435, cfb_ff 10.04, pm_deg 88.45, loop_gain_db 48.5, beta_gm_ns 21, pm_reset_deg 76.14
-- loop at sf_1v8_27c: x_v 0.3898, vo_v 0.3898, pd_v 0.3898, cfb_ff 10.04, pm_deg 88.52, loop_gain_db 49.47, beta_gm_ns 18.52, pm_reset_deg 76.61
-- loop at fs_1v8_27c: x_v 0.4479, vo_v 0.4479, pd_v 0.4479, cfb_ff 10.04, pm_deg 88.49, loop_gain_db 53.06, beta_gm_ns 18.77, pm_reset_deg 76.34
-- loop at ss_passives_low: x_v 0.4669, vo_v 0.4669, pd_v 0.4669, cfb_ff 8.19, pm_deg 88.56, loop_gain_db 52.62, beta_gm_ns 19.26, pm_reset_deg 75.01
-- loop at ff_passives_high: x_v 0.3534, vo_v 0.3534, pd_v 0.3534, cfb_ff 12.16, pm_deg 88.52, loop_gain_db 44.45, beta_gm_ns 17.5, pm_reset_deg 77.96
-- switch at ss_1v7_0c: sw_leak_fa 0.01512, clr_leak_fa 0.006567, clr_mid_v 0.01699, rstsw_leak_fa 3.487, rstsw_leak_low_fa 11.54, sel_leak_fa 0.001953, sel_leak_low_fa 0.001739, sel_on_leak_fa 0.005862, sel_ron_kohm 11.55, pd_dark_fa 0.4823, kit_pd_dark_fa 0.6597, sw_ron_max_kohm 248.5, pd_cap_ff 80.26, kit_pd_cap_ff 86.34, cfb_ff 9.99, ct_ff 9.99, c1_ff 100, c2_ff 99.41, sw_qinj_fc 0.1558, sw_qinj_low_fc 0.2495, sw_qinj_high_fc 0.4516, rstsw_qinj_fc 0.01317, rstsw_step_mv 1.317
-- switch at ff_1v7_70c: sw_leak_fa 231.6, clr_leak_fa 85.27, clr_mid_v 0.07034, rstsw_leak_fa 24.16, rstsw_leak_low_fa 21.99, sel_leak_fa 5.47, sel_leak_low_fa 5.418, sel_on_leak_fa 16.42, sel_ron_kohm 10.03, pd_dark_fa 207.5, kit_pd_dark_fa 1.7e+04, sw_ron_max_kohm 43.76, pd_cap_ff 84.89, kit_pd_cap_ff 78.37, cfb_ff 8.152, ct_ff 8.152, c1_ff 85.65, c2_ff 86.1, sw_qinj_fc 0.08404, sw_qinj_low_fc 0.2687, sw_qinj_high_fc 0.8921, rstsw_qinj_fc 0.008151, rstsw_step_mv 0.8151
-- switch at ff_1v9_0c: sw_leak_fa 0.0149, clr_leak_fa 0.6627, clr_mid_v 0.07972, rstsw_leak_fa 18.57, rstsw_leak_low_fa 46.49, sel_leak_fa 0.001754, sel_leak_low_fa 0.001515, sel_on_leak_fa 0.005267, sel_ron_kohm 5.796, pd_dark_fa 0.4823, kit_pd_dark_fa 0.6597, sw_ron_max_kohm 33.17, pd_cap_ff 80.26, kit_pd_cap_ff 75.57, cfb_ff 9.99, ct_ff 9.99, c1_ff 100, c2_ff 99.41, sw_qinj_fc 0.1267, sw_qinj_low_fc 0.3254, sw_qinj_high_fc 0.6783, rstsw_qinj_fc 0.0176, rstsw_step_mv 1.76
-- switch at sf_1v8_27c: sw_leak_fa 0.5462, clr_leak_fa 16.43, clr_mid_v 0.07311, rstsw_leak_fa 8.404, rstsw_leak_low_fa 24.37, sel_leak_fa 0.09011, sel_leak_low_fa 0.08747, sel_on_leak_fa 0.2706, sel_ron_kohm 8.06, pd_dark_fa 5, kit_pd_dark_fa 57.02, sw_ron_max_kohm 62.66, pd_cap_ff 82.32, kit_pd_cap_ff 90.13, cfb_ff 9.99, ct_ff 9.99, c1_ff 100, c2_ff 99.41, sw_qinj_fc 0.2294, sw_qinj_low_fc 0.3083, sw_qinj_high_fc 0.3757, rstsw_qinj_fc 0.02561, rstsw_step_mv 2.561
-- switch at fs_1v8_27c: sw_leak_fa 1.26, clr_leak_fa 0.3004, clr_mid_v 0.01619, rstsw_leak_fa 8.409, rstsw_leak_low_fa 24.36, sel_leak_fa 0.0893, sel_leak_low_fa 0.08895, sel_on_leak_fa 0.2679, sel_ron_kohm 9.863, pd_dark_fa 5, kit_pd_dark_fa 57.02, sw_ron_max_kohm 56.23, pd_cap_ff 82.32, kit_pd_cap_ff 74.5, cfb_ff 9.99, ct_ff 9.99, c1_ff 100, c2_ff 99.41, sw_qinj_fc 0.08485, sw_qinj_low_fc 0.2662, sw_qinj_high_fc 0.8713, rstsw_qinj_fc 0.01374, rstsw_step_mv 1.374
-- switch at ss_passives_low: sw_leak_fa 0.01512, clr_leak_fa 0.006567, clr_mid_v 0.01699, rstsw_leak_fa 3.487, rstsw_leak_low_fa 11.54, sel_leak_fa 0.001953, sel_leak_low_fa 0.001739, sel_on_leak_fa 0.005862, sel_ron_kohm 11.55, pd_dark_fa 0.4823, kit_pd_dark_fa 0.6597, sw_ron_max_kohm 248.5, pd_cap_ff 80.26, kit_pd_cap_ff 86.34, cfb_ff 8.152, ct_ff 8.152, c1_ff 85.65, c2_ff 86.1, sw_qinj_fc 0.1558, sw_qinj_low_fc 0.2495, sw_qinj_high_fc 0.4516, rstsw_qinj_fc 0.01317, rstsw_step_mv 1.317
-- switch at ff_passives_high: sw_leak_fa 59.43, clr_leak_fa 85.27, clr_mid_v 0.07034, rstsw_leak_fa 10.3, rstsw_leak_low_fa 17.87, sel_leak_fa 5.487, sel_leak_low_fa 5.435, sel_on_leak_fa 16.47, sel_ron_kohm 7.689, pd_dark_fa 207.5, kit_pd_dark_fa 1.7e+04, sw_ron_max_kohm 32.01, pd_cap_ff 84.89, kit_pd_cap_ff 78.37, cfb_ff 12.11, ct_ff 12.11, c1_ff 115.8, c2_ff 113.8, sw_qinj_fc 0.01732, sw_qinj_low_fc 0.3241, sw_qinj_high_fc 0.8115, rstsw_qinj_fc 0.01943, rstsw_step_mv 1.943
+- loop at ss_1v7_0c: x_v 0.4669, vo_v 0.4669, pd_v 0.4669, cfb_ff 10.04, pm_deg 88.66, loop_gain_db 53.36, beta_gm_ns 18.2, pm_reset_deg 76.4
+- loop at ff_1v7_70c: x_v 0.3518, vo_v 0.3518, pd_v 0.3518, cfb_ff 8.19, pm_deg 88.84, loop_gain_db 48.42, beta_gm_ns 14.34, pm_reset_deg 75.79
+- loop at ff_1v9_0c: x_v 0.435, vo_v 0.435, pd_v 0.435, cfb_ff 10.04, pm_deg 88.61, loop_gain_db 47.5, beta_gm_ns 19.09, pm_reset_deg 76.1
+- loop at sf_1v8_27c: x_v 0.3898, vo_v 0.3898, pd_v 0.3898, cfb_ff 10.04, pm_deg 88.68, loop_gain_db 48.48, beta_gm_ns 16.84, pm_reset_deg 76.57
+- loop at fs_1v8_27c: x_v 0.4479, vo_v 0.4479, pd_v 0.4479, cfb_ff 10.04, pm_deg 88.65, loop_gain_db 52.08, beta_gm_ns 17.07, pm_reset_deg 76.34
+- loop at ss_passives_low: x_v 0.4669, vo_v 0.4669, pd_v 0.4669, cfb_ff 8.19, pm_deg 88.74, loop_gain_db 51.61, beta_gm_ns 17.41, pm_reset_deg 75.08
+- loop at ff_passives_high: x_v 0.3534, vo_v 0.3534, pd_v 0.3534, cfb_ff 12.16, pm_deg 88.66, loop_gain_db 43.48, beta_gm_ns 16.03, pm_reset_deg 77.92
+- switch at ss_1v7_0c: sw_leak_fa 0.01512, clr_leak_fa 0.01117, clr_mid_v 0.009099, rstsw_leak_fa 3.487, rstsw_leak_low_fa 11.54, sel_leak_fa 0.001953, sel_leak_low_fa 0.001739, sel_unbalanced_leak_fa -0.01691, sel_signed_leak_fa -0.001739, sel_on_leak_fa 0.005862, sel_ron_kohm 11.55, pd_dark_fa 0.4823, kit_pd_dark_fa 0.6597, sw_ron_max_kohm 248.5, pd_cap_ff 80.26, kit_pd_cap_ff 86.34, cfb_ff 8.904, ct_ff 8.904, c1_ff 100, c2_ff 99.41, sw_qinj_fc 0.1558, sw_qinj_low_fc 0.2495, sw_qinj_high_fc 0.4516, rstsw_qinj_fc 0.01317, rstsw_step_mv 1.317
+- switch at ff_1v7_70c: sw_leak_fa 231.6, clr_leak_fa 68.91, clr_mid_v 0.06769, rstsw_leak_fa 24.16, rstsw_leak_low_fa 21.99, sel_leak_fa 5.47, sel_leak_low_fa 5.418, sel_unbalanced_leak_fa -71.09, sel_signed_leak_fa -5.418, sel_on_leak_fa 16.42, sel_ron_kohm 10.03, pd_dark_fa 207.5, kit_pd_dark_fa 1.7e+04, sw_ron_max_kohm 43.76, pd_cap_ff 84.89, kit_pd_cap_ff 78.37, cfb_ff 7.227, ct_ff 7.227, c1_ff 85.65, c2_ff 86.1, sw_qinj_fc 0.08404, sw_qinj_low_fc 0.2687, sw_qinj_high_fc 0.8921, rstsw_qinj_fc 0.008151, rstsw_step_mv 0.8151
+- switch at ff_1v9_0c: sw_leak_fa 0.0149, clr_leak_fa 0.6567, clr_mid_v 0.07946, rstsw_leak_fa 18.57, rstsw_leak_low_fa 46.49, sel_leak_fa 0.001754, sel_leak_low_fa 0.001515, sel_unbalanced_leak_fa -0.01691, sel_signed_leak_fa -0.001515, sel_on_leak_fa 0.005267, sel_ron_kohm 5.796, pd_dark_fa 0.4823, kit_pd_dark_fa 0.6597, sw_ron_max_kohm 33.17, pd_cap_ff 80.26, kit_pd_cap_ff 75.57, cfb_ff 8.904, ct_ff 8.904, c1_ff 100, c2_ff 99.41, sw_qinj_fc 0.1267, sw_qinj_low_fc 0.3254, sw_qinj_high_fc 0.6783, rstsw_qinj_fc 0.0176, rstsw_step_mv 1.76
+- switch at sf_1v8_27c: sw_leak_fa 0.5462, clr_leak_fa 16.28, clr_mid_v 0.07287, rstsw_leak_fa 8.404, rstsw_leak_low_fa 24.37, sel_leak_fa 0.09011, sel_leak_low_fa 0.08747, sel_unbalanced_leak_fa -0.644, sel_signed_leak_fa -0.08747, sel_on_leak_fa 0.2706, sel_ron_kohm 8.06, pd_dark_fa 5, kit_pd_dark_fa 57.02, sw_ron_max_kohm 62.66, pd_cap_ff 82.32, kit_pd_cap_ff 90.13, cfb_ff 8.904, ct_ff 8.904, c1_ff 100, c2_ff 99.41, sw_qinj_fc 0.2294, sw_qinj_low_fc 0.3083, sw_qinj_high_fc 0.3757, rstsw_qinj_fc 0.02561, rstsw_step_mv 2.561
+- switch at fs_1v8_27c: sw_leak_fa 1.26, clr_leak_fa 0.4155, clr_mid_v 0.01096, rstsw_leak_fa 8.409, rstsw_leak_low_fa 24.36, sel_leak_fa 0.0893, sel_leak_low_fa 0.08895, sel_unbalanced_leak_fa -0.6466, sel_signed_leak_fa -0.08895, sel_on_leak_fa 0.2679, sel_ron_kohm 9.863, pd_dark_fa 5, kit_pd_dark_fa 57.02, sw_ron_max_kohm 56.23, pd_cap_ff 82.32, kit_pd_cap_ff 74.5, cfb_ff 8.904, ct_ff 8.904, c1_ff 100, c2_ff 99.41, sw_qinj_fc 0.08485, sw_qinj_low_fc 0.2662, sw_qinj_high_fc 0.8713, rstsw_qinj_fc 0.01374, rstsw_step_mv 1.374
+- switch at ss_passives_low: sw_leak_fa 0.01512, clr_leak_fa 0.01117, clr_mid_v 0.009099, rstsw_leak_fa 3.487, rstsw_leak_low_fa 11.54, sel_leak_fa 0.001953, sel_leak_low_fa 0.001739, sel_unbalanced_leak_fa -0.01691, sel_signed_leak_fa -0.001739, sel_on_leak_fa 0.005862, sel_ron_kohm 11.55, pd_dark_fa 0.4823, kit_pd_dark_fa 0.6597, sw_ron_max_kohm 248.5, pd_cap_ff 80.26, kit_pd_cap_ff 86.34, cfb_ff 7.227, ct_ff 7.227, c1_ff 85.65, c2_ff 86.1, sw_qinj_fc 0.1558, sw_qinj_low_fc 0.2495, sw_qinj_high_fc 0.4516, rstsw_qinj_fc 0.01317, rstsw_step_mv 1.317
+- switch at ff_passives_high: sw_leak_fa 59.43, clr_leak_fa 68.91, clr_mid_v 0.06769, rstsw_leak_fa 10.3, rstsw_leak_low_fa 17.87, sel_leak_fa 5.487, sel_leak_low_fa 5.435, sel_unbalanced_leak_fa -71.09, sel_signed_leak_fa -5.435, sel_on_leak_fa 16.47, sel_ron_kohm 7.689, pd_dark_fa 207.5, kit_pd_dark_fa 1.7e+04, sw_ron_max_kohm 32.01, pd_cap_ff 84.89, kit_pd_cap_ff 78.37, cfb_ff 10.84, ct_ff 10.84, c1_ff 115.8, c2_ff 113.8, sw_qinj_fc 0.01732, sw_qinj_low_fc 0.3241, sw_qinj_high_fc 0.8115, rstsw_qinj_fc 0.01943, rstsw_step_mv 1.943
 - buffer at ss_1v7_0c: buf_off_na 0.000236, buf_current_ua 0.202, buf_cin_ff 0.5108, buf_gain_min 0.9849, buf_vsd_min_v 0.2507, out_top_v 1.446, buf_offset_mv 595.9, buf_settle_us 4.092, buf_final_v 1.115
 - buffer at ff_1v7_70c: buf_off_na 0.02106, buf_current_ua 0.2637, buf_cin_ff 0.5127, buf_gain_min 0.9931, buf_vsd_min_v 0.5275, out_top_v 1.163, buf_offset_mv 313.6, buf_settle_us 3.012, buf_final_v 0.8302
 - buffer at ff_1v9_0c: buf_off_na 0.001218, buf_current_ua 0.2226, buf_cin_ff 0.4912, buf_gain_min 0.9941, buf_vsd_min_v 0.6059, out_top_v 1.287, buf_offset_mv 437.3, buf_settle_us 3.246, buf_final_v 0.9577
@@ -146,10 +142,10 @@ Every figure that each bench printed, as printed.
 - buffer at fs_1v8_27c: buf_off_na 0.000519, buf_current_ua 0.2033, buf_cin_ff 0.4968, buf_gain_min 0.9934, buf_vsd_min_v 0.6204, out_top_v 1.171, buf_offset_mv 321.4, buf_settle_us 3.297, buf_final_v 0.8425
 - buffer at ss_passives_low: buf_off_na 0.000236, buf_current_ua 0.202, buf_cin_ff 0.5108, buf_gain_min 0.9849, buf_vsd_min_v 0.2507, out_top_v 1.446, buf_offset_mv 595.9, buf_settle_us 4.092, buf_final_v 1.115
 - buffer at ff_passives_high: buf_off_na 0.02541, buf_current_ua 0.2701, buf_cin_ff 0.5121, buf_gain_min 0.9931, buf_vsd_min_v 0.7255, out_top_v 1.163, buf_offset_mv 313.7, buf_settle_us 3, buf_final_v 0.8304
-- frame at ss_1v7_0c: tint_us 1000, vo_t1_v 0.4888, vo_t2_v 1.03, vo_peak_v 1.03, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.5123, out_step_v 0.509, out_ref_v 1.413, cds_gain_error_pct 11.67, gain_error_pct 12.24, out_step_doubled_v 0.5091, vo_peak_doubled_v 1.061, settle_pct 0.01713, level_shift_mv 35.14, step_change_mv 0.1028, level_mv_per_v 2.926, level_pct_per_v 0.5747, level_budget_mv_per_v 1.264
-- frame at ff_1v7_70c: tint_us 1000, vo_t1_v 0.3914, vo_t2_v 0.9846, vo_peak_v 0.9846, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.5609, out_step_v 0.5581, out_ref_v 1.13, cds_gain_error_pct 3.288, gain_error_pct 3.769, out_step_doubled_v 0.5618, vo_peak_doubled_v 1.021, settle_pct 0.6065, level_shift_mv 37.91, step_change_mv 3.639, level_mv_per_v 95.98, level_pct_per_v 17.2, level_budget_mv_per_v 1.337
-- frame at ff_1v9_0c: tint_us 1000, vo_t1_v 0.4629, vo_t2_v 1.002, vo_peak_v 1.002, vo_read_kick_v 0, vo_top_v 1.46, ideal_step_v 0.58, cds_step_v 0.512, out_step_v 0.5095, out_ref_v 1.256, cds_gain_error_pct 11.72, gain_error_pct 12.16, out_step_doubled_v 0.5095, vo_peak_doubled_v 1.033, settle_pct 0, level_shift_mv 33.63, step_change_mv 0, level_mv_per_v 0, level_pct_per_v 0, level_budget_mv_per_v 1.264
-- frame at sf_1v8_27c: tint_us 1000, vo_t1_v 0.4179, vo_t2_v 0.9585, vo_peak_v 0.9585, vo_read_kick_v 2.45e-05, vo_top_v 1.36, ideal_step_v 0.58, cds_step_v 0.5146, out_step_v 0.5116, out_ref_v 1.431, cds_gain_error_pct 11.28, gain_error_pct 11.79, out_step_doubled_v 0.5118, vo_peak_doubled_v 0.9903, settle_pct 0.02887, level_shift_mv 35.4, step_change_mv 0.1732, level_mv_per_v 4.893, level_pct_per_v 0.9563, level_budget_mv_per_v 1.267
-- frame at fs_1v8_27c: tint_us 1000, vo_t1_v 0.4714, vo_t2_v 1.012, vo_peak_v 1.012, vo_read_kick_v 0, vo_top_v 1.36, ideal_step_v 0.58, cds_step_v 0.5097, out_step_v 0.5072, out_ref_v 1.141, cds_gain_error_pct 12.12, gain_error_pct 12.56, out_step_doubled_v 0.5074, vo_peak_doubled_v 1.044, settle_pct 0.03747, level_shift_mv 34.87, step_change_mv 0.2248, level_mv_per_v 6.446, level_pct_per_v 1.271, level_budget_mv_per_v 1.261
-- frame at ss_passives_low: tint_us 1000, vo_t1_v 0.4941, vo_t2_v 1.144, vo_peak_v 1.144, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.612, out_step_v 0.6082, out_ref_v 1.413, cds_gain_error_pct 5.523, gain_error_pct 4.866, out_step_doubled_v 0.6083, vo_peak_doubled_v 1.182, settle_pct 100, level_shift_mv 41.6, step_change_mv 0.0699, level_mv_per_v 1.68, level_pct_per_v 0.2762, level_budget_mv_per_v 1.412
-- frame at ff_passives_high: tint_us 1000, vo_t1_v 0.3805, vo_t2_v 0.8382, vo_peak_v 0.8382, vo_read_kick_v 0.007721, vo_top_v 1.46, ideal_step_v 0.58, cds_step_v 0.4379, out_step_v 0.4358, out_ref_v 1.13, cds_gain_error_pct 24.5, gain_error_pct 24.86, out_step_doubled_v 0.4364, vo_peak_doubled_v 0.8654, settle_pct 0.1016, level_shift_mv 28.59, step_change_mv 0.6096, level_mv_per_v 21.32, level_pct_per_v 4.893, level_budget_mv_per_v 1.154
+- frame at ss_1v7_0c: tint_us 1000, vo_t1_v 0.4983, vo_t2_v 1.096, vo_peak_v 1.096, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.5817, out_step_v 0.578, out_ref_v 1.413, cds_gain_error_pct 0.2871, gain_error_pct 0.3434, out_step_doubled_v 0.5782, vo_peak_doubled_v 1.132, settle_pct 0.03678, level_shift_mv 30.36, step_change_mv 0.2207, read_change_mv -0.0261, phase3_change_mv 0.2468, fixed_change_mv 0.149, level_mv_per_v 3.221, level_pct_per_v 0.5573, level_budget_mv_per_v 1.367
+- frame at ff_1v7_70c: tint_us 1000, vo_t1_v 0.3963, vo_t2_v 1.151, vo_peak_v 1.151, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.7328, out_step_v 0.7291, out_ref_v 1.128, cds_gain_error_pct 26.35, gain_error_pct 25.7, out_step_doubled_v 0.7296, vo_peak_doubled_v 1.196, settle_pct 100, level_shift_mv 43.24, step_change_mv 0.5387, read_change_mv -0.0231, phase3_change_mv 0.5618, fixed_change_mv 0.033, level_mv_per_v 12.23, level_pct_per_v 1.677, level_budget_mv_per_v 1.594
+- frame at ff_1v9_0c: tint_us 1000, vo_t1_v 0.4741, vo_t2_v 1.069, vo_peak_v 1.069, vo_read_kick_v 0, vo_top_v 1.46, ideal_step_v 0.58, cds_step_v 0.5816, out_step_v 0.5787, out_ref_v 1.256, cds_gain_error_pct 0.2718, gain_error_pct 0.2238, out_step_doubled_v 0.5788, vo_peak_doubled_v 1.105, settle_pct 0.0128, level_shift_mv 33.48, step_change_mv 0.0768, read_change_mv -0.0262, phase3_change_mv 0.103, fixed_change_mv 0.002, level_mv_per_v 3.017, level_pct_per_v 0.5213, level_budget_mv_per_v 1.368
+- frame at sf_1v8_27c: tint_us 1000, vo_t1_v 0.4295, vo_t2_v 1.026, vo_peak_v 1.026, vo_read_kick_v 0, vo_top_v 1.36, ideal_step_v 0.58, cds_step_v 0.5839, out_step_v 0.5806, out_ref_v 1.431, cds_gain_error_pct 0.6762, gain_error_pct 0.1087, out_step_doubled_v 0.5808, vo_peak_doubled_v 1.062, settle_pct 0.03483, level_shift_mv 31.84, step_change_mv 0.209, read_change_mv -0.026, phase3_change_mv 0.235, fixed_change_mv -0.063, level_mv_per_v 9.36, level_pct_per_v 1.612, level_budget_mv_per_v 1.371
+- frame at fs_1v8_27c: tint_us 1000, vo_t1_v 0.4808, vo_t2_v 1.078, vo_peak_v 1.078, vo_read_kick_v 0.000201, vo_top_v 1.36, ideal_step_v 0.58, cds_step_v 0.5809, out_step_v 0.5781, out_ref_v 1.141, cds_gain_error_pct 0.1626, gain_error_pct 0.3337, out_step_doubled_v 0.5784, vo_peak_doubled_v 1.114, settle_pct 0.06357, level_shift_mv 33.64, step_change_mv 0.3814, read_change_mv -0.0256, phase3_change_mv 0.407, fixed_change_mv 0.149, level_mv_per_v 7.669, level_pct_per_v 1.327, level_budget_mv_per_v 1.367
+- frame at ss_passives_low: tint_us 1000, vo_t1_v 0.5043, vo_t2_v 1.226, vo_peak_v 1.226, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.6987, out_step_v 0.6944, out_ref_v 1.413, cds_gain_error_pct 20.46, gain_error_pct 19.73, out_step_doubled_v 0.6946, vo_peak_doubled_v 1.269, settle_pct 100, level_shift_mv 37.62, step_change_mv 0.2299, read_change_mv -0.0363, phase3_change_mv 0.2662, fixed_change_mv 0.186, level_mv_per_v 2.132, level_pct_per_v 0.307, level_budget_mv_per_v 1.542
+- frame at ff_passives_high: tint_us 1000, vo_t1_v 0.3891, vo_t2_v 0.9071, vo_peak_v 0.9071, vo_read_kick_v 0.005579, vo_top_v 1.46, ideal_step_v 0.58, cds_step_v 0.5095, out_step_v 0.507, out_ref_v 1.129, cds_gain_error_pct 12.16, gain_error_pct 12.58, out_step_doubled_v 0.5072, vo_peak_doubled_v 0.9379, settle_pct 0.03415, level_shift_mv 29.29, step_change_mv 0.2049, read_change_mv 0.0198, phase3_change_mv 0.1851, fixed_change_mv -0.024, level_mv_per_v 7.138, level_pct_per_v 1.408, level_budget_mv_per_v 1.261

@@ -216,3 +216,7 @@ The same arrangement (C2 off vo through phase 3, joining a clock after trk1) was
 | 60 us | slow | 0.726 | 0.920 | 288 | -11.4 | 100 (doubled vo 1.203 V against 1.26 V) |
 
 At every corner the result falls with the sampling level by 30 to 45 mV per volt, as at fast, so the lags of C1 and C2 taken at two levels are what is left, not the kick. The kick and its residue were read from the waveform at fast alone (about 175 mV and 0.2 mV). The phase 3 time constant with C1 alone is about 7.4 us at fast by the model bench's lag term (lag_us, `signoff sim signoff/lumen.toml model --corner fast`), which is the same bench that reads the channel as it is.
+
+## The smaller unit at the range crossings
+
+- **The 1 ms frame at ff, 1.7 V, 70 C comes within the frame bench's range check.** With Cfb and Ct at 1.96 um, the frame at 5.8 pA takes vo from 0.396 V at t1 to 1.151 V at t2, and the doubled run to 1.196 V, against the check's 1.16 V (vdd less the first cut's 0.44 V of load-stack headroom, less 0.1 V), so settle_pct is printed as 100. The result itself moves by 0.54 mV (0.09% of 0.6 V) when phases 3 and 5 are doubled, and the amplifier bench at the same crossing shows 84.7 dB up to 1.36 V (`make crossings`, frame and amp at ff_1v7_70c). At ss with passives low the doubled run reaches 1.269 V against the same 1.16 V, as it did before the unit changed. The check's headroom was not re-derived from the amplifier bench, and the unit was not re-sized against it, because a larger unit takes frame_gain at tt away from its centre. The case is listed in signoff/pending.
