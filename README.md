@@ -10,7 +10,7 @@ dibble-lumen is a photodiode readout channel for a point-of-care reader of later
                  +----------[trk1]-----------------+--------[trk2]--------+
                  p1 --[C1]-- r1 --[ref1]-- vref                 p2 --[C2]-- cds --[lumen_buf]-- out (1 pF)
                  +----------------[xfer]----------------------+          |
-                                                                      [clr x2]-- vref
+                                                                      [clr, NMOS pair]-- vref
  ibias --[lumen_bias]-- vbp1 vbp2 vbn2          lumen_seq (SystemVerilog) drives rst, sel, ref1, trk1, trk2, clr, xfer, rd, test
 ```
 
@@ -18,43 +18,44 @@ The leaf cells are xschem schematics in xschem/, the core and channel are SPICE 
 
 ## Results
 
-The channel is simulated at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 70 C, passives low). The extracted column holds the drawn core as Magic extracts it (capacitance only) with the bias, the buffer and the sequencer around it as schematics, which is what CI judges. Each figure is the worst over the corners that the row names, with where it falls. Nothing here is signed off.
+The channel is simulated at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 70 C, passives low). Every figure holds the drawn core as Magic extracts it (capacitance only) with the bias, the buffer and the sequencer around it as schematics, which is what CI judges. Each figure is the worst over the corners that the row names, with where it falls and, in brackets, the range over the corners. Nothing here is signed off.
 
-Runs: E is the fresh-clone CI run of 2026-12-23 (`.ci/run`, 20 min 17 s on eight cores), which ran `signoff run signoff/lumen.toml` (SIGNOFF OPEN, every failure on the pending list, faults 3 of 3 caught) and `signoff run signoff/core.toml` (SIGNOFF PASS, DRC, LVS, the core's test-step row and the layout fault). S is `signoff sim signoff/lumen.toml BENCH --schematic` of the same day, made before the sequencer's reset levels and phase 1 changed (T11 and T12 in doc/design_review.rst), so its frame and overload figures are of the earlier timing. A is `signoff sim signoff/lumen.toml amp` of the same day. Blocks that the core does not hold (amplifier, switch, loop, buffer and sequencer benches) read the same in both columns.
+Runs: F is the fresh-clone CI run of 2026-12-23 on the tree of this table (`.ci/run` with an empty HOME, 21 min 45 s on eight cores), which ran `signoff run signoff/lumen.toml` (SIGNOFF OPEN, 32 of 33 rows met, the failing row on the pending list, faults 3 of 3 caught) and `signoff run signoff/core.toml` (SIGNOFF PASS: DRC, LVS, the core's test-step row and the layout fault). E is the earlier fresh-clone CI run of the same day, before the clear switch, the test drive, the feedback unit and the channel's start changed, given for comparison.
 
-| Row | Limit | Schematic (S) | Extracted core (E) | Met |
+| Row | Limit | Before (E) | Extracted core (F) | Met |
 |---|---|---|---|---|
-| Output noise after CDS, dark, 1 ms (estimate from .noise) | at most 3 mV rms | 1.76 mV, fast | 1.66 mV, fast (1.09 to 1.66) | yes |
-| Output noise, stretch | at most 2 mV rms | 1.76 mV, fast | 1.66 mV, fast | yes |
-| Dark output spread after CDS, 30 mismatch samples | sigma at most 3 mV | 2.39 mV | 2.78 mV | yes |
-| Integral nonlinearity over 0.6 V at out | at most 1% | 0.088%, slow | 0.062%, slow | yes |
-| Test-mode step against the unit ratio | at most 5% | 4.68%, fast | 4.90%, fast (4.29 to 4.90) | yes |
-| Test-mode step on the drawn core alone (core configuration) | at most 5% | | 4.90%, fast (4.29 to 4.90) | yes |
-| Dark signal over 1 ms | at most 100 mV | 26.7 mV, fast | 7.1 mV, fast | yes |
-| Phase margin, transfer configuration | at least 60 deg | 88.4 deg, slow | same bench | yes |
+| Output noise after CDS, dark, 1 ms (estimate from .noise) | at most 3 mV rms | 1.66 mV, fast | 1.78 mV, fast (1.15 to 1.78) | yes |
+| Output noise, stretch | at most 2 mV rms | 1.66 mV, fast | 1.78 mV, fast | yes |
+| Dark output spread after CDS, 30 mismatch samples | sigma at most 3 mV | 2.78 mV | 2.21 mV | yes |
+| Integral nonlinearity over 0.6 V at out | at most 1% | 0.062%, slow | 0.070%, slow | yes |
+| Test-mode step against the unit ratio | at most 5% | 4.90%, fast | 4.59%, fast (3.58 to 4.59) | yes |
+| Test-mode step on the drawn core alone (core configuration) | at most 5% | 4.90%, fast | 4.59%, fast (3.58 to 4.59) | yes |
+| Dark signal over 1 ms | at most 100 mV | 7.1 mV, fast (first frame) | 26.2 mV, fast (second frame) | yes |
+| Phase margin, transfer configuration | at least 60 deg | 88.4 deg, slow | 88.6 deg, slow | yes |
 | Supply current, buffer off | at most 40 nA | 31.1 nA, tt | 31.1 nA, tt | yes |
-| Frame gain, 1 ms and 5.8 pA | at most 5% | 4.10%, tt | 12.0%, tt | no (pending) |
-| Frame settling, 40 us, 5.8 and 58 pA | at most 0.1% | 100 (range) at 58 pA, every corner | 1.27% at fast, 58 pA (0.053 to 1.27) | no (pending) |
-| Frame settling, 1 ms, 0.58 and 5.8 pA | at most 0.1% | 0.102%, fast, 5.8 pA | 0.135%, fast, 5.8 pA (0.017 to 0.135) | no (pending) |
-| Real-number model against the transistors, out for a photocurrent step | at most 2% of 0.6 V | | 1.84%, fast (1.15 to 1.84) | yes |
-| Sequencer testbench around the model, failed checks | 0 | | 0 of 100360 checks | yes |
-| Sequencer reset test in Icarus, unknown outputs | 0 | | 0 (1171 checks) | yes |
-| Sequencer through the OpenROAD flow, routing violations | 0 | | 0 | yes |
-| Setup and hold slack, slow, 5% derate | at least 0 ns | | 97.24 ns and 0.633 ns | yes |
-| Setup and hold slack, fast, 5% derate | at least 0 ns | | 99.04 ns and 0.230 ns | yes |
-| Average power over a 1 ms frame with its read (own) | at most 75 nW | 70.8 nW, tt | 71.9 nW, tt | yes |
-| Bias start-up (own, A) | at most 20 ms | 15.4 ms, slow | same bench | yes |
-| Amplifier gain at the top of the range (own, A) | at least 80 dB | 81.1 dB, fast | same bench | yes |
-| Amplifier gain at ff, 1.7 V, 70 C (own, A) | at least 80 dB | 84.7 dB | same bench | yes |
-| Sampling switch on resistance, 0 to 1.4 V (own) | at most 1 MOhm | 248 kOhm, slow | same bench | yes |
-| Reset switch leakage into x (own) | at most 150 fA | 24.4 fA, tt | same bench | yes |
-| Select leakage into x, x at 0.35 V (own) | at most 30 fA | 5.4 fA, fast | same bench | yes |
-| Buffer current-source headroom (own) | at least 0.1 V | 0.25 V, slow | same bench | yes |
-| Sequencer in d_cosim: edges missing, rd to clr, sample order, selection outside reset (own) | 0, 5 us, 0.5 us, 0 | 0, 8 us, 1 us, 0 | same bench | yes |
-| Dark frame after a frame at 580 pA (own) | at most 0.1% of 0.6 V | 0.026%, fast | 0.021%, fast (0.009 to 0.021) | yes |
-| Test-mode step in each of 30 mismatch samples (own) | at most 5% | 4.68%, sample 19 | 5.12%, sample 21 (4.03 to 5.12) | no (pending) |
+| Frame gain, 1 ms and 5.8 pA | at most 5% | 12.0%, tt | 0.14%, tt | yes |
+| Frame settling, 40 us, 5.8 and 58 pA | at most 0.1% | 1.27% at fast, 58 pA | 100 (range) at 58 pA, every corner; 0.126% at fast, 5.8 pA | no (pending) |
+| Frame settling, 1 ms, 0.58 and 5.8 pA | at most 0.1% | 0.135%, fast, 5.8 pA | 0.051%, fast, 5.8 pA (0.006 to 0.051) | yes |
+| Real-number model against the transistors, out for a photocurrent step | at most 2% of 0.6 V | 1.84%, fast | 0.77%, fast (0.59 to 0.77) | yes |
+| Sequencer testbench around the model, failed checks | 0 | 0 | 0 | yes |
+| Sequencer reset test in Icarus, unknown outputs | 0 | 0 | 0 | yes |
+| Sequencer through the OpenROAD flow, routing violations | 0 | 0 | 0 | yes |
+| Setup and hold slack, slow, 5% derate | at least 0 ns | 97.24 ns and 0.633 ns | 97.24 ns and 0.633 ns | yes |
+| Setup and hold slack, fast, 5% derate | at least 0 ns | 99.04 ns and 0.230 ns | 99.04 ns and 0.230 ns | yes |
+| Average power over a 1 ms frame with its read (own) | at most 75 nW | 71.9 nW, tt | 71.8 nW, tt | yes |
+| Bias start-up (own) | at most 20 ms | 15.4 ms, slow | 15.4 ms, slow | yes |
+| Amplifier gain at the top of the range (own) | at least 80 dB | 81.1 dB, fast | 81.1 dB, fast | yes |
+| Amplifier gain at ff, 1.7 V, 70 C (own) | at least 80 dB | 84.7 dB | 84.7 dB | yes |
+| Sampling switch on resistance, 0 to 1.4 V (own) | at most 1 MOhm | 248 kOhm, slow | 248 kOhm, slow | yes |
+| Reset switch leakage into x (own) | at most 150 fA | 24.4 fA, tt | 24.4 fA, tt | yes |
+| Select leakage into x, x at 0.35 V (own) | at most 30 fA | 5.4 fA, fast | 5.4 fA, fast | yes |
+| Buffer current-source headroom (own) | at least 0.1 V | 0.25 V, slow | 0.25 V, slow | yes |
+| Sequencer in d_cosim: edges missing, rd to clr, sample order, selection outside reset (own) | 0, 5 us, 0.5 us, 0 | 0, 8 us, 1 us, 0 | 0, 8 us, 1 us, 0 | yes |
+| Dark frame after a frame at 580 pA (own) | at most 0.1% of 0.6 V | 0.021%, fast | 0.024%, fast (0.012 to 0.024) | yes |
+| Test-mode step in each of 30 mismatch samples (own) | at most 5% | 5.12%, sample 21 | 4.38%, sample 18 (3.14 to 4.38) | yes |
+| Test-mode step with each dark photodiode selected against none (own) | at most 1% | 58% with pd1 selected (model bench's core frame on the tree of run E) | 0.43%, fast (0.07 to 0.43) | yes |
 
-The drawn core is DRC clean in Magic's full rules and in the kit's KLayout deck and matches its schematic in LVS (run E). Its area is 9114 um2. The planted faults are caught in run E: the switch fault (the low-Vt PMOS gate on en) by switch_on_resistance, the follower-body fault by test_step, the logic fault (the selection applied in phase 3) by sequencer_bench with 1204 failed checks, and the layout fault (x routed along vo) by the core's test-step row. The model bench and the flow bench take about 8 and 4 minutes of CI. The crossings of the supply, temperature and process ranges are in doc/crossings.md, made by `make crossings`.
+The drawn core is DRC clean and matches its schematic in LVS with 70 devices and 24 ports (run F). Its area is 8493 um2. The planted faults are caught in run F: the switch fault (the low-Vt PMOS gate on en) by switch_on_resistance, the follower-body fault by test_step (53% to 55%), the logic fault (the selection applied in phase 3) by sequencer_bench with 1204 failed checks, and the layout fault (x routed along vo) by the core's test-step row (21.5% to 28.0%). The six frames of the INL sweep and the model bench's block and frame runs each start at once as their own ngspice, so that no single run sets CI's wall time. The crossings of the supply, temperature and process ranges are in doc/crossings.md, made by `make crossings` on the tree of run F.
 
 Rows that are not met, and what is still open, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -72,7 +73,7 @@ The tests (the CI):
 
     make test
 
-`make test` builds the netlists, the cosimulation library and the layout of the core from source, prints signoff/pending, runs `signoff run` on each configuration in signoff/ (signoff/lumen.toml for the channel with the core extracted, signoff/core.toml for the drawn core with its DRC, LVS and test-step row), and runs the tests of the Tcl scripts. signoff/lumen.toml holds three command benches besides the decks: model (block benches, the real-number model in Icarus and a transistor frame at each corner), logic (the sequencer's testbench around the model and its reset test in Icarus) and flow (the sequencer through the stock OpenROAD flow). .ci/run installs the packages and then calls `make test`.
+`make test` builds the netlists, the cosimulation library and the layout of the core from source, prints signoff/pending, runs `signoff run` on each configuration in signoff/ (signoff/lumen.toml for the channel with the core extracted, signoff/core.toml for the drawn core with its DRC, LVS and test-step row), and runs the tests of the Tcl scripts. signoff/lumen.toml holds four command benches besides the decks: inl (six 1 ms frames over the swing at once), model (block benches, the real-number model in Icarus and a transistor frame at each corner), logic (the sequencer's testbench around the model and its reset test in Icarus) and flow (the sequencer through the stock OpenROAD flow). .ci/run installs the packages and then calls `make test`.
 
 Outside CI:
 
