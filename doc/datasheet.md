@@ -14,7 +14,7 @@ dibble-lumen reads four 20 um x 20 um photodiodes through one capacitive transim
  ibias --[lumen_bias]-- vbp1 vbp2 vbn2                  shield under C2, on the buffer's source
 ```
 
-The amplifier is a cascoded common-source stage with its NMOS input in weak inversion at 10 nA and a cascoded PMOS load in strong inversion. Each capacitor is sampled by the switch on its fixed plate (ref1 for C1, clr for C2), so the level at which vo is sampled does not enter the result. The unselected photodiodes are parked at vref. The core (amplifier, reset switch, selects, test drive, sampling switches and capacitors) is drawn in Magic and occupies 9114 um2; the bias and the buffer are schematics.
+The amplifier is a cascoded common-source stage with its NMOS input in weak inversion at 10 nA and a cascoded PMOS load in strong inversion. Each capacitor is sampled by the switch on its fixed plate (ref1 for C1, clr for C2), so the level at which vo is sampled does not enter the result. The unselected photodiodes are parked at vref. The core (amplifier, reset switch, selects, test drive, sampling switches and capacitors) is drawn in Magic and occupies 8493 um2 (run F); the bias and the buffer are schematics.
 
 ![Layout of the drawn core](lumen_core.png)
 
@@ -24,7 +24,8 @@ Every figure names its run and says whether it comes from the extracted layout, 
 
 | Run | Command | Netlist |
 |---|---|---|
-| E | the fresh-clone CI run of 2026-12-23 (`.ci/run`), which runs `signoff run` on signoff/lumen.toml and signoff/core.toml, with the model, logic and flow benches | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
+| F | the fresh-clone CI run of 2026-12-23 on the tree of this datasheet (`.ci/run`, 21 min 45 s on eight cores), with the NMOS clear pair, the test drive beside Ct, the 1.96 um feedback unit and every bench starting from the sequencer's reset levels | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
+| E | the earlier fresh-clone CI run of 2026-12-23 (`.ci/run`), which runs `signoff run` on signoff/lumen.toml and signoff/core.toml, with the model, logic and flow benches | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
 | S | `signoff sim signoff/lumen.toml BENCH --schematic`, 2026-12-23, before the sequencer's reset levels and phase 1 changed | every block as a schematic with estimated wire loads |
 | P | `make plots`, `make frame` and `make records`, 2026-12-23, on the tree of run E | as E |
 | C | `signoff sim signoff/lumen.toml BENCH --corner C` for the model, dark, noise and switch benches, 2026-12-23, after the leakage fit, the follower bench's hold sequence and the dark bench's leading frames | as E |
@@ -49,17 +50,17 @@ For a frame with photocurrent iph on the selected photodiode and integration tim
 
     out = vref + Vsg - Gs Gf (iph + idark) (tint + tlag) / Cfb
 
-where Vsg is the follower's offset (0.47 V at tt), Gs the stack gain (0.955 to 0.964), Gf the follower gain (0.993 to 0.995), idark the leakage on x and tlag = C1 / (beta gm), about 5 us, the extra integration that the ramp lag of the loop gives. The output falls from about 1.29 V in the dark at tt by 0.51 V for 5.8 pA over 1 ms (run E).
+where Vsg is the follower's offset (0.49 V at tt), Gs the stack gain (0.968 to 0.975), Gf the follower gain (0.993 to 0.995), idark the leakage on x and tlag = C1 / (beta gm), about 5 to 7 us, the extra integration that the ramp lag of the loop gives. The output falls from about 1.29 V in the dark at tt by 0.579 V for 5.8 pA over 1 ms (run F).
 
-The conversion gain follows the absolute value of the MIM unit, which the kit gives as 8.2 fF at the low capacitor corner and 12.1 fF at the high one. The drawn core adds 0.87 fF of coupling from x to vo to Cfb.
+The conversion gain follows the absolute value of the MIM unit, which the kit gives as 8.2 fF at the low capacitor corner and 12.1 fF at the high one. Cfb and Ct are one MIM unit of 1.96 um on a side, painted by the layout script below the generator's 2 um minimum (the kit's rule capm.1 allows 1.0 um), and sized so that the unit, the 0.85 fF of drawn coupling from x to vo, the stack and the follower together give the ideal conversion gain at tt.
 
-| Figure (1 ms, 5.8 pA, run E, extracted) | slow | tt | fast |
+| Figure (1 ms, 5.8 pA, run F, extracted) | slow | tt | fast |
 |---|---|---|---|
-| Dark output level out (V) | 1.413 | 1.288 | 1.130 |
-| Output step (V) | 0.428 | 0.510 | 0.618 |
-| Conversion gain at out (uV per electron) | 11.8 | 14.1 | 17.1 |
-| Effective Cfb from the vo step (fF) | 12.8 | 10.7 | 8.8 |
-| Error against iph tint / 10 fF (%) | 26.1 | 12.0 | 6.6 |
+| Dark output level out (V) | 1.413 | 1.288 | 1.129 |
+| Output step (V) | 0.484 | 0.579 | 0.726 |
+| Conversion gain at out (uV per electron) | 13.4 | 16.0 | 20.1 |
+| Effective Cfb from the vo step (fF) | 11.6 | 9.7 | 7.7 |
+| Error against iph tint / 10 fF (%) | 16.5 | 0.14 | 25.2 |
 
 A system must calibrate the conversion gain, because the MIM unit's absolute value sets it. The test mode measures the ratio Ct / Cfb through the whole signal path (below), which checks the stack and follower gains and the capacitor ratio but not the absolute unit.
 
@@ -145,15 +146,17 @@ The balance holds in simulation at every corner because the kit's junction model
 
 With test set, no photodiode is selected and the far plate of Ct moves from vref to vtest. A tester holds vtest at vref and steps it down by 0.3 V within phase 4, and the output step is then 0.3 V x Ct / Cfb x Gs Gf, which is one unit ratio less the stack and follower gains. The step's error against the unit ratio is the gain figure that a production tester reads, and its spread over repeated frames is the channel's noise without light.
 
-| Figure (run E, extracted) | slow | tt | fast |
+| Figure (run F, extracted) | slow | tt | fast |
 |---|---|---|---|
-| Test step at out for 0.3 V (V) | 0.2871 | 0.2869 | 0.2853 |
-| Error against the unit ratio (%) | 4.29 | 4.37 | 4.90 |
-| Ct / Cfb at vo | 1.0005 | 1.0003 | 1.0004 |
-| Stack gain | 0.964 | 0.961 | 0.955 |
+| Test step at out for 0.3 V (V) | 0.2893 | 0.2889 | 0.2862 |
+| Error against the unit ratio (%) | 3.58 | 3.71 | 4.59 |
+| Ct / Cfb at vo | 0.9960 | 0.9946 | 0.9904 |
+| Stack gain | 0.975 | 0.973 | 0.968 |
 | Follower gain | 0.993 | 0.995 | 0.995 |
 
-Over 30 mismatch samples at tt the error ranges from 4.03% to 5.12% (run E), so one sample in the 30 exceeds the 5% that the tester would hold it to (signoff/pending).
+Over 30 mismatch samples at tt the error ranges from 3.14% to 4.38% (run F). At fast the step keeps less than 1% of margin to the 5% that a tester would hold it to, partly because the loop has not quite settled 20 us after the step (Ct / Cfb reads about 1.006 once settled), which signoff/pending lists.
+
+The test drive's cell stands beside Ct, and no photodiode line runs beside the drive, so the extracted core has no coupling from any photodiode to the drive. A test step with one dark photodiode selected reads within 0.43% of the step with none selected at every corner (run F, test_step_selected, with the step 10 us into an 80 us phase 4, because a selected photodiode's 82 fF slows the loop).
 
 With no photodiode on x the amplifier's noise gain is about 5 instead of 13, so test mode reads the amplifier's noise low. A production tester that holds one dark photodiode selected in test mode reads the noise of a normal frame.
 
@@ -167,18 +170,19 @@ With no photodiode on x the amplifier's noise gain is about 5 instead of 13, so 
 
 ## Electrical characteristics
 
-Over tt, slow and fast, with the core extracted (run E) unless named otherwise. A blank minimum or maximum means the row is specified at one corner.
+Over tt, slow and fast, with the core extracted (run F) unless named otherwise. Rows marked E are of the earlier run and blocks that did not change. A blank minimum or maximum means the row is specified at one corner.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Supply current, buffer off | tt, 27 C | | 31.1 nA | | at most 40 nA | E, extracted |
-| Average power over a frame with its read | tt, 1 ms | | 71.9 nW | | at most 75 nW | E, extracted |
-| Output noise after CDS, dark | 1 ms | 1.09 mV | 1.27 mV | 1.66 mV | at most 3 mV rms (stretch 2 mV) | E, extracted, .noise estimate |
-| Dark output spread after CDS, sigma | 30 samples, tt | | 2.78 mV | | at most 3 mV | E, extracted |
-| Integral nonlinearity over 0.6 V at out | slow | | | 0.062% | at most 1% | E, extracted |
-| Test-mode step against the unit ratio | | 4.29% | 4.37% | 4.90% | at most 5% | E, extracted |
-| Dark signal over 1 ms | fast, 70 C | | | 20.6 mV | at most 100 mV | C (dark, fast), extracted, fourth 1 ms frame |
-| Phase margin, transfer configuration | | 88.4 deg | 88.5 deg | 88.7 deg | at least 60 deg | E, schematic amplifier |
+| Supply current, buffer off | tt, 27 C | | 31.1 nA | | at most 40 nA | F, extracted |
+| Average power over a frame with its read | tt, 1 ms | | 71.8 nW | | at most 75 nW | F, extracted |
+| Output noise after CDS, dark | 1 ms | 1.15 mV | 1.34 mV | 1.78 mV | at most 3 mV rms (stretch 2 mV) | F, extracted, .noise estimate |
+| Dark output spread after CDS, sigma | 30 samples, tt | | 2.21 mV | | at most 3 mV | F, extracted |
+| Integral nonlinearity over 0.6 V at out | slow | | | 0.070% | at most 1% | F, extracted |
+| Test-mode step against the unit ratio | | 3.58% | 3.71% | 4.59% | at most 5% | F, extracted |
+| Test-mode step, one dark photodiode selected against none | | 0.07% | 0.16% | 0.43% | at most 1% (own) | F, extracted |
+| Dark signal over 1 ms | fast, 70 C | | | 26.2 mV | at most 100 mV | F, extracted, second 1 ms frame |
+| Phase margin, transfer configuration | | 88.6 deg | 88.7 deg | 88.8 deg | at least 60 deg | F, schematic amplifier |
 | Open-loop gain at the top of the range | | 81.1 dB | 88.8 dB | 88.8 dB | at least 80 dB | E, schematic amplifier |
 | Bias start-up after a 10 us supply ramp | | 7.4 ms | 13.2 ms | 15.4 ms | at most 20 ms | E, schematic bias |
 | Sampling switch on resistance, 0 to 1.4 V | | 32 kOhm | 58 kOhm | 248 kOhm | at most 1 MOhm | E, schematic switch |
@@ -186,11 +190,12 @@ Over tt, slow and fast, with the core extracted (run E) unless named otherwise. 
 | Select leakage into x | x at 0.35 V | | 0.09 fA | 5.4 fA | at most 30 fA | E, schematic select (71 fA at fast without the balance, C) |
 | Buffer current-source headroom | cds 0.05 to 0.85 V | 0.25 V | 0.47 V | 0.73 V | at least 0.1 V | E, schematic buffer |
 | Buffer current while reading | | 0.20 uA | 0.23 uA | 0.27 uA | | E, schematic buffer |
-| Frame gain against iph tint / 10 fF | tt, 1 ms, 5.8 pA | | 12.0% | | at most 5% | E, extracted, not met |
-| Frame settling, phases 3 and 5 doubled | 1 ms, 0.58 and 5.8 pA | 0.017% | 0.019% | 0.135% | at most 0.1% of 0.6 V | E, extracted, not met at fast |
-| Frame settling, phases 3 and 5 doubled | 40 us, 5.8 and 58 pA | 0.053% | 0.65% | 1.27% | at most 0.1% of 0.6 V | E, extracted, not met |
-| Dark frame after an overload of 580 pA | 40 us | 0.009% | 0.010% | 0.021% | at most 0.1% of 0.6 V | E, extracted |
-| Real-number model against the transistors | out, photocurrent step | 0.38% | 0.65% | 0.65% | at most 2% of 0.6 V | C (model at each corner), extracted |
+| Frame gain against iph tint / 10 fF | tt, 1 ms, 5.8 pA | | 0.14% | | at most 5% | F, extracted |
+| Frame settling, phases 3 and 5 doubled | 1 ms, 0.58 and 5.8 pA | 0.006% | 0.036% | 0.051% | at most 0.1% of 0.6 V | F, extracted |
+| Frame settling, phases 3 and 5 doubled | 40 us, 5.8 pA | 0.069% | 0.091% | 0.126% | at most 0.1% of 0.6 V | F, extracted, not met at fast |
+| Frame settling, phases 3 and 5 doubled | 40 us, 58 pA | | range | range | at most 0.1% of 0.6 V | F, extracted, not met: the doubled run comes within 0.1 V of vo's top at every corner |
+| Dark frame after an overload of 580 pA | 40 us | 0.012% | 0.014% | 0.024% | at most 0.1% of 0.6 V | F, extracted |
+| Real-number model against the transistors | out, photocurrent step | 0.59% | 0.63% | 0.77% | at most 2% of 0.6 V | F, extracted |
 
 The rows that are not met are listed with their analysis and attempts in signoff/pending and in failures.md.
 
@@ -218,11 +223,11 @@ The model bench measures every parameter at each corner from block benches on th
 | Follower gain Gf | 0.994 | 0.995 | 0.995 |
 | Follower offset Vsg (V) | 0.613 | 0.486 | 0.333 (C) |
 | idark on x (fA) | 9.9 | 3.8 | 222 (C) |
-| Agreement on out, largest difference (% of 0.6 V) | 0.52 (C) | 0.65 (C) | 0.38 (C) |
+| Agreement on out, largest difference (% of 0.6 V) | 0.59 (F) | 0.63 (F) | 0.77 (F) |
 
-The slow and tt columns are run E except the agreement (run C), and the fast figures marked C come from `signoff sim signoff/lumen.toml model --corner fast`. The limit on the agreement is 2% of 0.6 V. The core bench's three 1 ms frames at fast read 229, 223 and 222 fA with vo in reset steady within 0.03 mV, so the leakage is settled there (run C).
+The parameters are of the tree of run E and were not retabulated for run F, whose stack gain is 0.968 to 0.975 and whose Cfb is the 1.96 um unit; the agreement is run F. The slow and tt columns are run E, and the fast figures marked C come from `signoff sim signoff/lumen.toml model --corner fast`. The limit on the agreement is 2% of 0.6 V. The core bench's three 1 ms frames at fast read 229, 223 and 222 fA with vo in reset steady within 0.03 mV, so the leakage is settled there (run C).
 
-Records too long for CI come from the model (`make records`), with the transistor points that CI holds on the same plots. The model is linear within its range, so its nonlinearity is that of its arithmetic, and the channel's nonlinearity is the INL bench's (0.062% at slow, run E).
+Records too long for CI come from the model (`make records`), with the transistor points that CI holds on the same plots. The model is linear within its range, so its nonlinearity is that of its arithmetic, and the channel's nonlinearity is the INL bench's (0.070% at slow, run F).
 
 ![Transfer curve and nonlinearity from the model](model_transfer.png)
 
@@ -234,7 +239,7 @@ Records too long for CI come from the model (`make records`), with the transisto
 
 - The amplifier's range runs from vg (0.35 to 0.47 V over the corners) to vdd less about 0.44 V. The frame bench judges a frame unsettled when vo comes within 0.1 V of that top before t2. At ff, 1.7 V and 70 C a 1 ms frame at 5.8 pA comes nearest the top, and the amplifier keeps 84.7 dB of gain there (run E).
 - The result stays on the C1-C2 stack until the next frame, so out can be read at any time while rd is high. Between frames the stack's charge leaks at the rate of the off switches on p1, p2 and cds.
-- The bench photodiode leaks 5 fA at 27 C, doubling every 8 C, which is an assumption, because no reference gives a measured dark current for this kit's photodiode. With it and the switches the model gives the dark signal in the table below (fast parameters, `make records` on the tree of run E). The dark bench reads 20.6 mV over 1 ms at fast and 70 C in its fourth 1 ms frame (run C, `signoff sim signoff/lumen.toml dark --corner fast`). Its four frames rise 12.8, 15.0, 19.3 and 21.7 mV at vo while vo in reset falls 355.7, 354.7, 354.1 and 353.8 mV, because vg is still drifting down after the first reset, and x floats, so the drift takes about 13 times itself off vo. The core bench's settled frames rise 24.7 mV (222 fA), and the tenth that remains between the two is the drift still left in the dark bench's fourth frame. Even so, every integration that the register allows (up to 2.047 ms) keeps the dark signal under 10% of full scale. The kit's own photodiode model leaks about 58 fA at 27 C and gives 319 mV over 1 ms at fast and 70 C (run E), which would limit the integration at 70 C to about 0.19 ms for the same share.
+- The bench photodiode leaks 5 fA at 27 C, doubling every 8 C, which is an assumption, because no reference gives a measured dark current for this kit's photodiode. With it and the switches the model gives the dark signal in the table below (fast parameters, `make records` on the tree of run E). The dark bench reads 26.2 mV over 1 ms at fast and 70 C in the second of two 1 ms frames (run F). Every bench starts from an operating point with the controls at the sequencer's reset levels, so vo sits at vg from the start. Before that, vo started on its rail, vg drifted down for about 3 ms after the first reset, and the first 1 ms frame read about a third of the leakage (7.1 mV in run E). The core bench's settled frames rise 24.7 mV at fast (222 fA, run C). Even so, every integration that the register allows (up to 2.047 ms) keeps the dark signal under 10% of full scale. The kit's own photodiode model leaks about 58 fA at 27 C and gives 319 mV over 1 ms at fast and 70 C (run E), which would limit the integration at 70 C to about 0.19 ms for the same share.
 
 | Temperature | Dark signal at out per ms (model, fast) | Longest integration for 60 mV of dark signal |
 |---|---|---|
@@ -244,13 +249,13 @@ Records too long for CI come from the model (`make records`), with the transisto
 
 Below 50 C the model's dark signal with the fast parameters reads up to 4.4 mV below zero over 1 ms, because the fixed part of the leakage fitted at 70 to 90 C is negative (-43 fA). That is an artefact of the fit, not a figure of the channel.
 - The integration time register holds up to 2047 clocks (1023 through the d_cosim wrapper of the benches).
-- A frame at ten times the top photocurrent drives vo to its rail for the whole frame. The next dark frame reads within 0.021% of full scale of a dark frame after a dark frame (run E), because vo returns at the start of phase 1 and the buffer's reference is sampled after it.
+- A frame at ten times the top photocurrent drives vo to its rail for the whole frame. The next dark frame reads within 0.024% of full scale of a dark frame after a dark frame (run F), because vo returns at the start of phase 1 and the buffer's reference is sampled after it.
 
 ## Noise budget
 
 The output noise after CDS is the amplifier's noise sampled at t1 and t2, weighted by 4 sin^2(pi f tint), plus the single samples of the clr switch on cds and of the buffer at the read. The amplifier term contains the input device, the load, the bias mirror and the shot noise of everything that leaks onto x.
 
-| Source (mV rms, 1 ms, dark, run E) | slow | tt | fast |
+| Source (mV rms, 1 ms, dark, run E, before the 1.96 um unit; run F gives totals of 1.15, 1.34 and 1.78 mV) | slow | tt | fast |
 |---|---|---|---|
 | Amplifier and x through CDS | 1.057 | 1.243 | 1.639 |
 | of which shot noise on x | 0.021 | 0.082 | 0.632 |
