@@ -125,7 +125,7 @@ A second bound applies to vo, because light keeps integrating from the moment th
 
 ### Phase 3
 
-Phase 3 must let the loop settle the reset step and the start of the ramp before the start sample. The loop's time constant is 11 to 15 us over the corners (beta gm of 16 to 21 nS in the loop bench, run E, with about 215 fF on vo), so t3 = 60 clocks settles the ramp start to 0.6 mV up to about 40 pA at tt and 13 pA at fast. At 58 pA and 40 us phase 3 cannot settle to 0.1% of full scale and keep a doubled run in range at 10 nA (signoff/pending), and doubling phase 3 there moves the result by up to 1.3% of full scale.
+Phase 3 must let the loop settle the reset step and the start of the ramp before the start sample. The loop's time constant is 11 to 15 us over the corners (beta gm of 16 to 21 nS in the loop bench, run E, with about 215 fF on vo), so t3 = 60 clocks settles the ramp start to 0.6 mV up to about 40 pA at tt and 13 pA at fast. At 58 pA and 40 us phase 3 cannot settle to 0.1% of full scale and keep a doubled run in range at 10 nA (signoff/pending), and the doubled run there comes within 0.1 V of the top of vo's range at every corner (run F). Taking C2 off vo through phase 3 was simulated and moves the result more, not less, because the ramp lags of C1 and C2 are then taken at two levels (failures.md).
 
 ### Trim
 
@@ -274,7 +274,7 @@ The shot noise grows with the leakage on x and dominates the rise at fast and 70
 - The bias, the buffer and the sequencer are not drawn. Their wire loads are estimates.
 - The photodiode is a bench model with an assumed dark current.
 - Mismatch was run at tt only, with 30 fixed-seed samples.
-- The crossings outside CI were run once on the tree of run E (crossings.md) and are not part of CI.
+- The crossings outside CI were run once on the tree of run F (crossings.md) and are not part of CI. At ff, 1.7 V, 70 C and at ss with low passives the 1 ms frame at 5.8 pA comes within the frame bench's range check (signoff/pending).
 - The routed sequencer is not matched against its layout, because the stock flow's layout-versus-netlist step fails as installed. Its wire parasitics are the kit's nominal rules scaled by 1.1 and 0.9, not maximum and minimum rule sets, and its clock power was not computed.
 - The model's records (transfer, dark signal and trim) are checked against the transistors only at the points shown on their plots. The model has no dependence on the length of phase 3, because its lag term is measured at t3 = 60 clocks.
-- The first 3 ms after the sequencer's reset, while the load gate's filter recovers from the first reset, are not held by the model, and the benches that read frames through the sequencer read later frames.
+- The benches start from an operating point with the controls at the sequencer's reset levels. A supply that ramps with the controls at other levels was run only by the bias start-up bench, and the first frames after such a start are not characterised.
