@@ -17,7 +17,7 @@ save v(xdut.xcore.vo) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
 * LEADING FRAMES
 * A frame that follows a frame is the channel's normal state, so each figure
 * is read in the second frame of its run, and the rise of vo is printed for
-* both frames to show that the start has settled.
+* both 1 ms frames to show that the start has settled.
 
 * The fixed offset of the switches is taken out with a 40 us frame, and the
 * difference is scaled to 1 ms.

@@ -92,10 +92,6 @@ proc model::deck {bench name overrides} {
 # RUNS
 # ngspice's echo lines "name = value" are the figures. A run that exits
 # non-zero, prints an error or leaves a wanted figure out fails the bench.
-proc model::spice {deck wanted} {
-  return [model::finish $deck [model::start $deck] $wanted]
-}
-
 # Several decks can run at once: start each, then finish each in turn. The
 # pipe's close waits for its ngspice and reports a non-zero exit.
 proc model::start {deck} {
