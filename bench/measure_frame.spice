@@ -9,6 +9,22 @@
 * so out is not read there.
 
 let half = 0.5 * v(vdd)[0]
+
+* The frame must start from the channel's operating point: the bias lines at
+* their level (vdd - vbp1 reads 1.06 to 1.18 V over the corners) and the
+* loop closed by the reset switch (vo reads 0.35 to 0.47 V). Where ngspice
+* finds no operating point by Newton, gmin or source stepping, it falls back
+* on a transient of microseconds from zero, which leaves the bias unstarted
+* or vo at a rail without any error, and the frame would then read a wrong
+* step. Such a run fails here instead.
+let start_bias = v(vdd)[0] - v(xdut.vbp1)[0]
+let start_vo = v(xdut.xcore.vo)[0]
+if start_bias < 0.8 or start_bias > 1.4 or start_vo < 0.15 or start_vo > 0.75
+  echo "start_bias_v = $&start_bias"
+  echo "start_vo_v = $&start_vo"
+  echo "operating_point_wrong = 1"
+  quit 1
+end
 let rst_fall = -1
 let t1 = -1
 let trk1_fall = -1

@@ -220,3 +220,7 @@ At every corner the result falls with the sampling level by 30 to 45 mV per volt
 ## The smaller unit at the range crossings
 
 - **The 1 ms frame at ff, 1.7 V, 70 C comes within the frame bench's range check.** With Cfb and Ct at 1.96 um, the frame at 5.8 pA takes vo from 0.396 V at t1 to 1.151 V at t2, and the doubled run to 1.196 V, against the check's 1.16 V (vdd less the first cut's 0.44 V of load-stack headroom, less 0.1 V), so settle_pct is printed as 100. The result itself moves by 0.54 mV (0.09% of 0.6 V) when phases 3 and 5 are doubled, and the amplifier bench at the same crossing shows 84.7 dB up to 1.36 V (`make crossings`, frame and amp at ff_1v7_70c). At ss with passives low the doubled run reaches 1.269 V against the same 1.16 V, as it did before the unit changed. The check's headroom was not re-derived from the amplifier bench, and the unit was not re-sized against it, because a larger unit takes frame_gain at tt away from its centre. The case is listed in signoff/pending.
+
+## A wrong operating point read as a result
+
+- **The test step with a photodiode selected read 55.9% at fast in one CI run, and 0.43% in every run here.** The fresh-clone CI run of this work read 0.43% at fast (run F), and the run made on the same commits elsewhere read 55.90%, with tt and slow unchanged. The bench was rerun here at fast (`signoff sim signoff/lumen.toml testmode_select --corner fast`, 0.429%), and its deck with the tolerances, the time step, vref, the reference current or the temperature nudged, in eleven variants, read 0.420% to 0.430%. The one variant that moved was the deck with source stepping in place of gmin stepping (`srcsteps=20 gminsteps=0`): source stepping failed, ngspice fell back on its transient operating point, a 10 us transient from zero, and the frame started with vbp1 at 1.887 V (the bias unstarted; it needs 7 to 15 ms) and vo at -0.20 V. That frame read no test step at all and no error. Direct Newton does not converge with a photodiode selected at any corner, and dynamic gmin stepping found the operating point in all 40 runs here with vref and the temperature nudged by nanovolts and microkelvins. The cause of the other run's figure was not seen, since its logs are not kept; a failed operating point ending in the transient fallback is the one mechanism found that reads a wrong step without an error. Fix: the frame measurement now fails the run when the frame does not start from the operating point (vdd - vbp1 outside 0.8 to 1.4 V or vo outside 0.15 to 0.75 V at time zero), so such a run stops with operating_point_wrong = 1 and the two start levels printed instead of reading a figure; the source-stepping variant now stops there. Starting guesses (.nodeset on the bias lines, x and vo) were tried and not kept: with them direct Newton converged at tt and slow but not at fast, where guesses within 1 mV of the solution did worse than rough ones.
