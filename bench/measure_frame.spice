@@ -16,7 +16,7 @@ let half = 0.5 * v(vdd)[0]
 * finds no operating point by Newton, gmin or source stepping, it falls back
 * on a transient of microseconds from zero, which leaves the bias unstarted
 * or vo at a rail without any error, and the frame would then read a wrong
-* step. Such a run fails here instead.
+* step. Such a run fails here instead. Each deck saves v(xdut.vbp1) for it.
 let start_bias = v(vdd)[0] - v(xdut.vbp1)[0]
 let start_vo = v(xdut.xcore.vo)[0]
 if start_bias < 0.8 or start_bias > 1.4 or start_vo < 0.15 or start_vo > 0.75
