@@ -20,7 +20,7 @@ The leaf cells are xschem schematics in xschem/, the core and channel are SPICE 
 
 The channel is simulated at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 70 C, passives low). Every figure holds the drawn core as Magic extracts it (capacitance only) with the bias, the buffer and the sequencer around it as schematics, which is what CI judges. Each figure is the worst over the corners that the row names, with where it falls and, in brackets, the range over the corners. Nothing here is signed off.
 
-Runs: F is the fresh-clone CI run of 2026-12-23 on the tree of this table (`.ci/run` with an empty HOME, 21 min 45 s on eight cores), which ran `signoff run signoff/lumen.toml` (SIGNOFF OPEN, 32 of 33 rows met, the failing row on the pending list, faults 3 of 3 caught) and `signoff run signoff/core.toml` (SIGNOFF PASS: DRC, LVS, the core's test-step row and the layout fault). E is the earlier fresh-clone CI run of the same day, before the clear switch, the test drive, the feedback unit and the channel's start changed, given for comparison.
+Runs: F is the fresh-clone CI run of 2026-12-23 on the tree of this table (`.ci/run` with an empty HOME, 21 min 45 s on eight cores), which ran `signoff run signoff/lumen.toml` (SIGNOFF OPEN, 32 of 33 rows met, the failing row on the pending list, faults 3 of 3 caught) and `signoff run signoff/core.toml` (SIGNOFF PASS: DRC, LVS, the core's test-step row and the layout fault). G is the fresh-clone CI run of 2026-12-23 made after the frame benches began to fail a run whose frame does not start from the channel's operating point (doc/failures.md); it read every figure of F again, to the digits F gives, in 17 min 45 s on eight cores (SIGNOFF OPEN for the channel, SIGNOFF PASS for the core). E is the earlier fresh-clone CI run of the same day, before the clear switch, the test drive, the feedback unit and the channel's start changed, given for comparison.
 
 | Row | Limit | Before (E) | Extracted core (F) | Met |
 |---|---|---|---|---|
