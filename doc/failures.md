@@ -223,4 +223,4 @@ At every corner the result falls with the sampling level by 30 to 45 mV per volt
 
 ## A wrong operating point read as a result
 
-- **The test step with a photodiode selected read 55.9% at fast in one CI run, and 0.43% in every run here.** The fresh-clone CI run of this work read 0.43% at fast (run F), and the run made on the same commits elsewhere read 55.90%, with tt and slow unchanged. The bench was rerun here at fast (`signoff sim signoff/lumen.toml testmode_select --corner fast`, 0.429%), and its deck with the tolerances, the time step, vref, the reference current or the temperature nudged, in eleven variants, read 0.420% to 0.430%. The one variant that moved was the deck with source stepping in place of gmin stepping (`srcsteps=20 gminsteps=0`): source stepping failed, ngspice fell back on its transient operating point, a 10 us transient from zero, and the frame started with vbp1 at 1.887 V (the bias unstarted; it needs 7 to 15 ms) and vo at -0.20 V. That frame read no test step at all and no error. Direct Newton does not converge with a photodiode selected at any corner, and dynamic gmin stepping found the operating point in all 40 runs here with vref and the temperature nudged by nanovolts and microkelvins. The cause of the other run's figure was not seen, since its logs are not kept; a failed operating point ending in the transient fallback is the one mechanism found that reads a wrong step without an error. Fix: the frame measurement now fails the run when the frame does not start from the operating point (vdd - vbp1 outside 0.8 to 1.4 V or vo outside 0.15 to 0.75 V at time zero), so such a run stops with operating_point_wrong = 1 and the two start levels printed instead of reading a figure; the source-stepping variant now stops there. Starting guesses (.nodeset on the bias lines, x and vo) were tried and not kept: with them direct Newton converged at tt and slow but not at fast, where guesses within 1 mV of the solution did worse than rough ones.
+- **The test step with a photodiode selected read 55.9% at fast in one CI run, and 0.43% in every run here.** The fresh-clone CI run of this work read 0.43% at fast (run F), and the run made on the same commits elsewhere read 55.90%, with tt and slow unchanged. The bench was rerun here at fast (`signoff sim signoff/lumen.toml testmode_select --corner fast`, 0.429%), and its deck with reltol, the time step, vref, the reference current, the temperature or the integration method changed, in six variants, read 0.420% to 0.430%; four more (gmin stepping off, a larger Newton iteration limit, gmin and rshunt nudged) were read only as far as the first test step, which was 0.2912 V as in the bench. The one variant that moved was the deck with source stepping in place of gmin stepping (`srcsteps=20 gminsteps=0`): source stepping failed, ngspice fell back on its transient operating point, a 10 us transient from zero, and the frame started with vbp1 at 1.887 V (the bias unstarted; it needs 7 to 15 ms) and vo at -0.20 V. That frame read no test step at all and no error. Direct Newton mostly does not converge: of 40 operating points at fast with vref and the temperature nudged by nanovolts and microkelvins, 35 needed dynamic gmin stepping and 5 converged directly, and all 40 reached the same state. The cause of the other run's figure was not seen, since its logs are not kept; a failed operating point ending in the transient fallback is the one mechanism found that reads a wrong step without an error. Fix: the frame measurement now fails the run when the frame does not start from the operating point (vdd - vbp1 outside 0.8 to 1.4 V or vo outside 0.15 to 0.75 V at time zero), so such a run stops with operating_point_wrong = 1 and the two start levels printed instead of reading a figure; the source-stepping variant now stops there. Starting guesses (.nodeset on the bias lines, x and vo) were tried and not kept: with rough guesses (a line in vdd) direct Newton converged at tt and fast but not at slow, and with guesses within 1 mV of the solution at tt and slow but not at fast.
