@@ -2,7 +2,14 @@ lumen test mode: vtest steps 0.3 V across Ct in phase 4, against a frame without
 
 .param tint=40e-6
 .param seq_tint={floor(tint*1e6+0.5)} seq_trim=0 seq_t3=60 seq_t5=15 seq_mask=0 seq_test=1
-.param step_at={3.5e-6 + 30e-6 + seq_t3*1e-6 + 0.5*tint}
+
+* A tester steps vtest a fixed 4 us after the start sample, two clocks after
+* ref1 closes again, so the step misses the start sample's three edges and
+* the loop has 36 us of a 40 us phase 4 to settle. In the middle of phase 4
+* it had 20 us, and the unit ratio at fast read 0.990 against about 1.006
+* settled.
+.param step_delay=4e-6
+.param step_at={3.5e-6 + 30e-6 + seq_t3*1e-6 + step_delay}
 .param step_size=0
 .csparam step_at={step_at}
 
@@ -11,7 +18,7 @@ lumen test mode: vtest steps 0.3 V across Ct in phase 4, against a frame without
 xpd1 pd1 0 lumen_pd iph=0
 xpd4 pd4 0 lumen_pd iph=0
 
-* The step falls in the middle of phase 4 with a 1 us edge.
+* The step has a 1 us edge.
 vtestsrc vtest_src 0 pwl(0 0.8 {step_at} 0.8 {step_at+1u} {0.8-step_size})
 
 .include held_charge.spice
@@ -36,6 +43,11 @@ set wr_vecnames
 wrdata testmode_wave.dat v(xdut.xcore.vo) v(xdut.cds) v(out) v(vtest)
 if step_at < t1
   echo "step_before_t1 = 1"
+  quit 1
+end
+meas tran ref1_close when v(ref1)=$&half rise=1 td=$&t1
+if step_at < ref1_close
+  echo "step_before_ref1_close = 1"
   quit 1
 end
 if step_at + 1e-6 > t2

@@ -1,12 +1,13 @@
 lumen test mode with a dark photodiode selected: the test step with each photodiode on x against the step with none
 
-* With a photodiode on x the loop's feedback factor falls to about a tenth
-* and the step settles with about 9.4 us at fast, against 20 us from the
-* middle of a 40 us phase 4 to t2. The step therefore falls 10 us into an
-* 80 us phase 4, which leaves about 7 time constants.
+* The step falls 4 us after the start sample, as in the test frame. With a
+* photodiode on x the loop's feedback factor falls to about a tenth and the
+* step settles with about 9.4 us at fast, so phase 4 is 80 us long, which
+* leaves about 8 time constants before t2.
 .param tint=80e-6
 .param seq_tint={floor(tint*1e6+0.5)} seq_trim=0 seq_t3=60 seq_t5=15 seq_mask=0 seq_test=1
-.param step_at={3.5e-6 + 30e-6 + seq_t3*1e-6 + 10e-6}
+.param step_delay=4e-6
+.param step_at={3.5e-6 + 30e-6 + seq_t3*1e-6 + step_delay}
 .param step_size=0 chosen=0
 .csparam step_at={step_at}
 
@@ -69,6 +70,11 @@ if step_at < t1
   echo "step_before_t1 = 1"
   quit 1
 end
+meas tran ref1_close when v(ref1)=$&half rise=1 td=$&t1
+if step_at < ref1_close
+  echo "step_before_ref1_close = 1"
+  quit 1
+end
 if step_at + 1e-6 > t2
   echo "step_after_t2 = 1"
   quit 1
@@ -96,6 +102,11 @@ tran 0.1u $&seq_frame_end 0 0.5u
 .include measure_frame.spice
 if step_at < t1
   echo "step_before_t1 = 1"
+  quit 1
+end
+meas tran ref1_close when v(ref1)=$&half rise=1 td=$&t1
+if step_at < ref1_close
+  echo "step_before_ref1_close = 1"
   quit 1
 end
 if step_at + 1e-6 > t2
@@ -127,6 +138,11 @@ if step_at < t1
   echo "step_before_t1 = 1"
   quit 1
 end
+meas tran ref1_close when v(ref1)=$&half rise=1 td=$&t1
+if step_at < ref1_close
+  echo "step_before_ref1_close = 1"
+  quit 1
+end
 if step_at + 1e-6 > t2
   echo "step_after_t2 = 1"
   quit 1
@@ -156,6 +172,11 @@ if step_at < t1
   echo "step_before_t1 = 1"
   quit 1
 end
+meas tran ref1_close when v(ref1)=$&half rise=1 td=$&t1
+if step_at < ref1_close
+  echo "step_before_ref1_close = 1"
+  quit 1
+end
 if step_at + 1e-6 > t2
   echo "step_after_t2 = 1"
   quit 1
@@ -183,6 +204,11 @@ tran 0.1u $&seq_frame_end 0 0.5u
 .include measure_frame.spice
 if step_at < t1
   echo "step_before_t1 = 1"
+  quit 1
+end
+meas tran ref1_close when v(ref1)=$&half rise=1 td=$&t1
+if step_at < ref1_close
+  echo "step_before_ref1_close = 1"
   quit 1
 end
 if step_at + 1e-6 > t2
