@@ -3,10 +3,10 @@ lumen frame: a dark leading frame and one conversion through the sequencer, then
 .param tint=1e-3 iph=5.8e-12
 .param seq_tint={floor(tint*1e6+0.5)} seq_trim=0 seq_t3=60 seq_t5=15 seq_mask=1 seq_test=0
 .param cfb_nominal=10f
-.param vo_headroom=0.44
+.param range_gain_min_db=70 range_x_floor=5e-6
 .param lead_tint=40
 .param lead_length={(30 + seq_t3 + lead_tint + seq_t5) * 1e-6}
-.csparam tint={tint} iph={iph} cfb_nominal={cfb_nominal} vo_headroom={vo_headroom}
+.csparam tint={tint} iph={iph} cfb_nominal={cfb_nominal} range_gain_min_db={range_gain_min_db} range_x_floor={range_x_floor}
 .csparam lead_end={3.5e-6 + lead_length}
 
 .include channel_rig.spice
@@ -25,7 +25,7 @@ ilight pd1 0 pwl(0 0 {3.5e-6 + lead_length + 5e-6} 0 {3.5e-6 + lead_length + 6e-
 .include held_charge.spice
 
 .control
-save v(xdut.xcore.vo) v(xdut.vbp1) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
+save v(xdut.xcore.vo) v(xdut.xcore.x) v(xdut.vbp1) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
 * NORMAL AND DOUBLED RUNS
 * Every analysis opens a new plot, so results that outlive a run are kept in
 * shell variables.
@@ -38,7 +38,6 @@ repeat 2
   end
   let run_end = seq_frame_end + lead_end - 3.5e-6
   tran 0.2u $&run_end 0 0.5u
-  let vtop = v(vdd)[0] - vo_headroom
 
   * Leading frame, dark
   .include measure_frame.spice
@@ -51,13 +50,50 @@ repeat 2
   set frame_from = "$&lead_end"
   .include measure_frame.spice
   unset frame_from
+
+  * RANGE
+  * The amplifier's range is judged by what x does over the last quarter of
+  * the integration, up to t2. In gain x moves by vo's rise over the gain,
+  * and at the top of the range it runs away. In range the frames see some
+  * 82 dB there, a few dB under the amplifier bench's DC gain because the
+  * bias lines follow vo. Near the top the gain falls 20 dB in about 60 mV of
+  * vo, so the check trips at 70 dB, some 30 mV above the 80 dB top. The
+  * window opens 29 us or more after trk1, when the loop's recovery from C1
+  * leaving vo can only raise x, which reads as more gain, never less. The
+  * read's kick 8 us before t2 has settled to a few microvolts by t2. A dark
+  * frame barely moves vo, so x may fall by range_x_floor whatever vo does.
+  let range_from = t2 - 0.25 * (t2 - t1)
+  let range_to = t2 - 0.1e-6
+  meas tran x_from find v(xdut.xcore.x) at=$&range_from
+  meas tran x_to find v(xdut.xcore.x) at=$&range_to
+  meas tran vo_from find v(xdut.xcore.vo) at=$&range_from
+  meas tran vo_to find v(xdut.xcore.vo) at=$&range_to
+  let x_fall = x_from - x_to
+  let vo_rise = vo_to - vo_from
+  let x_allowed = vo_rise / 10 ^ (range_gain_min_db / 20)
+  if x_allowed < range_x_floor
+    let x_allowed = range_x_floor
+  end
+  let out_of_range = 0
+  if x_fall > x_allowed
+    let out_of_range = 1
+  end
+  let range_gain = 120
+  if x_fall > 0
+    let range_gain = 0
+    if vo_rise > 1e-6 * x_fall
+      let range_gain = 20 * log10(vo_rise / x_fall)
+    end
+    if range_gain > 120
+      let range_gain = 120
+    end
+  end
   let ideal = iph * (t2 - t1) / cfb_nominal
   if $run = 0
     set wr_singlescale
     set wr_vecnames
     wrdata frame_wave.dat v(xdut.xcore.vo) v(xdut.cds) v(out)
     set step_normal = "$&step"
-    set peak_normal = "$&vo_peak"
     set vo_t1_normal = "$&vo_t1"
     set vo_t2_normal = "$&vo_t2"
     let read_length = xfer_fall - xfer_rise
@@ -75,7 +111,8 @@ repeat 2
     echo "vo_t2_v = $&vo_t2"
     echo "vo_peak_v = $&vo_peak"
     echo "vo_read_kick_v = $&vo_read_kick"
-    echo "vo_top_v = $&vtop"
+    echo "range_gain_db = $&range_gain"
+    set range_normal = "$&out_of_range"
     echo "ideal_step_v = $&ideal"
     echo "cds_step_v = $&cds_step"
     echo "out_step_v = $&step"
@@ -96,14 +133,15 @@ let read_change_mv = 1000 * (out_normal_read - out_result)
 
 * SETTLING
 let settle = 100 * abs(step - $step_normal) / 0.6
-if $peak_normal > vtop - 0.1
+if $range_normal = 1
   let settle = 100
 end
-if vo_peak > vtop - 0.1
+if out_of_range = 1
   let settle = 100
 end
 echo "out_step_doubled_v = $&step"
 echo "vo_peak_doubled_v = $&vo_peak"
+echo "range_gain_doubled_db = $&range_gain"
 echo "settle_pct = $&settle"
 
 * SAMPLING LEVEL
