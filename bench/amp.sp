@@ -2,11 +2,22 @@ lumen_amp open-loop gain, range and supply current with its bias
 
 .option gmin=1e-15
 
-* The gain is judged at the top of the range that the frames need: vg + 1.2 V at
-* 1.9 V for the 58 pA, 40 us frame with phase 3 doubled, vg + 0.95 V at 1.7 V and
-* 70 C, where the doubled 1 ms, 5.8 pA frame on the low MIM unit peaks at
-* vg + 0.83 V and the frame bench keeps 0.1 V below the top, and vg + 0.8 V
-* otherwise.
+* The gain is judged at the highest vo that a frame reaches at this corner,
+* taken from the frame's own arithmetic, vg + (iph + idark) (2 t3 + tint) / Cfb,
+* with phase 3 doubled as in the frame bench's second run and Cfb the feedback
+* unit at this corner plus the drawn core's wiring. The arithmetic leaves out
+* the ramp lag (s tau, 75 to 112 mV at 58 pA over the corners), so it already
+* lies above the frames' peaks. The 58 pA, 40 us frame sets the point where it
+* fits under this corner's own 80 dB top; where it does not (1.7 V with
+* typical or low capacitors), the frame bench's range check marks that frame,
+* and the gain is judged at the 1 ms, 5.8 pA frame instead.
+.param iph_short=58e-12 tint_short=40e-6    $ top of the source's photocurrent range, shortest frame row
+.param iph_long=5.8e-12 tint_long=1e-3      $ the long frame rows
+.param t3_frame=60e-6                       $ phase 3 of the frame benches
+.param cfb_wiring=0.8e-15                   $ 9.7 fF seen by the tt frame against the 8.9 fF unit
+.param idark_hot=0.46e-12                   $ dark-signal budget on x at fast and 70 C, doubling every 8 C
+.param vo_margin=0.02
+
 * A B source hands the temperature to the control section.
 btemp tsense 0 v = temper
 
@@ -19,6 +30,12 @@ xbias ibias vbp1 vbp2 vbn2 vdd vss lumen_bias
 xamp x vo vbp1 vbp2 vbn2 vdda vss lumen_amp
 cload vo 0 215f
 
+* feedback unit at this corner, read by its current at 1 MHz
+xcaps cfb_x cfb_vo cfb_rest cfb_rest cfb_rest cfb_rest cfb_rest cfb_rest lumen_caps
+vcfb cfb_vo 0 dc 0 ac 1
+vcfbx cfb_x 0 0
+vcfbrest cfb_rest 0 0
+
 * bench-only servo: x = vo - vset + vgref, through a huge resistor that is open in the ac band
 vset vsetn 0 dc 0
 vgref vgn 0 dc 0
@@ -28,22 +45,17 @@ cin x xac 1
 vac xac 0 dc 0 ac 1
 
 .csparam vdd_c = {vdd}
+.csparam iph_short={iph_short} tint_short={tint_short} iph_long={iph_long} tint_long={tint_long}
+.csparam t3_frame={t3_frame} cfb_wiring={cfb_wiring} idark_hot={idark_hot} vo_margin={vo_margin}
 
 .control
 set num_threads=1
-save v(x) v(vo) v(vbp1) v(vbp2) v(vbn2) v(ibias) i(vdd) i(vdda) v(xamp.n1) v(xamp.n2) v(xbias.gr) v(xbias.m1) v(tsense)
+save v(x) v(vo) i(vcfb) v(vbp1) v(vbp2) v(vbn2) v(ibias) i(vdd) i(vdda) v(xamp.n1) v(xamp.n2) v(xbias.gr) v(xbias.m1) v(tsense)
 op
 let vg = v(x)
 let temp_c = v(tsense)
-let range_top = 0.8
-if vdd_c > 1.85
-  let range_top = 1.2
-else
-  if temp_c > 50
-    let range_top = 0.95
-  end
-end
-echo "range_v = $&range_top"
+let idark = idark_hot * 2 ^ ((temp_c - 70) / 8)
+set idarks = "$&idark"
 let ivdd = -(i(vdd) + i(vdda)) * 1e9
 let iamp = -i(vdda) * 1e9
 echo "vg_v = $&vg"
@@ -63,13 +75,26 @@ print v(xamp.n1) v(xamp.n2) v(xbias.m1)
 let cgg = @m.xamp.xm1.msky130_fd_pr__nfet_01v8[cgg] * 1e15
 echo "cgg_ff = $&cgg"
 
+* HIGHEST VO OF THE FRAMES
+ac lin 1 1meg 1meg
+let cfb_unit = abs(imag(i(vcfb))) / (2 * pi * 1e6)
+let cfb_frame = cfb_unit + cfb_wiring
+let vo_short = $vgs + (iph_short + $idarks) * (2 * t3_frame + tint_short) / cfb_frame + vo_margin
+let vo_long = $vgs + (iph_long + $idarks) * (2 * t3_frame + tint_long) / cfb_frame + vo_margin
+let cfb_unit_ff = cfb_unit * 1e15
+echo "cfb_unit_ff = $&cfb_unit_ff"
+echo "frame_vo_short_v = $&vo_short"
+echo "frame_vo_long_v = $&vo_long"
+set vos_short = "$&vo_short"
+set vos_long = "$&vo_long"
+destroy
+
 * open-loop gain against output level
 alter vgref dc = $vgs
-let top = $vgs + range_top
 set vtop = 0
 set vbot = 0
-set gtop = 0
-set vlim = "$&top"
+set gshort = 0
+set glong = 0
 let stop = vdd_c - 0.05
 set vstop = "$&stop"
 set vs = 0.15
@@ -90,17 +115,29 @@ while n < 200
     end
     set vtop = $vonow
   end
-  if $vonow <= $vlim
-    set gtop = $gnow
+  if $vonow <= $vos_short
+    set gshort = $gnow
+  end
+  if $vonow <= $vos_long
+    set glong = $gnow
   end
   destroy
-  let next = $vs + 0.01
+let next = $vs + 0.01
   set vs = "$&next"
   let n = n + 1
   if $vs > $vstop
     break
   end
 end
+set gtop = $glong
+set vtest = $vos_long
+if $vos_short <= $vtop
+  set gtop = $gshort
+  set vtest = $vos_short
+end
+let range_top = $vtest - $vgs
+echo "test_vo_v = $vtest"
+echo "range_v = $&range_top"
 echo "gain_db = $gtop"
 echo "vo_top_v = $vtop"
 echo "vo_bottom_v = $vbot"
