@@ -121,11 +121,11 @@ Choose tint so that the brightest line of the strip stays within the 0.6 V full 
 
     iph tint <= 0.6 V x 8.8 fF / (Gs Gf) = 5.6 fC
 
-A second bound applies to vo, because light keeps integrating from the moment the reset switch opens. vo at the start sample sits iph t3 / Cfb above vg, and vo at the end sample must stay 0.1 V under the top of the amplifier's range (vdd less about 0.44 V). At the source's photocurrent range of 5.8 to 58 pA (Design specification parameters, Table 4.1 of the thesis on circuits and systems for lateral flow immunoassay biosensors) the full scale allows tint up to about 0.96 ms at 5.8 pA and 96 us at 58 pA, and at 58 pA the vo bound at fast (vo at t1 of 0.64 V against 1.36 V) allows 109 us with t3 = 60. Beyond these, cds runs under 0.05 V or vo into the top of the range, where the gain collapses.
+A second bound applies to vo, because light keeps integrating from the moment the reset switch opens. vo at the start sample sits iph t3 / Cfb above vg, and vo at the end sample must stay under the top of the amplifier's range, the highest vo at which it keeps 80 dB of gain (Limits of use). At the source's photocurrent range of 5.8 to 58 pA (Design specification parameters, Table 4.1 of the thesis on circuits and systems for lateral flow immunoassay biosensors) the full scale allows tint up to about 0.96 ms at 5.8 pA and 96 us at 58 pA, and at 58 pA the vo bound at fast (vo 0.72 V 2 us after t1 and rising 7.7 mV/us, against a top of 1.56 V) allows about 110 us with t3 = 60 (`signoff sim signoff/lumen.toml frame --corner fast --at tint=4e-5 --at iph=5.8e-11`). Beyond these, cds runs under 0.05 V or vo into the top of the range, where the gain collapses.
 
 ### Phase 3
 
-Phase 3 must let the loop settle the reset step and the start of the ramp before the start sample. The loop's time constant is 11 to 15 us over the corners (beta gm of 16 to 21 nS in the loop bench, run E, with about 215 fF on vo), so t3 = 60 clocks settles the ramp start to 0.6 mV up to about 40 pA at tt and 13 pA at fast. At 58 pA and 40 us phase 3 cannot settle to 0.1% of full scale and keep a doubled run in range at 10 nA (signoff/pending), and the doubled run there comes within 0.1 V of the top of vo's range at every corner (run F). Taking C2 off vo through phase 3 was simulated and moves the result more, not less, because the ramp lags of C1 and C2 are then taken at two levels (failures.md).
+Phase 3 must let the loop settle the reset step and the start of the ramp before the start sample. The loop's time constant is 11 to 15 us over the corners (beta gm of 16 to 21 nS in the loop bench, run E, with about 215 fF on vo), so t3 = 60 clocks settles the ramp start to 0.6 mV up to about 40 pA at tt and 13 pA at fast. At 58 pA and 40 us phase 3 cannot settle to 0.1% of full scale at 10 nA (signoff/pending). The doubled run there stays within the amplifier's range at every corner (1.213, 1.313 and 1.430 V at t2 at slow, tt and fast, x rising over the last quarter in both runs, `signoff sim signoff/lumen.toml frame --corner C --at tint=4e-5 --at iph=5.8e-11`), and its result moves by 0.39%, 1.05% and 2.06%. Taking C2 off vo through phase 3 was simulated and moves the result more, not less, because the ramp lags of C1 and C2 are then taken at two levels (failures.md).
 
 ### Trim
 
@@ -144,19 +144,19 @@ The balance holds in simulation at every corner because the kit's junction model
 
 ## Test mode
 
-With test set, no photodiode is selected and the far plate of Ct moves from vref to vtest. A tester holds vtest at vref and steps it down by 0.3 V within phase 4, and the output step is then 0.3 V x Ct / Cfb x Gs Gf, which is one unit ratio less the stack and follower gains. The step's error against the unit ratio is the gain figure that a production tester reads, and its spread over repeated frames is the channel's noise without light.
+With test set, no photodiode is selected and the far plate of Ct moves from vref to vtest. A tester runs a 40 us integration, holds vtest at vref and steps it down by 0.3 V 4 us after the start sample (t1), which is two clocks after ref1 closes again. The step then misses the start sample's edges, and the loop has 36 us to settle before t2. The output step is 0.3 V x Ct / Cfb x Gs Gf, which is one unit ratio less the stack and follower gains. The step's error against the unit ratio is the gain figure that a production tester reads, and its spread over repeated frames is the channel's noise without light.
 
-| Figure (run F, extracted) | slow | tt | fast |
+| Figure (`signoff sim signoff/lumen.toml testmode --corner C --samples 0`, extracted) | slow | tt | fast |
 |---|---|---|---|
-| Test step at out for 0.3 V (V) | 0.2893 | 0.2889 | 0.2862 |
-| Error against the unit ratio (%) | 3.58 | 3.71 | 4.59 |
-| Ct / Cfb at vo | 0.9960 | 0.9946 | 0.9904 |
-| Stack gain | 0.975 | 0.973 | 0.968 |
+| Test step at out for 0.3 V (V) | 0.2919 | 0.2922 | 0.2911 |
+| Error against the unit ratio (%) | 2.70 | 2.60 | 2.97 |
+| Ct / Cfb at vo | 1.0039 | 1.0047 | 1.0052 |
+| Stack gain | 0.976 | 0.975 | 0.970 |
 | Follower gain | 0.993 | 0.995 | 0.995 |
 
-Over 30 mismatch samples at tt the error ranges from 3.14% to 4.38% (run F). At fast the step keeps less than 1% of margin to the 5% that a tester would hold it to, partly because the loop has not quite settled 20 us after the step (Ct / Cfb reads about 1.006 once settled), which signoff/pending lists.
+Over 30 mismatch samples at tt the error ranges from 2.03% to 3.35% (`signoff sim signoff/lumen.toml testmode --corner tt`). A step in the middle of phase 4 left the loop 20 us, and Ct / Cfb then read 0.990 at fast against 1.005 settled, which cost 1.6% of the error. What remains is the stack and follower gains.
 
-The test drive's cell stands beside Ct, and no photodiode line runs beside the drive, so the extracted core has no coupling from any photodiode to the drive. A test step with one dark photodiode selected reads within 0.43% of the step with none selected at every corner (run F, test_step_selected, with the step 10 us into an 80 us phase 4, because a selected photodiode's 82 fF slows the loop).
+The test drive's cell stands beside Ct, and no photodiode line runs beside the drive, so the extracted core has no coupling from any photodiode to the drive. A test step with one dark photodiode selected reads within 0.05%, 0.11% and 0.30% of the step with none selected at slow, tt and fast (`signoff sim signoff/lumen.toml testmode_select --corner C`, test_step_selected). The tester then steps vtest at the same 4 us after t1 but runs an 80 us integration, because a selected photodiode's 82 fF slows the loop to about 9.4 us at fast.
 
 With no photodiode on x the amplifier's noise gain is about 5 instead of 13, so test mode reads the amplifier's noise low. A production tester that holds one dark photodiode selected in test mode reads the noise of a normal frame.
 
@@ -179,11 +179,12 @@ Over tt, slow and fast, with the core extracted (run F) unless named otherwise. 
 | Output noise after CDS, dark | 1 ms | 1.15 mV | 1.34 mV | 1.78 mV | at most 3 mV rms (stretch 2 mV) | F, extracted, .noise estimate |
 | Dark output spread after CDS, sigma | 30 samples, tt | | 2.21 mV | | at most 3 mV | F, extracted |
 | Integral nonlinearity over 0.6 V at out | slow | | | 0.070% | at most 1% | F, extracted |
-| Test-mode step against the unit ratio | | 3.58% | 3.71% | 4.59% | at most 5% | F, extracted |
-| Test-mode step, one dark photodiode selected against none | | 0.07% | 0.16% | 0.43% | at most 1% (own) | F, extracted |
+| Test-mode step against the unit ratio | step 4 us after t1 | 2.60% | 2.60% | 2.97% | at most 5% | `signoff sim signoff/lumen.toml testmode --corner C --samples 0`, extracted |
+| Test-mode step, one dark photodiode selected against none | step 4 us after t1, 80 us | 0.05% | 0.11% | 0.30% | at most 1% (own) | `signoff sim signoff/lumen.toml testmode_select --corner C`, extracted |
 | Dark signal over 1 ms | fast, 70 C | | | 26.2 mV | at most 100 mV | F, extracted, second 1 ms frame |
 | Phase margin, transfer configuration | | 88.6 deg | 88.7 deg | 88.8 deg | at least 60 deg | F, schematic amplifier |
-| Open-loop gain at the top of the range | | 81.1 dB | 88.8 dB | 88.8 dB | at least 80 dB | E, schematic amplifier |
+| Open-loop gain at the highest frame vo | 1.284, 1.395 and 1.539 V at slow, tt and fast | 82.4 dB | 87.6 dB | 88.6 dB | at least 80 dB | `signoff sim signoff/lumen.toml amp --corner C`, schematic amplifier |
+| Open-loop gain at the highest frame vo, 1.7 V | fast, 1.245 V (1 ms, 5.8 pA) | | | 85.7 dB | at least 80 dB | `signoff sim signoff/lumen.toml amp --corner fast`, schematic amplifier |
 | Bias start-up after a 10 us supply ramp | | 7.4 ms | 13.2 ms | 15.4 ms | at most 20 ms | E, schematic bias |
 | Sampling switch on resistance, 0 to 1.4 V | | 32 kOhm | 58 kOhm | 248 kOhm | at most 1 MOhm | E, schematic switch |
 | Reset switch leakage into x | vo - x at 1.2 V | 11.5 fA | 24.4 fA | 24.4 fA | at most 150 fA | E, schematic switch |
@@ -193,7 +194,7 @@ Over tt, slow and fast, with the core extracted (run F) unless named otherwise. 
 | Frame gain against iph tint / 10 fF | tt, 1 ms, 5.8 pA | | 0.14% | | at most 5% | F, extracted |
 | Frame settling, phases 3 and 5 doubled | 1 ms, 0.58 and 5.8 pA | 0.006% | 0.036% | 0.051% | at most 0.1% of 0.6 V | F, extracted |
 | Frame settling, phases 3 and 5 doubled | 40 us, 5.8 pA | 0.069% | 0.091% | 0.126% | at most 0.1% of 0.6 V | F, extracted, not met at fast |
-| Frame settling, phases 3 and 5 doubled | 40 us, 58 pA | | range | range | at most 0.1% of 0.6 V | F, extracted, not met: the doubled run comes within 0.1 V of vo's top at every corner |
+| Frame settling, phases 3 and 5 doubled | 40 us, 58 pA | 0.39% | 1.05% | 2.06% | at most 0.1% of 0.6 V | `signoff sim signoff/lumen.toml frame --corner C --at tint=4e-5 --at iph=5.8e-11`, extracted, not met, in range at every corner |
 | Dark frame after an overload of 580 pA | 40 us | 0.012% | 0.014% | 0.024% | at most 0.1% of 0.6 V | F, extracted |
 | Real-number model against the transistors | out, photocurrent step | 0.59% | 0.63% | 0.77% | at most 2% of 0.6 V | F, extracted |
 
@@ -237,7 +238,18 @@ Records too long for CI come from the model (`make records`), with the transisto
 
 ## Limits of use
 
-- The amplifier's range runs from vg (0.35 to 0.47 V over the corners) to vdd less about 0.44 V. The frame bench judges a frame unsettled when vo comes within 0.1 V of that top before t2. At ff, 1.7 V and 70 C a 1 ms frame at 5.8 pA comes nearest the top, and the amplifier keeps 84.7 dB of gain there (run E).
+- The amplifier's range runs from vg (0.35 to 0.47 V over the corners) to the highest vo at which it keeps 80 dB of open-loop gain, which is 1.41 V at ss, 1.7 V, 0 C, 1.36 V at ff, 1.7 V, 70 C, 1.49 to 1.50 V at 1.8 V and 1.56 to 1.61 V at 1.9 V (amplifier bench, crossings.md). Above it the gain falls by about 20 dB in 60 mV. The frame bench judges range in its own run by x over the last quarter of the integration, and a frame is out of range when x falls there by more than vo's rise less 70 dB. Frames in range read 81.8 dB or more, and a frame driven over the top trips the check (table below). The first cut's fixed headroom of 0.44 V is no longer used, because it marked two 1 ms crossings out of range that the amplifier holds.
+
+| Frame and run | vo at t2, doubled run | Gain seen, normal and doubled run | Settling |
+|---|---|---|---|
+| tt, 1 ms, 5.8 pA (`signoff sim signoff/lumen.toml frame --corner tt --at tint=1e-3 --at iph=5.8e-12`) | 1.088 V | 82.8 and 83.3 dB | 0.036% |
+| ff, 1.7 V, 70 C, low passives, 1 ms, 5.8 pA (`signoff sim crossings/lumen_crossings.toml frame --corner ff_1v7_70c --at tint=1e-3 --at iph=5.8e-12`) | 1.196 V | 81.8 and 81.8 dB | 0.090% |
+| ss, 1.7 V, 0 C, low passives, 1 ms, 5.8 pA (`signoff sim crossings/lumen_crossings.toml frame --corner ss_passives_low --at tint=1e-3 --at iph=5.8e-12`) | 1.269 V | 83.3 and 83.5 dB | 0.038% |
+| tt, 40 us, 58 pA (`signoff sim signoff/lumen.toml frame --corner tt --at tint=4e-5 --at iph=5.8e-11`) | 1.313 V | x rises (printed as 120 dB) in both | 1.05% |
+| fast, 40 us, 58 pA (`signoff sim signoff/lumen.toml frame --corner fast --at tint=4e-5 --at iph=5.8e-11`) | 1.430 V | x rises in both | 2.06% |
+| tt, 40 us, 75 pA, over the top (`signoff sim signoff/lumen.toml frame --corner tt --at tint=4e-5 --at iph=7.5e-11`) | 1.566 V | x rises, and 52.6 dB | range (100) |
+
+In a 40 us frame x still rises over the last quarter as the loop recovers from C1 leaving vo at t1, which the check reads as more gain, never less. The settling of the 40 us frames at 58 pA is the level term, not the range.
 - The result stays on the C1-C2 stack until the next frame, so out can be read at any time while rd is high. Between frames the stack's charge leaks at the rate of the off switches on p1, p2 and cds.
 - The bench photodiode leaks 5 fA at 27 C, doubling every 8 C, which is an assumption, because no reference gives a measured dark current for this kit's photodiode. With it and the switches the model gives the dark signal in the table below (fast parameters, `make records` on the tree of run E). The dark bench reads 26.2 mV over 1 ms at fast and 70 C in the second of two 1 ms frames (run F). Every bench starts from an operating point with the controls at the sequencer's reset levels, so vo sits at vg from the start. Before that, vo started on its rail, vg drifted down for about 3 ms after the first reset, and the first 1 ms frame read about a third of the leakage (7.1 mV in run E). The core bench's settled frames rise 24.7 mV at fast (222 fA, run C). Even so, every integration that the register allows (up to 2.047 ms) keeps the dark signal under 10% of full scale. The kit's own photodiode model leaks about 58 fA at 27 C and gives 319 mV over 1 ms at fast and 70 C (run E), which would limit the integration at 70 C to about 0.19 ms for the same share.
 
@@ -274,7 +286,7 @@ The shot noise grows with the leakage on x and dominates the rise at fast and 70
 - The bias, the buffer and the sequencer are not drawn. Their wire loads are estimates.
 - The photodiode is a bench model with an assumed dark current.
 - Mismatch was run at tt only, with 30 fixed-seed samples.
-- The crossings outside CI were run once on the tree of run F (crossings.md) and are not part of CI. At ff, 1.7 V, 70 C and at ss with low passives the 1 ms frame at 5.8 pA comes within the frame bench's range check (signoff/pending).
+- The crossings outside CI were run once on the tree of run F (crossings.md) and are not part of CI. There the 1 ms frame at 5.8 pA at ff, 1.7 V, 70 C and at ss with low passives was marked out of range by the first cut's headroom. Judged by x they are in range and settle to 0.090% and 0.038% (Limits of use).
 - The routed sequencer is not matched against its layout, because the stock flow's layout-versus-netlist step fails as installed. Its wire parasitics are the kit's nominal rules scaled by 1.1 and 0.9, not maximum and minimum rule sets, and its clock power was not computed.
 - The model's records (transfer, dark signal and trim) are checked against the transistors only at the points shown on their plots. The model has no dependence on the length of phase 3, because its lag term is measured at t3 = 60 clocks.
 - The benches start from an operating point with the controls at the sequencer's reset levels. A supply that ramps with the controls at other levels was run only by the bias start-up bench, and the first frames after such a start are not characterised.
