@@ -45,6 +45,8 @@ repeat 2
     set lead_normal = "$&step"
   end
   set lead_step = "$&step"
+  set lead_t1 = "$&t1"
+  set lead_t2 = "$&t2"
 
   * Measured frame
   set frame_from = "$&lead_end"
@@ -55,20 +57,31 @@ repeat 2
   * The amplifier's range is judged by what x does over the last quarter of
   * the integration, up to t2. In gain x moves by vo's rise over the gain,
   * and at the top of the range it runs away. In range the frames see some
-  * 82 dB there, a few dB under the amplifier bench's DC gain because the
-  * bias lines follow vo. Near the top the gain falls 20 dB in about 60 mV of
-  * vo, so the check trips at 70 dB, some 30 mV above the 80 dB top. The
-  * window opens 29 us or more after trk1, when the loop's recovery from C1
-  * leaving vo can only raise x, which reads as more gain, never less. The
-  * read's kick 8 us before t2 has settled to a few microvolts by t2. A dark
-  * frame barely moves vo, so x may fall by range_x_floor whatever vo does.
+  * 82 dB there, a few dB under the amplifier bench's DC gain. Near the top
+  * the gain falls 20 dB in about 60 mV of vo, so the check trips at 70 dB,
+  * some 30 mV above the 80 dB top. In a 40 us frame x still settles from
+  * the charge that ref1 and trk1 leave on vo at t1 (x falls some 0.1 mV
+  * over the last quarter at 5.8 pA), which would read as lost gain. That
+  * charge does not depend on the light, so the same window of the dark
+  * leading frame, which has the same phase 4, is taken off where the window
+  * lies within it. The loop's recovery from C1 leaving vo only raises x,
+  * which reads as more gain, never less. A dark frame barely moves vo, so x
+  * may fall by range_x_floor whatever vo does.
   let range_from = t2 - 0.25 * (t2 - t1)
   let range_to = t2 - 0.1e-6
   meas tran x_from find v(xdut.xcore.x) at=$&range_from
   meas tran x_to find v(xdut.xcore.x) at=$&range_to
   meas tran vo_from find v(xdut.xcore.vo) at=$&range_from
   meas tran vo_to find v(xdut.xcore.vo) at=$&range_to
-  let x_fall = x_from - x_to
+  let lead_x_fall = 0
+  let lead_from = $lead_t1 + (range_from - t1)
+  let lead_to = $lead_t1 + (range_to - t1)
+  if lead_to < $lead_t2
+    meas tran lead_x_from find v(xdut.xcore.x) at=$&lead_from
+    meas tran lead_x_to find v(xdut.xcore.x) at=$&lead_to
+    let lead_x_fall = lead_x_from - lead_x_to
+  end
+  let x_fall = x_from - x_to - lead_x_fall
   let vo_rise = vo_to - vo_from
   let x_allowed = vo_rise / 10 ^ (range_gain_min_db / 20)
   if x_allowed < range_x_floor
@@ -88,6 +101,13 @@ repeat 2
       let range_gain = 120
     end
   end
+  * vo's own rise between the samples, read just before ref1 and clr open
+  let before_t1 = t1 - 0.1e-6
+  let before_t2 = t2 - 0.1e-6
+  meas tran vo_before_t1 find v(xdut.xcore.vo) at=$&before_t1
+  meas tran vo_before_t2 find v(xdut.xcore.vo) at=$&before_t2
+  let vo_swing = vo_before_t2 - vo_before_t1
+
   let ideal = iph * (t2 - t1) / cfb_nominal
   if $run = 0
     set wr_singlescale
@@ -96,6 +116,7 @@ repeat 2
     set step_normal = "$&step"
     set vo_t1_normal = "$&vo_t1"
     set vo_t2_normal = "$&vo_t2"
+    set swing_normal = "$&vo_swing"
     let read_length = xfer_fall - xfer_rise
     set read_normal = "$&read_length"
     let tint_us = (t2 - t1) * 1e6
@@ -144,23 +165,33 @@ echo "vo_peak_doubled_v = $&vo_peak"
 echo "range_gain_doubled_db = $&range_gain"
 echo "settle_pct = $&settle"
 
-* SAMPLING LEVEL
-* The doubled phase 3 raises both samples by the ramp it adds. The dark
-* leading frame moves its samples by a few millivolts only, so its change is
-* taken as the part that does not depend on the level, and what is left of
-* the phase 3 part, per volt of the shift, is the level sensitivity. The
-* budget is 0.5 mV per volt plus 0.15% of the result per volt.
+* LAG AND SAMPLING LEVEL
+* The doubled phase 3 changes two things. The loop's lag from the start of
+* the ramp has longer to settle before t1, which vo itself shows as a larger
+* rise between the samples, and both samples are taken higher by the ramp
+* that phase 3 adds. The first is the loop's part, carried to out with the
+* frame's own gain from vo's rise to out. The dark leading frame moves its
+* samples by a few millivolts only, so its change is taken as the part that
+* does not depend on the level. What is left of the phase 3 part, per volt of
+* the shift, is what the sampling network adds with the level. Its budget is
+* 0.5 mV per volt plus 0.15% of the result per volt.
 let level_shift = 0.5 * ((vo_t1 - $vo_t1_normal) + (vo_t2 - $vo_t2_normal))
 let step_change = step - $step_normal
 let level_shift_mv = 1000 * level_shift
 let step_change_mv = 1000 * step_change
 let fixed_change_mv = 1000 * ($lead_step - $lead_normal)
 let phase3_change_mv = step_change_mv - read_change_mv
+let swing_change_mv = 1000 * (vo_swing - $swing_normal)
+* A dark frame has no gain from vo to out to read, and its lag is nil.
+let lag_change_mv = 0
+if abs($swing_normal) > 1e-3
+  let lag_change_mv = swing_change_mv * $step_normal / $swing_normal
+end
 * A dark frame has no shift to divide by.
 let level_mv_per_v = 0
 let level_pct_per_v = 0
 if abs(level_shift) > 1e-4
-  let level_mv_per_v = (phase3_change_mv - fixed_change_mv) / level_shift
+  let level_mv_per_v = (phase3_change_mv - fixed_change_mv - lag_change_mv) / level_shift
   let level_pct_per_v = 0.1 * level_mv_per_v / $step_normal
 end
 let level_budget_mv_per_v = 0.5 + 1.5 * $step_normal
@@ -169,6 +200,8 @@ echo "step_change_mv = $&step_change_mv"
 echo "read_change_mv = $&read_change_mv"
 echo "phase3_change_mv = $&phase3_change_mv"
 echo "fixed_change_mv = $&fixed_change_mv"
+echo "vo_swing_change_mv = $&swing_change_mv"
+echo "lag_change_mv = $&lag_change_mv"
 echo "level_mv_per_v = $&level_mv_per_v"
 echo "level_pct_per_v = $&level_pct_per_v"
 echo "level_budget_mv_per_v = $&level_budget_mv_per_v"
