@@ -224,3 +224,56 @@ At every corner the result falls with the sampling level by 30 to 45 mV per volt
 ## A wrong operating point read as a result
 
 - **The test step with a photodiode selected read 55.9% at fast in one CI run, and 0.43% in every run here.** The fresh-clone CI run of this work read 0.43% at fast (run F), and the run made on the same commits elsewhere read 55.90%, with tt and slow unchanged. The bench was rerun here at fast (`signoff sim signoff/lumen.toml testmode_select --corner fast`, 0.429%), and its deck with reltol, the time step, vref, the reference current, the temperature or the integration method changed, in six variants, read 0.420% to 0.430%; four more (gmin stepping off, a larger Newton iteration limit, gmin and rshunt nudged) were read only as far as the first test step, which was 0.2912 V as in the bench. The one variant that moved was the deck with source stepping in place of gmin stepping (`srcsteps=20 gminsteps=0`): source stepping failed, ngspice fell back on its transient operating point, a 10 us transient from zero, and the frame started with vbp1 at 1.887 V (the bias unstarted; it needs 7 to 15 ms) and vo at -0.20 V. That frame read no test step at all and no error. Direct Newton mostly does not converge: of 40 operating points at fast with vref and the temperature nudged by nanovolts and microkelvins, 35 needed dynamic gmin stepping and 5 converged directly, and all 40 reached the same state. The cause of the other run's figure was not seen, since its logs are not kept; a failed operating point ending in the transient fallback is the one mechanism found that reads a wrong step without an error. Fix: the frame measurement now fails the run when the frame does not start from the operating point (vdd - vbp1 outside 0.8 to 1.4 V or vo outside 0.15 to 0.75 V at time zero), so such a run stops with operating_point_wrong = 1 and the two start levels printed instead of reading a figure; the source-stepping variant now stops there. Starting guesses (.nodeset on the bias lines, x and vo) were tried and not kept: with rough guesses (a line in vdd) direct Newton converged at tt and fast but not at slow, and with guesses within 1 mV of the solution at tt and slow but not at fast.
+
+## The short frame's level term and the loop's lag
+
+The frame bench read a level term of 16 to 23 mV per volt at 40 us, against a budget of 0.5 mV per volt plus 0.15% of the result per volt. It was found by hand runs of copies of the frame deck of `signoff sim signoff/lumen.toml frame --corner C --at tint=T --at iph=I` (the run folder's run.sp and its extracted cells.spice, with the probe's change in the copy and extra measures of vo, x, p1, p2, r1 and cds), at tt and fast and, for the decomposition, at slow. Nothing of the probes is kept in the design.
+
+- **Most of the change is vo's own rise, not the sampling.** At tt, 58 pA, 40 us and phase 3 of 50 us (doubled 100 us, both runs in range), doubling moved the result by 7.70 mV for a 289 mV level shift, and vo's own rise between the samples, read 0.1 us before ref1 and clr open, grew by 7.9 mV. Each sampling switch made charge-free in turn (an ideal switch in place of its two devices) gave 2.80 mV for xfer, 9.52 mV for trk1, 10.80 mV for trk2, 7.84 mV for ref1 and 7.82 mV for clr, and 7.62 mV with xfer, trk1 and trk2 charge-free together. So xfer's channel charge adds about +4.9 mV there and trk1 and trk2 take about 1.8 and 3.1 mV off, and the three nearly cancel at this level and corner. The fixed plates' switches move it by about 0.1 mV (7.84 mV with ref1 charge-free, 7.82 mV with clr charge-free).
+- **vo's rise grows with phase 3 because the loop has not settled at t1.** vo's rise between the samples read 277.6, 280.6, 283.2, 285.5 and 286.3 mV with phase 3 of 50, 60, 75, 100 and 120 us (tt, 58 pA). The difference between the runs is largest just after t1 and decays through phase 4 (x creeps up by 0.41 mV in the normal run and 0.72 mV in the doubled run). Read as s tau e^(-T3/tau) from the doubling at 58 pA and phase 3 of 60 us, the phase 3 time constant is 19.1, 16.5 and 21.3 us at tt, slow and fast, not the 12.5, 11.1 and 14.9 us of the earlier estimate, which took vo(t1) = v_reset + s (T3 - tau) and so assumed the lag had settled. The lag residue is then 5.7, 2.5 and 10.9 mV at 58 pA, which is most of the row's 6.3, 2.4 and 12.4 mV.
+- **The bias lines are not the cause.** With 1 uF on vbp1, vbp2 and vbn2 (the lines frozen at their operating point) the change at fast, 58 pA and phase 3 of 60 us was 12.47 mV against 12.38 mV.
+- **The time constant scales with C1 and C2 but not to zero.** With both capacitors scaled in the copy, vo's rise grew by 10.9, 5.9 and 2.6 mV with C1 + C2 of about 200, 150 and 100 fF (fast, 58 pA), which fits tau = 8.8 us + 0.061 us per fF of C1 + C2 (beta gm of about 16 nS).
+- **What the sampling network adds with the level.** The frame bench now takes vo's own rise apart (lag_change_mv, carried to out with the frame's gain from vo to out) and divides only the rest by the level shift. On the design as drawn:
+
+  | Frame | Corner | Result change (mV) | Lag part (mV) | Level shift (mV) | Level term (mV/V) | Budget (mV/V) |
+  |---|---|---|---|---|---|---|
+  | 40 us, 5.8 pA, phase 3 60 us | tt | 0.547 | 0.323 | 29.1 | 7.39 | 0.54 |
+  | | slow | 0.413 | 0.254 | 20.4 | 2.79 | 0.53 |
+  | | fast | 0.756 | 0.434 | 39.4 | 11.71 | 0.56 |
+  | 40 us, 58 pA, phase 3 60 us | tt | 6.325 | 5.520 | 347.1 | 2.93 | 0.90 |
+  | | slow | 2.356 | 2.399 | 290.2 | 0.09 | 0.83 |
+  | | fast | 12.377 | 10.512 | 420.3 | 5.82 | 1.00 |
+  | 1 ms, 5.8 pA, phase 3 60 us | tt | 0.214 | 0.295 | 32.6 | -2.74 | 1.37 |
+  | | slow | 0.215 | 0.239 | 24.6 | -4.98 | 1.23 |
+  | | fast | 0.306 | 0.379 | 42.9 | 2.22 | 1.59 |
+
+- **At low levels xfer's channel charge is the level term.** At fast, 40 us and 5.8 pA (vo(t1) near 0.4 V, where the low-Vt PMOS of each switch is turning on) the level term was 11.7 mV per volt, 3.3 with xfer charge-free, 12.3 with trk1 charge-free and 18.9 with trk2 charge-free. xfer draws its channel charge from the island at the level of vo(t1) when it closes. trk2's PMOS leaves part of its charge on C2 when it opens, because the shield follows cds through the buffer, so p2 has almost nothing to a fixed node and about 60% of what lands on p2 stays on C2.
+
+Three changes to the sampling network were simulated against the level term (same copies, not kept):
+
+1. A full-size dummy pair for xfer on p1 (an nfet 0.42/0.15 on xfer's complement and a low-Vt pfet 0.42/0.8 on xfer, source and drain on p1, so it gives back at the same level the charge that xfer takes): 1.46 mV per volt at fast and -0.40 at tt for 40 us and 5.8 pA (settle_pct 0.081% and 0.065%), but about -12 at tt for 58 pA with phase 3 of 50 us (result change 3.88 mV), -7.73 at tt and -5.24 at fast for 1 ms. Taking xfer's part away leaves trk1's and trk2's, which act at high levels with the other sign, so in use the gain error at 58 pA and 40 us grows.
+2. The same with half-size low-Vt pfet dummies (0.42/0.4) for trk1 on p1 and trk2 on p2: 9.06 at fast and 40 us, 5.8 pA; 2.75 at tt and 2.01 at fast for 58 pA with phase 3 of 50 us; -6.55 at tt for 1 ms. The share of each switch's charge that stays on its capacitor changes with the level and the corner, so fixed dummies do not track it.
+3. C1 turned over, its bottom plate on p1 (r1's capacitance to vss, vdd and the shield moved to p1 in the copy, 1 fF left on r1): 14.06 at fast and 9.46 at tt for 40 us and 5.8 pA, 4.65 at tt and 7.65 at fast for 58 pA. Worse at every case, as on the first cut.
+
+The level term therefore stays over its budget and is listed in signoff/pending. Its cause is the low-Vt PMOS channel charge of xfer, trk1 and trk2 at the two sampling levels; the long PMOS (0.8 um) is kept for its leakage while the samples are held.
+
+## Attempts on frame_settle_short after the lag was measured
+
+The row is 40 us at 5.8 and 58 pA with phase 3 doubled, at most 0.1% of 0.6 V (0.6 mV). At 58 pA the lag residue s tau e^(-T3/tau) is most of the change, so the three attempts shorten tau. Each is a copy of the extracted core's netlist from `signoff sim signoff/lumen.toml frame --corner C --at tint=4e-5 --at iph=5.8e-11` with phase 3 of 60 us, run by hand; tau and the residue come from vo's own rise in the two runs, the lag is s tau, and the level term is the rest of the change per volt of shift.
+
+| Attempt | Corner | settle_pct | tau (us) | Lag s tau (mV) | Residue (mV) | Level term (mV/V) |
+|---|---|---|---|---|---|---|
+| As drawn (C1 and C2 about 100 fF) | tt | 1.054% | 19.1 | 134 | 5.75 | 2.93 |
+| | slow | 0.393% | 16.5 | 96 | 2.50 | 0.09 |
+| | fast | 2.063% | 21.3 | 183 | 10.91 | 5.82 |
+| 1. C1 and C2 about 75 fF (C1 halves 4.2 um, C2 6.0 um) | tt | 0.702% | 16.7 | 114 | 3.12 | 4.26 |
+| | slow | 0.171% | 14.0 | 79 | 1.10 | 0.52 |
+| | fast | 1.380% | 18.4 | 154 | 5.87 | 7.45 |
+| 2. C1 and C2 about 50 fF (C1 halves 3.4 um, C2 4.85 um) | tt | 0.609% | 14.9 | 98 | 1.75 | 6.85 |
+| | slow | 0.106% | 12.6 | 68 | 0.57 | 1.37 |
+| | fast | 1.084% | 15.5 | 125 | 2.60 | 10.81 |
+| 3. Attempt 2 with the xfer dummy pair | tt | 1.489% | 16.2 | 107 | 2.65 | -31.8 |
+| | slow | 0.743% | 14.0 | 76 | 1.05 | -17.8 |
+| | fast | 2.497% | 16.7 | 135 | 3.70 | -42.6 |
+
+With tau = 8.8 us + 0.061 us per fF of C1 + C2 at fast, a residue of 0.4 mV at s = 8.6 mV/us and phase 3 of 60 us needs tau under 11.3 us, that is C1 + C2 under about 40 fF, where the stack gain and the kT/C noise are lost. Phase 3 cannot grow at fast, where the doubled 58 pA run already reaches 1.44 V at t2 against the amplifier's 80 dB top of 1.56 V. Smaller capacitors also raise the sampling level term, because the same switch charge lands on less capacitance. None of the three was kept; the row is listed in signoff/pending with these figures.
