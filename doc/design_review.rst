@@ -9,7 +9,12 @@ from the review of the first cut, which read its netlists, decks and
 waveforms and ran its frame and test-mode benches at cases that the
 configuration did not hold. U1 to U8 come from a review of the drawn
 core and the full channel, which read its netlists, layout script,
-benches and failure notes and simulated nothing. The table keeps
+benches and failure notes and simulated nothing. V1 and V2 come from a
+review of the conversion closed on the extracted core, which worked its
+figures from the fresh-clone CI run and ran copies of its benches; V3 to
+V8 and W1 to W5 of that review are taken with the channel's modes and
+its start-up and noise work, and are listed in signoff/pending until
+then. The table keeps
 the findings that held, each with the case that breaks the plan, its
 severity, what was changed and the bench that covers it. Severity is
 *blocks* (a row cannot be met as planned) or *margin* (the row is met with
@@ -346,3 +351,38 @@ covering benches are in the README's table of results.
        kept, because the offset does not allow a smaller follower.
      - the core's testmode run at every corner (core_test_step,
        stack_gain); switch bench at fast (clr_leak_fa)
+   * - V1
+     - At 40 us the doubled phase 3 moved the result by 6.3, 2.4 and
+       12.4 mV at tt, slow and fast (58 pA), read as a level term of 16 to
+       23 mV per volt of sampling level against a budget of about 1 mV per
+       volt, and as a gain error that grows as the integration time falls.
+     - blocks
+     - Probed on copies of the frame deck (doc/failures.md). Most of the
+       change is vo's own rise: the phase 3 time constant is 19.1, 16.5
+       and 21.3 us at tt, slow and fast, not 12 to 15 us, and the lag
+       residue is 5.7, 2.5 and 10.9 mV. The frame bench now prints the
+       lag part apart (lag_change_mv) and the sampling level term from
+       the rest. That term is 7.4 and 11.7 mV per volt at tt and fast for
+       5.8 pA at 40 us, from the low-Vt PMOS channel charge of xfer at
+       vo(t1) and of trk2 at vo(t2). A dummy pair for xfer, dummies for
+       all three switches and C1 turned over were simulated and moved it
+       from one case to another without meeting the budget, and smaller
+       C1 and C2 (75 and 50 fF) did not meet the row at fast. Both stay
+       in signoff/pending.
+     - frame bench at every corner (settle_pct, lag_change_mv,
+       level_mv_per_v against level_budget_mv_per_v)
+   * - V2
+     - The frame bench judged range by vdd less the first cut's 0.44 V of
+       load-stack headroom, so frames that the amplifier still held at
+       80 dB printed 100 (ff 1.7 V 70 C and ss with low passives at 1 ms),
+       and amp_gain at ff 1.9 V 0 C was tested above that corner's own
+       80 dB top.
+     - margin
+     - The frame bench judges range by x over the last quarter of the
+       integration against vo's rise less 70 dB, in the same run, with
+       the dark leading frame's x over the same window taken off in a
+       40 us frame. amp_gain is tested at the highest vo that a frame
+       reaches at that corner from the frame's arithmetic, below that
+       corner's 80 dB top. The datasheet's range follows.
+     - frame bench (range_gain_db, range_gain_doubled_db); amp bench at
+       every corner (amp_gain, amp_gain_low_supply); make crossings
