@@ -11,10 +11,10 @@ configuration did not hold. U1 to U8 come from a review of the drawn
 core and the full channel, which read its netlists, layout script,
 benches and failure notes and simulated nothing. V1 and V2 come from a
 review of the conversion closed on the extracted core, which worked its
-figures from the fresh-clone CI run and ran copies of its benches; V3 to
-V8 and W1 to W5 of that review are taken with the channel's modes and
-its start-up and noise work, and are listed in signoff/pending until
-then. The table keeps
+figures from the fresh-clone CI run and ran copies of its benches. V3
+to V8 of that review, and W1 to W5 from the review of the modes plan,
+are open. They are entered with the fix that the review suggests and
+are listed in signoff/pending until they are built. The table keeps
 the findings that held, each with the case that breaks the plan, its
 severity, what was changed and the bench that covers it. Severity is
 *blocks* (a row cannot be met as planned) or *margin* (the row is met with
@@ -386,3 +386,79 @@ covering benches are in the README's table of results.
        corner's 80 dB top. The datasheet's range follows.
      - frame bench (range_gain_db, range_gain_doubled_db); amp bench at
        every corner (amp_gain, amp_gain_low_supply); make crossings
+   * - V3
+     - An over-lit frame reads as dark or as a value in range: at 40 us
+       and tt 200 pA reads 0.513 V and 580 pA 0.020 V, with vo on its
+       rail, and no flag is raised.
+     - blocks
+     - Open. Two flags, clip from vo at t2 against a replica of the load
+       stack and full from the result against the buffer's reference
+       level, latched by the sequencer with each result.
+     - not yet built (signoff/pending)
+   * - V4
+     - vbp1 has no start-up aid, and from a 1 ms supply ramp or a late
+       bench current the start-up keeps under 1 ms of margin at fs.
+     - margin
+     - Open. A slew device on vbp1 that is off in steady state, and
+       start-up runs from a 1 ms ramp and a late bench current at every
+       corner.
+     - not yet built (signoff/pending)
+   * - V5
+     - The frames' start check passes a bias that has only partly started
+       (vo down to 0.15 V, vbp2 not read).
+     - margin
+     - Open. The check reads the amplifier's current, or vbp1 and vbp2,
+       within about 20% in the same run.
+     - not yet built (signoff/pending)
+   * - V6
+     - The switch bench reads 68.9 fA for the clr pair at fast while the
+       frame's read change is -0.02 mV.
+     - margin
+     - Open. Find which bench is wrong and correct it.
+     - not yet built (signoff/pending)
+   * - V7
+     - The noise bench leaves the junction leakage on x silent, because
+       BSIM4 gives junctions no shot noise (about 1.0 pA gross at fast).
+     - margin
+     - Open. A shot-noise source from the sum of the magnitudes of the
+       junction currents on x and p1, itemised.
+     - not yet built (signoff/pending)
+   * - V8
+     - Three sampled noise terms are taken at the wrong node (0.1 mV or
+       less each).
+     - margin
+     - Open. Each sample is taken as the charge it leaves.
+     - not yet built (signoff/pending)
+   * - W1
+     - A fraction of vdd cannot place the clip threshold 50 to 150 mV
+       under the amplifier's top, which moves one for one with vdd.
+     - blocks
+     - Open. The threshold is vdd less a replica of the load stack at its
+       own bias.
+     - not yet built (signoff/pending)
+   * - W2
+     - The clip flag and the full-scale limit are different events, so
+       one flag toggles the gain every frame from about 102 to 134 pA at
+       40 us.
+     - blocks
+     - Open. Two flags, clip and full, both inputs of the sequencer.
+     - not yet built (signoff/pending)
+   * - W3
+     - One gain state for four photodiodes loses a third of the frames
+       with mask 0011.
+     - blocks
+     - Open. One gain bit for each photodiode, at most one repeat.
+     - not yet built (signoff/pending)
+   * - W4
+     - The low-gain test step is not a quarter of the high-gain step (7%,
+       9% and 6% above).
+     - margin
+     - Open. The ratio of the two test steps is held to the ratio of the
+       two frames' gains within 1%.
+     - not yet built (signoff/pending)
+   * - W5
+     - The cosim wrapper's input vector is full at 32 bits.
+     - blocks
+     - Open. The configuration is loaded another way, for example
+       serially while reset is held.
+     - not yet built (signoff/pending)

@@ -125,7 +125,9 @@ A second bound applies to vo, because light keeps integrating from the moment th
 
 ### Phase 3
 
-Phase 3 must let the loop settle the reset step and the start of the ramp before the start sample. The loop's time constant is 11 to 15 us over the corners (beta gm of 16 to 21 nS in the loop bench, run E, with about 215 fF on vo), so t3 = 60 clocks settles the ramp start to 0.6 mV up to about 40 pA at tt and 13 pA at fast. At 58 pA and 40 us phase 3 cannot settle to 0.1% of full scale at 10 nA (signoff/pending). The doubled run there stays within the amplifier's range at every corner (1.213, 1.313 and 1.430 V at t2 at slow, tt and fast, x rising over the last quarter in both runs, `signoff sim signoff/lumen.toml frame --corner C --at tint=4e-5 --at iph=5.8e-11`), and its result moves by 0.39%, 1.05% and 2.06%. Taking C2 off vo through phase 3 was simulated and moves the result more, not less, because the ramp lags of C1 and C2 are then taken at two levels (failures.md).
+Phase 3 must let the loop settle the reset step and the start of the ramp before the start sample. The lag of the start of the ramp decays with a time constant of 19, 16.5 and 21 us at tt, slow and fast, measured from the doubling of phase 3 at 58 pA (doc/failures.md). That is longer than the 11 to 15 us that the loop bench's beta gm (16 to 21 nS) gives with 215 fF on vo, and the frame bench now prints the lag part of the settling apart (lag_change_mv). With t3 = 60 clocks the lag left at t1 moves the result by 0.32, 0.25 and 0.43 mV at 5.8 pA and 40 us, and by 5.5, 2.4 and 10.5 mV at 58 pA, at tt, slow and fast. At 58 pA and 40 us phase 3 therefore cannot settle to 0.1% of full scale at 10 nA (signoff/pending). The doubled run there stays within the amplifier's range at every corner (1.213, 1.313 and 1.430 V at t2 at slow, tt and fast, x rising over the last quarter in both runs, `signoff sim signoff/lumen.toml frame --corner C --at tint=4e-5 --at iph=5.8e-11`), and its result moves by 0.39%, 1.05% and 2.06%. Smaller C1 and C2 (75 and 50 fF) and taking C2 off vo through phase 3 were simulated and did not settle it at fast (doc/failures.md).
+
+The rest of the change is the sampling level term, which is 7.4, 2.8 and 11.7 mV per volt of sampling level at tt, slow and fast for 5.8 pA at 40 us, against a budget of about 0.54 mV per volt. It comes from the channel charge of the low-Vt PMOS in xfer, which closes at the level of vo(t1), and in trk2, which opens at vo(t2). In use it is a gain error that grows as vo(t1) rises with iph t3, so a system that calibrates its gain with the test mode should do so at the integration time and phase 3 it uses.
 
 ### Trim
 
@@ -249,7 +251,7 @@ Records too long for CI come from the model (`make records`), with the transisto
 | fast, 40 us, 58 pA (`signoff sim signoff/lumen.toml frame --corner fast --at tint=4e-5 --at iph=5.8e-11`) | 1.430 V | x rises in both | 2.06% |
 | tt, 40 us, 75 pA, over the top (`signoff sim signoff/lumen.toml frame --corner tt --at tint=4e-5 --at iph=7.5e-11`) | 1.566 V | x rises, and 52.6 dB | range (100) |
 
-In a 40 us frame x still rises over the last quarter as the loop recovers from C1 leaving vo at t1, which the check reads as more gain, never less. The settling of the 40 us frames at 58 pA is the level term, not the range.
+In a 40 us frame x still moves over the last quarter as the loop settles from t1. Its rise as the loop recovers from C1 leaving vo reads as more gain, never less, and its fall from the charge that ref1 and trk1 leave at t1 is the same in the dark leading frame, whose fall over the same window the bench takes off. The settling of the 40 us frames at 58 pA is the loop's lag, not the range.
 - The result stays on the C1-C2 stack until the next frame, so out can be read at any time while rd is high. Between frames the stack's charge leaks at the rate of the off switches on p1, p2 and cds.
 - The bench photodiode leaks 5 fA at 27 C, doubling every 8 C, which is an assumption, because no reference gives a measured dark current for this kit's photodiode. With it and the switches the model gives the dark signal in the table below (fast parameters, `make records` on the tree of run E). The dark bench reads 26.2 mV over 1 ms at fast and 70 C in the second of two 1 ms frames (run F). Every bench starts from an operating point with the controls at the sequencer's reset levels, so vo sits at vg from the start. Before that, vo started on its rail, vg drifted down for about 3 ms after the first reset, and the first 1 ms frame read about a third of the leakage (7.1 mV in run E). The core bench's settled frames rise 24.7 mV at fast (222 fA, run C). Even so, every integration that the register allows (up to 2.047 ms) keeps the dark signal under 10% of full scale. The kit's own photodiode model leaks about 58 fA at 27 C and gives 319 mV over 1 ms at fast and 70 C (run E), which would limit the integration at 70 C to about 0.19 ms for the same share.
 
