@@ -19,26 +19,26 @@ Each row that the bench holds, at each corner. signoff sim judges every row of a
 | Bench | Corner | Row | Verdict | Figure |
 |---|---|---|---|---|
 | amp | ss_1v7_0c | bias_startup | met | 15.4182 ms (at most 20) at ss_1v7_0c |
-| amp | ss_1v7_0c | amp_gain | met | 88.8431 dB (at least 80) at ss_1v7_0c |
-| amp | ss_1v7_0c | amp_gain_low_supply | met | 88.8431 dB (at least 80) at ss_1v7_0c vdd=1.7 |
-| amp | ff_1v7_70c | bias_startup | met | 5.4194 ms (at most 20) at ff_1v7_70c |
-| amp | ff_1v7_70c | amp_gain | met | 84.6659 dB (at least 80) at ff_1v7_70c |
-| amp | ff_1v7_70c | amp_gain_low_supply | met | 84.6659 dB (at least 80) at ff_1v7_70c vdd=1.7 |
-| amp | ff_1v9_0c | bias_startup | met | 12.092 ms (at most 20) at ff_1v9_0c |
-| amp | ff_1v9_0c | amp_gain | missed | 76.7803 dB (at least 80) at ff_1v9_0c |
-| amp | ff_1v9_0c | amp_gain_low_supply | met | 87.9761 dB (at least 80) at ff_1v9_0c vdd=1.7 |
-| amp | sf_1v8_27c | bias_startup | met | 9.29016 ms (at most 20) at sf_1v8_27c |
-| amp | sf_1v8_27c | amp_gain | met | 88.7786 dB (at least 80) at sf_1v8_27c |
-| amp | sf_1v8_27c | amp_gain_low_supply | met | 88.5819 dB (at least 80) at sf_1v8_27c vdd=1.7 |
-| amp | fs_1v8_27c | bias_startup | met | 18.4133 ms (at most 20) at fs_1v8_27c |
-| amp | fs_1v8_27c | amp_gain | met | 88.6834 dB (at least 80) at fs_1v8_27c |
-| amp | fs_1v8_27c | amp_gain_low_supply | met | 88.2037 dB (at least 80) at fs_1v8_27c vdd=1.7 |
+| amp | ss_1v7_0c | amp_gain | met | 89.3828 dB (at least 80) at ss_1v7_0c |
+| amp | ss_1v7_0c | amp_gain_low_supply | met | 89.3828 dB (at least 80) at ss_1v7_0c vdd=1.7 |
+| amp | ff_1v7_70c | bias_startup | met | 5.41817 ms (at most 20) at ff_1v7_70c |
+| amp | ff_1v7_70c | amp_gain | met | 85.6513 dB (at least 80) at ff_1v7_70c |
+| amp | ff_1v7_70c | amp_gain_low_supply | met | 85.6513 dB (at least 80) at ff_1v7_70c vdd=1.7 |
+| amp | ff_1v9_0c | bias_startup | met | 12.0937 ms (at most 20) at ff_1v9_0c |
+| amp | ff_1v9_0c | amp_gain | met | 87.9484 dB (at least 80) at ff_1v9_0c |
+| amp | ff_1v9_0c | amp_gain_low_supply | met | 82.5373 dB (at least 80) at ff_1v9_0c vdd=1.7 |
+| amp | sf_1v8_27c | bias_startup | met | 9.29128 ms (at most 20) at sf_1v8_27c |
+| amp | sf_1v8_27c | amp_gain | met | 87.9908 dB (at least 80) at sf_1v8_27c |
+| amp | sf_1v8_27c | amp_gain_low_supply | met | 84.9719 dB (at least 80) at sf_1v8_27c vdd=1.7 |
+| amp | fs_1v8_27c | bias_startup | met | 18.4167 ms (at most 20) at fs_1v8_27c |
+| amp | fs_1v8_27c | amp_gain | met | 86.7139 dB (at least 80) at fs_1v8_27c |
+| amp | fs_1v8_27c | amp_gain_low_supply | met | 88.6831 dB (at least 80) at fs_1v8_27c vdd=1.7 |
 | amp | ss_passives_low | bias_startup | met | 15.4182 ms (at most 20) at ss_passives_low |
-| amp | ss_passives_low | amp_gain | met | 88.8431 dB (at least 80) at ss_passives_low |
-| amp | ss_passives_low | amp_gain_low_supply | met | 88.8431 dB (at least 80) at ss_passives_low vdd=1.7 |
-| amp | ff_passives_high | bias_startup | met | 7.43407 ms (at most 20) at ff_passives_high |
-| amp | ff_passives_high | amp_gain | met | 81.0611 dB (at least 80) at ff_passives_high |
-| amp | ff_passives_high | amp_gain_low_supply | met | 84.6659 dB (at least 80) at ff_passives_high vdd=1.7 |
+| amp | ss_passives_low | amp_gain | met | 88.4884 dB (at least 80) at ss_passives_low |
+| amp | ss_passives_low | amp_gain_low_supply | met | 88.4884 dB (at least 80) at ss_passives_low vdd=1.7 |
+| amp | ff_passives_high | bias_startup | met | 7.43403 ms (at most 20) at ff_passives_high |
+| amp | ff_passives_high | amp_gain | met | 86.3028 dB (at least 80) at ff_passives_high |
+| amp | ff_passives_high | amp_gain_low_supply | met | 86.0454 dB (at least 80) at ff_passives_high vdd=1.7 |
 | loop | ss_1v7_0c | phase_margin | met | 88.6621 deg (at least 60) at ss_1v7_0c |
 | loop | ff_1v7_70c | phase_margin | met | 88.8427 deg (at least 60) at ff_1v7_70c |
 | loop | ff_1v9_0c | phase_margin | met | 88.606 deg (at least 60) at ff_1v9_0c |
@@ -78,8 +78,8 @@ Each row that the bench holds, at each corner. signoff sim judges every row of a
 | frame | ss_1v7_0c | frame_settle_short | met | 0.0367833 % of 0.6 V (at most 0.1) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
 | frame | ss_1v7_0c | frame_settle_long | met | 0.0367833 % of 0.6 V (at most 0.1) at ss_1v7_0c iph=5.8e-12 tint=0.001 |
 | frame | ff_1v7_70c | frame_gain | missed | 25.7037 % (at most 5) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v7_70c | frame_settle_short | missed | 100 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
-| frame | ff_1v7_70c | frame_settle_long | missed | 100 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v7_70c | frame_settle_short | met | 0.0897833 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
+| frame | ff_1v7_70c | frame_settle_long | met | 0.0897833 % of 0.6 V (at most 0.1) at ff_1v7_70c iph=5.8e-12 tint=0.001 |
 | frame | ff_1v9_0c | frame_gain | met | 0.223843 % (at most 5) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
 | frame | ff_1v9_0c | frame_settle_short | met | 0.0128 % of 0.6 V (at most 0.1) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
 | frame | ff_1v9_0c | frame_settle_long | met | 0.0128 % of 0.6 V (at most 0.1) at ff_1v9_0c iph=5.8e-12 tint=0.001 |
@@ -90,8 +90,8 @@ Each row that the bench holds, at each corner. signoff sim judges every row of a
 | frame | fs_1v8_27c | frame_settle_short | met | 0.0635667 % of 0.6 V (at most 0.1) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
 | frame | fs_1v8_27c | frame_settle_long | met | 0.0635667 % of 0.6 V (at most 0.1) at fs_1v8_27c iph=5.8e-12 tint=0.001 |
 | frame | ss_passives_low | frame_gain | missed | 19.7265 % (at most 5) at ss_passives_low iph=5.8e-12 tint=0.001 |
-| frame | ss_passives_low | frame_settle_short | missed | 100 % of 0.6 V (at most 0.1) at ss_passives_low iph=5.8e-12 tint=0.001 |
-| frame | ss_passives_low | frame_settle_long | missed | 100 % of 0.6 V (at most 0.1) at ss_passives_low iph=5.8e-12 tint=0.001 |
+| frame | ss_passives_low | frame_settle_short | met | 0.0383167 % of 0.6 V (at most 0.1) at ss_passives_low iph=5.8e-12 tint=0.001 |
+| frame | ss_passives_low | frame_settle_long | met | 0.0383167 % of 0.6 V (at most 0.1) at ss_passives_low iph=5.8e-12 tint=0.001 |
 | frame | ff_passives_high | frame_gain | missed | 12.5828 % (at most 5) at ff_passives_high iph=5.8e-12 tint=0.001 |
 | frame | ff_passives_high | frame_settle_short | met | 0.03415 % of 0.6 V (at most 0.1) at ff_passives_high iph=5.8e-12 tint=0.001 |
 | frame | ff_passives_high | frame_settle_long | met | 0.03415 % of 0.6 V (at most 0.1) at ff_passives_high iph=5.8e-12 tint=0.001 |
@@ -101,26 +101,21 @@ Each row that the bench holds, at each corner. signoff sim judges every row of a
 Every run completed.
 
 Rows missed:
-- amp_gain at ff_1v9_0c (amp)
 - frame_gain at ff_1v7_70c (frame)
-- frame_settle_short at ff_1v7_70c (frame)
-- frame_settle_long at ff_1v7_70c (frame)
 - frame_gain at ss_passives_low (frame)
-- frame_settle_short at ss_passives_low (frame)
-- frame_settle_long at ss_passives_low (frame)
 - frame_gain at ff_passives_high (frame)
 
 ## Figures
 
 Every figure that each bench printed, as printed.
 
-- amp at ss_1v7_0c: range_v 0.8, vg_v 0.4669, ivdd_na 30.53, iamp_na 10.16, vbp1_v 0.5251, vbp2_v 0.6085, vbn2_v 0.9757, stack_vsd_v 0.1775, cgg_ff 22.73, gain_db 88.84, vo_top_v 1.41, vo_bottom_v 0.46, start_ms 15.42
-- amp at ff_1v7_70c: range_v 0.95, vg_v 0.3518, ivdd_na 31.45, iamp_na 10.85, vbp1_v 0.6384, vbp2_v 0.7467, vbn2_v 0.7073, stack_vsd_v 0.2174, cgg_ff 22.04, gain_db 84.67, vo_top_v 1.36, vo_bottom_v 0.36, start_ms 5.419
-- amp at ff_1v9_0c: range_v 1.2, vg_v 0.435, ivdd_na 31.26, iamp_na 10.66, vbp1_v 0.7406, vbp2_v 0.8283, vbn2_v 0.8989, stack_vsd_v 0.1808, cgg_ff 22.76, gain_db 76.78, vo_top_v 1.61, vo_bottom_v 0.43, start_ms 12.09
-- amp at sf_1v8_27c: range_v 0.8, vg_v 0.3898, ivdd_na 31.02, iamp_na 10.49, vbp1_v 0.6157, vbp2_v 0.7242, vbn2_v 0.7986, stack_vsd_v 0.2069, cgg_ff 22.41, gain_db 88.78, vo_top_v 1.49, vo_bottom_v 0.39, start_ms 9.29
-- amp at fs_1v8_27c: range_v 0.8, vg_v 0.4479, ivdd_na 31.09, iamp_na 10.53, vbp1_v 0.7149, vbp2_v 0.8038, vbn2_v 0.9282, stack_vsd_v 0.19, cgg_ff 22.34, gain_db 88.68, vo_top_v 1.5, vo_bottom_v 0.43, start_ms 18.41
-- amp at ss_passives_low: range_v 0.8, vg_v 0.4669, ivdd_na 30.53, iamp_na 10.16, vbp1_v 0.5251, vbp2_v 0.6085, vbn2_v 0.9757, stack_vsd_v 0.1775, cgg_ff 22.73, gain_db 88.84, vo_top_v 1.41, vo_bottom_v 0.46, start_ms 15.42
-- amp at ff_passives_high: range_v 1.2, vg_v 0.3534, ivdd_na 32.01, iamp_na 11.23, vbp1_v 0.8384, vbp2_v 0.9439, vbn2_v 0.7074, stack_vsd_v 0.2158, cgg_ff 22.12, gain_db 81.06, vo_top_v 1.56, vo_bottom_v 0.36, start_ms 7.434
+- amp at ss_1v7_0c: vg_v 0.4669, ivdd_na 30.53, iamp_na 10.16, vbp1_v 0.5251, vbp2_v 0.6085, vbn2_v 0.9757, stack_vsd_v 0.1775, cgg_ff 22.73, cfb_unit_ff 8.904, frame_vo_short_v 1.443, frame_vo_long_v 1.156, test_vo_v 1.156, range_v 0.6895, gain_db 89.38, vo_top_v 1.41, vo_bottom_v 0.46, start_ms 15.42
+- amp at ff_1v7_70c: vg_v 0.3518, ivdd_na 31.45, iamp_na 10.85, vbp1_v 0.6384, vbp2_v 0.7467, vbn2_v 0.7073, stack_vsd_v 0.2174, cgg_ff 22.04, cfb_unit_ff 7.227, frame_vo_short_v 1.537, frame_vo_long_v 1.245, test_vo_v 1.245, range_v 0.8934, gain_db 85.65, vo_top_v 1.36, vo_bottom_v 0.36, start_ms 5.418
+- amp at ff_1v9_0c: vg_v 0.435, ivdd_na 31.26, iamp_na 10.66, vbp1_v 0.7406, vbp2_v 0.8283, vbn2_v 0.8989, stack_vsd_v 0.1808, cgg_ff 22.76, cfb_unit_ff 8.904, frame_vo_short_v 1.411, frame_vo_long_v 1.125, test_vo_v 1.411, range_v 0.9763, gain_db 87.95, vo_top_v 1.61, vo_bottom_v 0.43, start_ms 12.09
+- amp at sf_1v8_27c: vg_v 0.3898, ivdd_na 31.02, iamp_na 10.49, vbp1_v 0.6157, vbp2_v 0.7242, vbn2_v 0.7986, stack_vsd_v 0.2069, cgg_ff 22.41, cfb_unit_ff 8.904, frame_vo_short_v 1.366, frame_vo_long_v 1.08, test_vo_v 1.366, range_v 0.9765, gain_db 87.99, vo_top_v 1.49, vo_bottom_v 0.39, start_ms 9.291
+- amp at fs_1v8_27c: vg_v 0.4479, ivdd_na 31.09, iamp_na 10.53, vbp1_v 0.7149, vbp2_v 0.8038, vbn2_v 0.9282, stack_vsd_v 0.19, cgg_ff 22.34, cfb_unit_ff 8.904, frame_vo_short_v 1.424, frame_vo_long_v 1.139, test_vo_v 1.424, range_v 0.9765, gain_db 86.71, vo_top_v 1.5, vo_bottom_v 0.43, start_ms 18.42
+- amp at ss_passives_low: vg_v 0.4669, ivdd_na 30.53, iamp_na 10.16, vbp1_v 0.5251, vbp2_v 0.6085, vbn2_v 0.9757, stack_vsd_v 0.1775, cgg_ff 22.73, cfb_unit_ff 7.227, frame_vo_short_v 1.643, frame_vo_long_v 1.296, test_vo_v 1.296, range_v 0.8294, gain_db 88.49, vo_top_v 1.41, vo_bottom_v 0.46, start_ms 15.42
+- amp at ff_passives_high: vg_v 0.3534, ivdd_na 32.01, iamp_na 11.23, vbp1_v 0.8384, vbp2_v 0.9439, vbn2_v 0.7074, stack_vsd_v 0.2158, cgg_ff 22.12, cfb_unit_ff 10.84, frame_vo_short_v 1.177, frame_vo_long_v 0.9756, test_vo_v 1.177, range_v 0.8234, gain_db 86.3, vo_top_v 1.56, vo_bottom_v 0.36, start_ms 7.434
 - loop at ss_1v7_0c: x_v 0.4669, vo_v 0.4669, pd_v 0.4669, cfb_ff 10.04, pm_deg 88.66, loop_gain_db 53.36, beta_gm_ns 18.2, pm_reset_deg 76.4
 - loop at ff_1v7_70c: x_v 0.3518, vo_v 0.3518, pd_v 0.3518, cfb_ff 8.19, pm_deg 88.84, loop_gain_db 48.42, beta_gm_ns 14.34, pm_reset_deg 75.79
 - loop at ff_1v9_0c: x_v 0.435, vo_v 0.435, pd_v 0.435, cfb_ff 10.04, pm_deg 88.61, loop_gain_db 47.5, beta_gm_ns 19.09, pm_reset_deg 76.1
@@ -142,10 +137,10 @@ Every figure that each bench printed, as printed.
 - buffer at fs_1v8_27c: buf_off_na 0.000519, buf_current_ua 0.2033, buf_cin_ff 0.4968, buf_gain_min 0.9934, buf_vsd_min_v 0.6204, out_top_v 1.171, buf_offset_mv 321.4, buf_settle_us 3.297, buf_final_v 0.8425
 - buffer at ss_passives_low: buf_off_na 0.000236, buf_current_ua 0.202, buf_cin_ff 0.5108, buf_gain_min 0.9849, buf_vsd_min_v 0.2507, out_top_v 1.446, buf_offset_mv 595.9, buf_settle_us 4.092, buf_final_v 1.115
 - buffer at ff_passives_high: buf_off_na 0.02541, buf_current_ua 0.2701, buf_cin_ff 0.5121, buf_gain_min 0.9931, buf_vsd_min_v 0.7255, out_top_v 1.163, buf_offset_mv 313.7, buf_settle_us 3, buf_final_v 0.8304
-- frame at ss_1v7_0c: tint_us 1000, vo_t1_v 0.4983, vo_t2_v 1.096, vo_peak_v 1.096, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.5817, out_step_v 0.578, out_ref_v 1.413, cds_gain_error_pct 0.2871, gain_error_pct 0.3434, out_step_doubled_v 0.5782, vo_peak_doubled_v 1.132, settle_pct 0.03678, level_shift_mv 30.36, step_change_mv 0.2207, read_change_mv -0.0261, phase3_change_mv 0.2468, fixed_change_mv 0.149, level_mv_per_v 3.221, level_pct_per_v 0.5573, level_budget_mv_per_v 1.367
-- frame at ff_1v7_70c: tint_us 1000, vo_t1_v 0.3963, vo_t2_v 1.151, vo_peak_v 1.151, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.7328, out_step_v 0.7291, out_ref_v 1.128, cds_gain_error_pct 26.35, gain_error_pct 25.7, out_step_doubled_v 0.7296, vo_peak_doubled_v 1.196, settle_pct 100, level_shift_mv 43.24, step_change_mv 0.5387, read_change_mv -0.0231, phase3_change_mv 0.5618, fixed_change_mv 0.033, level_mv_per_v 12.23, level_pct_per_v 1.677, level_budget_mv_per_v 1.594
-- frame at ff_1v9_0c: tint_us 1000, vo_t1_v 0.4741, vo_t2_v 1.069, vo_peak_v 1.069, vo_read_kick_v 0, vo_top_v 1.46, ideal_step_v 0.58, cds_step_v 0.5816, out_step_v 0.5787, out_ref_v 1.256, cds_gain_error_pct 0.2718, gain_error_pct 0.2238, out_step_doubled_v 0.5788, vo_peak_doubled_v 1.105, settle_pct 0.0128, level_shift_mv 33.48, step_change_mv 0.0768, read_change_mv -0.0262, phase3_change_mv 0.103, fixed_change_mv 0.002, level_mv_per_v 3.017, level_pct_per_v 0.5213, level_budget_mv_per_v 1.368
-- frame at sf_1v8_27c: tint_us 1000, vo_t1_v 0.4295, vo_t2_v 1.026, vo_peak_v 1.026, vo_read_kick_v 0, vo_top_v 1.36, ideal_step_v 0.58, cds_step_v 0.5839, out_step_v 0.5806, out_ref_v 1.431, cds_gain_error_pct 0.6762, gain_error_pct 0.1087, out_step_doubled_v 0.5808, vo_peak_doubled_v 1.062, settle_pct 0.03483, level_shift_mv 31.84, step_change_mv 0.209, read_change_mv -0.026, phase3_change_mv 0.235, fixed_change_mv -0.063, level_mv_per_v 9.36, level_pct_per_v 1.612, level_budget_mv_per_v 1.371
-- frame at fs_1v8_27c: tint_us 1000, vo_t1_v 0.4808, vo_t2_v 1.078, vo_peak_v 1.078, vo_read_kick_v 0.000201, vo_top_v 1.36, ideal_step_v 0.58, cds_step_v 0.5809, out_step_v 0.5781, out_ref_v 1.141, cds_gain_error_pct 0.1626, gain_error_pct 0.3337, out_step_doubled_v 0.5784, vo_peak_doubled_v 1.114, settle_pct 0.06357, level_shift_mv 33.64, step_change_mv 0.3814, read_change_mv -0.0256, phase3_change_mv 0.407, fixed_change_mv 0.149, level_mv_per_v 7.669, level_pct_per_v 1.327, level_budget_mv_per_v 1.367
-- frame at ss_passives_low: tint_us 1000, vo_t1_v 0.5043, vo_t2_v 1.226, vo_peak_v 1.226, vo_read_kick_v 0, vo_top_v 1.26, ideal_step_v 0.58, cds_step_v 0.6987, out_step_v 0.6944, out_ref_v 1.413, cds_gain_error_pct 20.46, gain_error_pct 19.73, out_step_doubled_v 0.6946, vo_peak_doubled_v 1.269, settle_pct 100, level_shift_mv 37.62, step_change_mv 0.2299, read_change_mv -0.0363, phase3_change_mv 0.2662, fixed_change_mv 0.186, level_mv_per_v 2.132, level_pct_per_v 0.307, level_budget_mv_per_v 1.542
-- frame at ff_passives_high: tint_us 1000, vo_t1_v 0.3891, vo_t2_v 0.9071, vo_peak_v 0.9071, vo_read_kick_v 0.005579, vo_top_v 1.46, ideal_step_v 0.58, cds_step_v 0.5095, out_step_v 0.507, out_ref_v 1.129, cds_gain_error_pct 12.16, gain_error_pct 12.58, out_step_doubled_v 0.5072, vo_peak_doubled_v 0.9379, settle_pct 0.03415, level_shift_mv 29.29, step_change_mv 0.2049, read_change_mv 0.0198, phase3_change_mv 0.1851, fixed_change_mv -0.024, level_mv_per_v 7.138, level_pct_per_v 1.408, level_budget_mv_per_v 1.261
+- frame at ss_1v7_0c: tint_us 1000, vo_t1_v 0.4983, vo_t2_v 1.096, vo_peak_v 1.096, vo_read_kick_v 0, range_gain_db 82.68, ideal_step_v 0.58, cds_step_v 0.5817, out_step_v 0.578, out_ref_v 1.413, cds_gain_error_pct 0.2871, gain_error_pct 0.3434, out_step_doubled_v 0.5782, vo_peak_doubled_v 1.132, range_gain_doubled_db 83.26, settle_pct 0.03678, level_shift_mv 30.36, step_change_mv 0.2207, read_change_mv -0.0261, phase3_change_mv 0.2468, fixed_change_mv 0.149, vo_swing_change_mv 0.3283, lag_change_mv 0.3175, level_mv_per_v -7.237, level_pct_per_v -1.252, level_budget_mv_per_v 1.367
+- frame at ff_1v7_70c: tint_us 1000, vo_t1_v 0.3963, vo_t2_v 1.151, vo_peak_v 1.151, vo_read_kick_v 0, range_gain_db 81.75, ideal_step_v 0.58, cds_step_v 0.7328, out_step_v 0.7291, out_ref_v 1.128, cds_gain_error_pct 26.35, gain_error_pct 25.7, out_step_doubled_v 0.7296, vo_peak_doubled_v 1.196, range_gain_doubled_db 81.75, settle_pct 0.08978, level_shift_mv 43.24, step_change_mv 0.5387, read_change_mv -0.0231, phase3_change_mv 0.5618, fixed_change_mv 0.033, vo_swing_change_mv 0.6672, lag_change_mv 0.6446, level_mv_per_v -2.679, level_pct_per_v -0.3674, level_budget_mv_per_v 1.594
+- frame at ff_1v9_0c: tint_us 1000, vo_t1_v 0.4741, vo_t2_v 1.069, vo_peak_v 1.069, vo_read_kick_v 0, range_gain_db 82.65, ideal_step_v 0.58, cds_step_v 0.5816, out_step_v 0.5787, out_ref_v 1.256, cds_gain_error_pct 0.2718, gain_error_pct 0.2238, out_step_doubled_v 0.5788, vo_peak_doubled_v 1.105, range_gain_doubled_db 83.14, settle_pct 0.0128, level_shift_mv 33.48, step_change_mv 0.0768, read_change_mv -0.0262, phase3_change_mv 0.103, fixed_change_mv 0.002, vo_swing_change_mv 0.1534, lag_change_mv 0.1491, level_mv_per_v -1.438, level_pct_per_v -0.2485, level_budget_mv_per_v 1.368
+- frame at sf_1v8_27c: tint_us 1000, vo_t1_v 0.4295, vo_t2_v 1.026, vo_peak_v 1.026, vo_read_kick_v 0, range_gain_db 80.68, ideal_step_v 0.58, cds_step_v 0.5839, out_step_v 0.5806, out_ref_v 1.431, cds_gain_error_pct 0.6762, gain_error_pct 0.1087, out_step_doubled_v 0.5808, vo_peak_doubled_v 1.062, range_gain_doubled_db 81.07, settle_pct 0.03483, level_shift_mv 31.84, step_change_mv 0.209, read_change_mv -0.026, phase3_change_mv 0.235, fixed_change_mv -0.063, vo_swing_change_mv 0.1998, lag_change_mv 0.1944, level_mv_per_v 3.254, level_pct_per_v 0.5604, level_budget_mv_per_v 1.371
+- frame at fs_1v8_27c: tint_us 1000, vo_t1_v 0.4808, vo_t2_v 1.078, vo_peak_v 1.078, vo_read_kick_v 0.000201, range_gain_db 83.97, ideal_step_v 0.58, cds_step_v 0.5809, out_step_v 0.5781, out_ref_v 1.141, cds_gain_error_pct 0.1626, gain_error_pct 0.3337, out_step_doubled_v 0.5784, vo_peak_doubled_v 1.114, range_gain_doubled_db 84.15, settle_pct 0.06357, level_shift_mv 33.64, step_change_mv 0.3814, read_change_mv -0.0256, phase3_change_mv 0.407, fixed_change_mv 0.149, vo_swing_change_mv 0.4346, lag_change_mv 0.4204, level_mv_per_v -4.829, level_pct_per_v -0.8353, level_budget_mv_per_v 1.367
+- frame at ss_passives_low: tint_us 1000, vo_t1_v 0.5043, vo_t2_v 1.226, vo_peak_v 1.226, vo_read_kick_v 0, range_gain_db 83.34, ideal_step_v 0.58, cds_step_v 0.6987, out_step_v 0.6944, out_ref_v 1.413, cds_gain_error_pct 20.46, gain_error_pct 19.73, out_step_doubled_v 0.6946, vo_peak_doubled_v 1.269, range_gain_doubled_db 83.48, settle_pct 0.03832, level_shift_mv 37.62, step_change_mv 0.2299, read_change_mv -0.0363, phase3_change_mv 0.2662, fixed_change_mv 0.186, vo_swing_change_mv 0.4428, lag_change_mv 0.4261, level_mv_per_v -9.196, level_pct_per_v -1.324, level_budget_mv_per_v 1.542
+- frame at ff_passives_high: tint_us 1000, vo_t1_v 0.3891, vo_t2_v 0.9071, vo_peak_v 0.9071, vo_read_kick_v 0.005579, range_gain_db 80.31, ideal_step_v 0.58, cds_step_v 0.5095, out_step_v 0.507, out_ref_v 1.129, cds_gain_error_pct 12.16, gain_error_pct 12.58, out_step_doubled_v 0.5072, vo_peak_doubled_v 0.9379, range_gain_doubled_db 80.74, settle_pct 0.03415, level_shift_mv 29.29, step_change_mv 0.2049, read_change_mv 0.0198, phase3_change_mv 0.1851, fixed_change_mv -0.024, vo_swing_change_mv 0.2215, lag_change_mv 0.2168, level_mv_per_v -0.2638, level_pct_per_v -0.05202, level_budget_mv_per_v 1.261
