@@ -64,9 +64,8 @@ repeat 2
   * over the last quarter at 5.8 pA), which would read as lost gain. That
   * charge does not depend on the light, so the same window of the dark
   * leading frame, which has the same phase 4, is taken off where the window
-  * lies within it. The loop's recovery from C1 leaving vo only raises x,
-  * which reads as more gain, never less. A dark frame barely moves vo, so x
-  * may fall by range_x_floor whatever vo does.
+  * lies within it. A dark frame barely moves vo, so x may fall by
+  * range_x_floor whatever vo does.
   let range_from = t2 - 0.25 * (t2 - t1)
   let range_to = t2 - 0.1e-6
   meas tran x_from find v(xdut.xcore.x) at=$&range_from
@@ -82,6 +81,19 @@ repeat 2
     let lead_x_fall = lead_x_from - lead_x_to
   end
   let x_fall = x_from - x_to - lead_x_fall
+  * The loop's recovery from C1 leaving vo raises x in both runs alike, and
+  * can hide a fall of x in a short frame. The doubled run is therefore
+  * also judged against the normal run over the same window, where the
+  * recovery drops out and what is left is the gain lost with the level.
+  if $run = 0
+    let x_fall_raw = x_from - x_to
+    set x_fall_normal = "$&x_fall_raw"
+  else
+    let x_fall_pair = x_from - x_to - $x_fall_normal
+    if x_fall_pair > x_fall
+      let x_fall = x_fall_pair
+    end
+  end
   let vo_rise = vo_to - vo_from
   let x_allowed = vo_rise / 10 ^ (range_gain_min_db / 20)
   if x_allowed < range_x_floor

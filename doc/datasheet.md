@@ -249,9 +249,10 @@ Records too long for CI come from the model (`make records`), with the transisto
 | ss, 1.7 V, 0 C, low passives, 1 ms, 5.8 pA (`signoff sim crossings/lumen_crossings.toml frame --corner ss_passives_low --at tint=1e-3 --at iph=5.8e-12`) | 1.269 V | 83.3 and 83.5 dB | 0.038% |
 | tt, 40 us, 58 pA (`signoff sim signoff/lumen.toml frame --corner tt --at tint=4e-5 --at iph=5.8e-11`) | 1.313 V | x rises (printed as 120 dB) in both | 1.05% |
 | fast, 40 us, 58 pA (`signoff sim signoff/lumen.toml frame --corner fast --at tint=4e-5 --at iph=5.8e-11`) | 1.430 V | x rises in both | 2.06% |
-| tt, 40 us, 75 pA, over the top (`signoff sim signoff/lumen.toml frame --corner tt --at tint=4e-5 --at iph=7.5e-11`) | 1.566 V | x rises, and 52.6 dB | range (100) |
+| ff, 1.7 V, 70 C, low passives, 40 us, 58 pA, over the top (`signoff sim crossings/lumen_crossings.toml frame --corner ff_1v7_70c --at tint=4e-5 --at iph=5.8e-11`) | 1.418 V | x rises, and 59.6 dB against the normal run | range (100) |
+| tt, 40 us, 75 pA, over the top (`signoff sim signoff/lumen.toml frame --corner tt --at tint=4e-5 --at iph=7.5e-11`) | 1.566 V | x rises, and 50.0 dB against the normal run | range (100) |
 
-In a 40 us frame x still moves over the last quarter as the loop settles from t1. Its rise as the loop recovers from C1 leaving vo reads as more gain, never less, and its fall from the charge that ref1 and trk1 leave at t1 is the same in the dark leading frame, whose fall over the same window the bench takes off. The settling of the 40 us frames at 58 pA is the loop's lag, not the range.
+In a 40 us frame x still moves over the last quarter as the loop settles from t1. Its rise as the loop recovers from C1 leaving vo is the same in both runs, so the doubled run is also judged against the normal run over the same window, and its fall from the charge that ref1 and trk1 leave at t1 is the same in the dark leading frame, whose fall over the same window the bench takes off from the normal run's. The settling of the 40 us frames at 58 pA is the loop's lag, not the range.
 - The result stays on the C1-C2 stack until the next frame, so out can be read at any time while rd is high. Between frames the stack's charge leaks at the rate of the off switches on p1, p2 and cds.
 - The bench photodiode leaks 5 fA at 27 C, doubling every 8 C, which is an assumption, because no reference gives a measured dark current for this kit's photodiode. With it and the switches the model gives the dark signal in the table below (fast parameters, `make records` on the tree of run E). The dark bench reads 26.2 mV over 1 ms at fast and 70 C in the second of two 1 ms frames (run F). Every bench starts from an operating point with the controls at the sequencer's reset levels, so vo sits at vg from the start. Before that, vo started on its rail, vg drifted down for about 3 ms after the first reset, and the first 1 ms frame read about a third of the leakage (7.1 mV in run E). The core bench's settled frames rise 24.7 mV at fast (222 fA, run C). Even so, every integration that the register allows (up to 2.047 ms) keeps the dark signal under 10% of full scale. The kit's own photodiode model leaks about 58 fA at 27 C and gives 319 mV over 1 ms at fast and 70 C (run E), which would limit the integration at 70 C to about 0.19 ms for the same share.
 

@@ -283,6 +283,7 @@ With tau = 8.8 us + 0.061 us per fF of C1 + C2 at fast, a residue of 0.4 mV at s
 - **The test step fell in the middle of phase 4.** With vtest stepped 20 us before t2 in a 40 us phase 4 the loop had not settled, and the unit ratio read 0.990 at fast against about 1.006 settled, so test_step read 4.59% at fast (run F). The step now falls 4 us after t1, two clocks after ref1 closes again, which leaves 36 us. test_step then reads 2.97% at fast, 2.60% at tt and 2.70% at slow (`signoff sim signoff/lumen.toml testmode --corner C --samples 0`, unit ratio 1.0052, 1.0047 and 1.0039).
 - **Range judged by x against 80 dB between t1 and t2.** x rises by about 2 mV when trk1 opens (the ramp lag shrinks as C1 leaves vo) and keeps rising with a tail of about 9 us through a 40 us phase 4, 0.1 to 0.2 mV against some 10 uV that 80 dB allows for the 58 pA ramp (`signoff sim signoff/lumen.toml frame --corner tt --at tint=4e-5 --at iph=5.8e-11`, x saved). The check reads only the last quarter of the integration.
 - **Range judged at exactly 80 dB.** The 1 ms, 5.8 pA frame at tt sees 82 dB over its last quarter (x falls 11 uV while vo rises 0.14 V), against 88 dB in the amplifier bench, so an 80 dB limit would leave 2 dB. The check trips at 70 dB; the amplifier loses 20 dB within about 60 mV above its 80 dB top (amplifier bench sweep at tt), so the trip point stays within about 30 mV of that top.
-- **The 40 us, 5.8 pA frame read as out of range.** In a short frame at low current x still falls by about 0.1 mV over the last quarter as the loop settles from the charge that ref1 and trk1 leave on vo at t1, and the check read 40.8 dB at tt and printed settle_pct = 100 (`signoff sim signoff/lumen.toml frame --corner tt --at tint=4e-5 --at iph=5.8e-12`). That charge does not depend on the light, so the bench now takes off the dark leading frame's fall of x over the same window, which has the same phase 4. The frame then reads in range at tt and fast, and the doubled 75 pA frame at tt still trips at 56 dB.
+- **The 40 us, 5.8 pA frame read as out of range.** In a short frame at low current x still falls by about 0.1 mV over the last quarter as the loop settles from the charge that ref1 and trk1 leave on vo at t1, and the check read 40.8 dB at tt and printed settle_pct = 100 (`signoff sim signoff/lumen.toml frame --corner tt --at tint=4e-5 --at iph=5.8e-12`). That charge does not depend on the light, so the bench now takes off the dark leading frame's fall of x over the same window, which has the same phase 4. The frame then reads in range at tt and fast, and the doubled 75 pA frame at tt still trips (50.0 dB once it is also judged against the normal run, below).
+- **A 40 us frame over the top hid behind the loop's recovery.** At ff, 1.7 V and 70 C the doubled 58 pA run reaches 1.418 V at t2 against that crossing's 80 dB top of 1.36 V, yet x rose over the last quarter in both runs and the check read 120 dB, because the recovery from C1 leaving vo raises x faster than the lost gain lowers it (`signoff sim crossings/lumen_crossings.toml frame --corner ff_1v7_70c --at tint=4e-5 --at iph=5.8e-11`, settle_pct 0.66%). The recovery is the same in both runs, so the doubled run is now also judged against the normal run over the same window. It reads 59.6 dB there and the frame prints 100, while the 58 pA frames at tt and fast (doubled runs at 1.313 and 1.430 V) still read in range.
 - **A frame over the top that the result change does not show.** At tt, 40 us and 75 pA the doubled run reaches 1.55 V at t2 against the 80 dB top of 1.50 V, yet its result moves by 3.6 mV, less than the 6.3 mV of the in-range 58 pA frame. The settle figure alone cannot judge range, and the x check does.
 - **amp_gain at ff 1.9 V 0 C was tested above its own top.** The bench tested vg + 1.2 V (1.635 V), above that crossing's 80 dB top of 1.61 V, and read 76.8 dB. The test point now follows the frame arithmetic at each corner, with the feedback unit read at that corner.
