@@ -3,7 +3,7 @@ lumen frame: a dark leading frame and one conversion through the sequencer, then
 .param tint=1e-3 iph=5.8e-12
 .param seq_tint={floor(tint*1e6+0.5)} seq_trim=0 seq_t3=60 seq_t5=15 seq_mask=1 seq_test=0
 .param cfb_nominal=10f
-.param range_gain_min_db=70 range_x_floor=5e-6
+.param range_gain_min_db=70 range_x_floor=20e-6
 .param lead_tint=40
 .param lead_length={(30 + seq_t3 + lead_tint + seq_t5) * 1e-6}
 .csparam tint={tint} iph={iph} cfb_nominal={cfb_nominal} range_gain_min_db={range_gain_min_db} range_x_floor={range_x_floor}
@@ -64,8 +64,11 @@ repeat 2
   * over the last quarter at 5.8 pA), which would read as lost gain. That
   * charge does not depend on the light, so the same window of the dark
   * leading frame, which has the same phase 4, is taken off where the window
-  * lies within it. A dark frame barely moves vo, so x may fall by
-  * range_x_floor whatever vo does.
+  * lies within it. A frame with little light barely moves vo, and x still
+  * drifts by a few microvolts far below the top (5 uV over the last
+  * quarter of a 1 ms frame at 0.58 pA at tt), so x may fall by
+  * range_x_floor whatever vo does. A frame over the top loses 100 uV or
+  * more there.
   let range_from = t2 - 0.25 * (t2 - t1)
   let range_to = t2 - 0.1e-6
   meas tran x_from find v(xdut.xcore.x) at=$&range_from

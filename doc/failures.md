@@ -287,3 +287,5 @@ With tau = 8.8 us + 0.061 us per fF of C1 + C2 at fast, a residue of 0.4 mV at s
 - **A 40 us frame over the top hid behind the loop's recovery.** At ff, 1.7 V and 70 C the doubled 58 pA run reaches 1.418 V at t2 against that crossing's 80 dB top of 1.36 V, yet x rose over the last quarter in both runs and the check read 120 dB, because the recovery from C1 leaving vo raises x faster than the lost gain lowers it (`signoff sim crossings/lumen_crossings.toml frame --corner ff_1v7_70c --at tint=4e-5 --at iph=5.8e-11`, settle_pct 0.66%). The recovery is the same in both runs, so the doubled run is now also judged against the normal run over the same window. It reads 59.6 dB there and the frame prints 100, while the 58 pA frames at tt and fast (doubled runs at 1.313 and 1.430 V) still read in range.
 - **A frame over the top that the result change does not show.** At tt, 40 us and 75 pA the doubled run reaches 1.55 V at t2 against the 80 dB top of 1.50 V, yet its result moves by 3.6 mV, less than the 6.3 mV of the in-range 58 pA frame. The settle figure alone cannot judge range, and the x check does.
 - **amp_gain at ff 1.9 V 0 C was tested above its own top.** The bench tested vg + 1.2 V (1.635 V), above that crossing's 80 dB top of 1.61 V, and read 76.8 dB. The test point now follows the frame arithmetic at each corner, with the feedback unit read at that corner.
+- **The 1 ms frame at 0.58 pA sat on the range check's floor.** In the fresh-clone CI run of this tree x fell by 5.0 uV over the last quarter of the 1 ms frame at 0.58 pA at tt while vo rose 14.7 mV at 0.49 V, far below the top (range_gain_db 69.4), and the frame passed only because the check allows 5 uV whatever vo does. The floor is now 20 uV. The frames driven over the top lose 105 uV (ff 1.7 V 70 C, 58 pA) and 126 uV (tt, 75 pA) over the same window, so they still trip.
+
