@@ -20,42 +20,44 @@ The leaf cells are xschem schematics in xschem/, the core and channel are SPICE 
 
 The channel is simulated at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 70 C, passives low). Every figure holds the drawn core as Magic extracts it (capacitance only) with the bias, the buffer and the sequencer around it as schematics, which is what CI judges. Each figure is the worst over the corners that the row names, with where it falls and, in brackets, the range over the corners. Nothing here is signed off.
 
-Runs: F is the fresh-clone CI run of 2026-12-23 on the tree of this table (`.ci/run` with an empty HOME, 21 min 45 s on eight cores), which ran `signoff run signoff/lumen.toml` (SIGNOFF OPEN, 32 of 33 rows met, the failing row on the pending list, faults 3 of 3 caught) and `signoff run signoff/core.toml` (SIGNOFF PASS: DRC, LVS, the core's test-step row and the layout fault). G is the fresh-clone CI run of 2026-12-23 made after the frame benches began to fail a run whose frame does not start from the channel's operating point (doc/failures.md); it read every figure of F again, to the digits F gives, in 17 min 45 s on eight cores (SIGNOFF OPEN for the channel, SIGNOFF PASS for the core). E is the earlier fresh-clone CI run of the same day, before the clear switch, the test drive, the feedback unit and the channel's start changed, given for comparison.
+Runs: H is the fresh-clone CI run of 2026-12-24 on this tree's sources, before this table and the datasheet took its figures (`.ci/run` with an empty HOME, 18 min 33 s on eight cores), which ran `signoff run signoff/lumen.toml` (SIGNOFF OPEN, 32 of 33 rows met, the failing row frame_settle_short on the pending list, faults 3 of 3 caught) and `signoff run signoff/core.toml` (SIGNOFF PASS: DRC, LVS, the core's test-step row and the layout fault). F is the fresh-clone CI run of 2026-12-23 before the range check, the test step's timing and the lag's measure changed, given for comparison; the circuit is the same in both.
 
-| Row | Limit | Before (E) | Extracted core (F) | Met |
+| Row | Limit | Before (F) | This tree (H) | Met |
 |---|---|---|---|---|
-| Output noise after CDS, dark, 1 ms (estimate from .noise) | at most 3 mV rms | 1.66 mV, fast | 1.78 mV, fast (1.15 to 1.78) | yes |
-| Output noise, stretch | at most 2 mV rms | 1.66 mV, fast | 1.78 mV, fast | yes |
-| Dark output spread after CDS, 30 mismatch samples | sigma at most 3 mV | 2.78 mV | 2.21 mV | yes |
-| Integral nonlinearity over 0.6 V at out | at most 1% | 0.062%, slow | 0.070%, slow | yes |
-| Test-mode step against the unit ratio | at most 5% | 4.90%, fast | 4.59%, fast (3.58 to 4.59) | yes |
-| Test-mode step on the drawn core alone (core configuration) | at most 5% | 4.90%, fast | 4.59%, fast (3.58 to 4.59) | yes |
-| Dark signal over 1 ms | at most 100 mV | 7.1 mV, fast (first frame) | 26.2 mV, fast (second frame) | yes |
-| Phase margin, transfer configuration | at least 60 deg | 88.4 deg, slow | 88.6 deg, slow | yes |
+| Output noise after CDS, dark, 1 ms (estimate from .noise) | at most 3 mV rms | 1.78 mV, fast | 1.78 mV, fast (1.15 to 1.78) | yes |
+| Output noise, stretch | at most 2 mV rms | 1.78 mV, fast | 1.78 mV, fast | yes |
+| Dark output spread after CDS, 30 mismatch samples | sigma at most 3 mV | 2.21 mV | 2.21 mV | yes |
+| Integral nonlinearity over 0.6 V at out | at most 1% | 0.070%, slow | 0.070%, slow | yes |
+| Test-mode step against the unit ratio | at most 5% | 4.59%, fast (step 20 us before t2) | 2.97%, fast (2.60 to 2.97, step 4 us after t1) | yes |
+| Test-mode step on the drawn core alone (core configuration) | at most 5% | 4.59%, fast | 2.97%, fast (2.60 to 2.97) | yes |
+| Dark signal over 1 ms | at most 100 mV | 26.2 mV, fast (second frame) | 26.2 mV, fast (second frame) | yes |
+| Phase margin, transfer configuration | at least 60 deg | 88.6 deg, slow | 88.6 deg, slow | yes |
 | Supply current, buffer off | at most 40 nA | 31.1 nA, tt | 31.1 nA, tt | yes |
-| Frame gain, 1 ms and 5.8 pA | at most 5% | 12.0%, tt | 0.14%, tt | yes |
-| Frame settling, 40 us, 5.8 and 58 pA | at most 0.1% | 1.27% at fast, 58 pA | 100 (range) at 58 pA, every corner; 0.126% at fast, 5.8 pA | no (pending) |
-| Frame settling, 1 ms, 0.58 and 5.8 pA | at most 0.1% | 0.135%, fast, 5.8 pA | 0.051%, fast, 5.8 pA (0.006 to 0.051) | yes |
-| Real-number model against the transistors, out for a photocurrent step | at most 2% of 0.6 V | 1.84%, fast | 0.77%, fast (0.59 to 0.77) | yes |
+| Frame gain, 1 ms and 5.8 pA | at most 5% | 0.14%, tt | 0.14%, tt | yes |
+| Frame settling, 40 us, 5.8 and 58 pA | at most 0.1% | 100 (range) at 58 pA; 0.126% at fast, 5.8 pA | 2.06% at fast, 58 pA (0.39 to 2.06, in range at every corner); 0.126% at fast, 5.8 pA | no (pending) |
+| Frame settling, 1 ms, 0.58 and 5.8 pA | at most 0.1% | 0.051%, fast, 5.8 pA | 0.051%, fast, 5.8 pA (0.006 to 0.051) | yes |
+| Real-number model against the transistors, out for a photocurrent step | at most 2% of 0.6 V | 0.77%, fast | 0.77%, fast (0.59 to 0.77) | yes |
 | Sequencer testbench around the model, failed checks | 0 | 0 | 0 | yes |
 | Sequencer reset test in Icarus, unknown outputs | 0 | 0 | 0 | yes |
 | Sequencer through the OpenROAD flow, routing violations | 0 | 0 | 0 | yes |
 | Setup and hold slack, slow, 5% derate | at least 0 ns | 97.24 ns and 0.633 ns | 97.24 ns and 0.633 ns | yes |
 | Setup and hold slack, fast, 5% derate | at least 0 ns | 99.04 ns and 0.230 ns | 99.04 ns and 0.230 ns | yes |
-| Average power over a 1 ms frame with its read (own) | at most 75 nW | 71.9 nW, tt | 71.8 nW, tt | yes |
+| Average power over a 1 ms frame with its read (own) | at most 75 nW | 71.8 nW, tt | 71.8 nW, tt | yes |
 | Bias start-up (own) | at most 20 ms | 15.4 ms, slow | 15.4 ms, slow | yes |
-| Amplifier gain at the top of the range (own) | at least 80 dB | 81.1 dB, fast | 81.1 dB, fast | yes |
-| Amplifier gain at ff, 1.7 V, 70 C (own) | at least 80 dB | 84.7 dB | 84.7 dB | yes |
+| Amplifier gain at the highest vo that a frame reaches (own) | at least 80 dB | 81.1 dB, fast at vg + 1.2 V | 82.4 dB, fast at 1.539 V (82.4 to 88.6) | yes |
+| Amplifier gain at ff, 1.7 V, 70 C (own) | at least 80 dB | 84.7 dB at vg + 0.95 V | 85.7 dB at 1.245 V | yes |
 | Sampling switch on resistance, 0 to 1.4 V (own) | at most 1 MOhm | 248 kOhm, slow | 248 kOhm, slow | yes |
 | Reset switch leakage into x (own) | at most 150 fA | 24.4 fA, tt | 24.4 fA, tt | yes |
 | Select leakage into x, x at 0.35 V (own) | at most 30 fA | 5.4 fA, fast | 5.4 fA, fast | yes |
 | Buffer current-source headroom (own) | at least 0.1 V | 0.25 V, slow | 0.25 V, slow | yes |
 | Sequencer in d_cosim: edges missing, rd to clr, sample order, selection outside reset (own) | 0, 5 us, 0.5 us, 0 | 0, 8 us, 1 us, 0 | 0, 8 us, 1 us, 0 | yes |
-| Dark frame after a frame at 580 pA (own) | at most 0.1% of 0.6 V | 0.021%, fast | 0.024%, fast (0.012 to 0.024) | yes |
-| Test-mode step in each of 30 mismatch samples (own) | at most 5% | 5.12%, sample 21 | 4.38%, sample 18 (3.14 to 4.38) | yes |
-| Test-mode step with each dark photodiode selected against none (own) | at most 1% | 58% with pd1 selected (model bench's core frame on the tree of run E) | 0.43%, fast (0.07 to 0.43) | yes |
+| Dark frame after a frame at 580 pA (own) | at most 0.1% of 0.6 V | 0.024%, fast | 0.024%, fast (0.012 to 0.024) | yes |
+| Test-mode step in each of 30 mismatch samples (own) | at most 5% | 4.38%, sample 18 | 3.35% (2.03 to 3.35) | yes |
+| Test-mode step with each dark photodiode selected against none (own) | at most 1% | 0.43%, fast | 0.30%, fast (0.05 to 0.30) | yes |
 
-The drawn core is DRC clean and matches its schematic in LVS with 70 devices and 24 ports (run F). Its area is 8493 um2. The planted faults are caught in run F: the switch fault (the low-Vt PMOS gate on en) by switch_on_resistance, the follower-body fault by test_step (53% to 55%), the logic fault (the selection applied in phase 3) by sequencer_bench with 1204 failed checks, and the layout fault (x routed along vo) by the core's test-step row (21.5% to 28.0%). The six frames of the INL sweep and the model bench's block and frame runs each start at once as their own ngspice, so that no single run sets CI's wall time. The crossings of the supply, temperature and process ranges are in doc/crossings.md, made by `make crossings` on the tree of run F.
+The frame bench judges the amplifier's range in its own run, by how far x falls over the last quarter of the integration against vo's rise less 70 dB, instead of the first cut's fixed 0.44 V of headroom. It also prints the part of the settling change that is vo's own rise between the samples (the loop's lag left at t1, lag_change_mv) apart from the sampling level term. At 58 pA and 40 us the lag is most of the change, because phase 3's time constant is 19, 16.5 and 21 us at tt, slow and fast, and the sampling level term is over its budget (doc/failures.md). The test step now falls 4 us after the start sample, so the loop settles within the frame.
+
+The drawn core is DRC clean and matches its schematic in LVS with 70 devices and 24 ports (run H). Its area is 8493 um2. The planted faults are caught in run H: the switch fault (the low-Vt PMOS gate on en) by switch_on_resistance, the follower-body fault by test_step, the logic fault (the selection applied in phase 3) by sequencer_bench, and the layout fault (x routed along vo) by the core's test-step row. The six frames of the INL sweep and the model bench's block and frame runs each start at once as their own ngspice, so that no single run sets CI's wall time. The crossings of the supply, temperature and process ranges are in doc/crossings.md, made by `make crossings` on this tree before the frame bench also judged the doubled run against the normal run and raised its range floor; the two 1 ms crossings rerun after the first of these read the same.
 
 Rows that are not met, and what is still open, are listed with their reasons in signoff/pending, which CI prints.
 

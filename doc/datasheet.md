@@ -24,7 +24,8 @@ Every figure names its run and says whether it comes from the extracted layout, 
 
 | Run | Command | Netlist |
 |---|---|---|
-| F | the fresh-clone CI run of 2026-12-23 on the tree of this datasheet (`.ci/run`, 21 min 45 s on eight cores), with the NMOS clear pair, the test drive beside Ct, the 1.96 um feedback unit and every bench starting from the sequencer's reset levels | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
+| H | the fresh-clone CI run of 2026-12-24 on the tree of this datasheet (`.ci/run` with an empty HOME, 18 min 33 s on eight cores), with the range judged by x in the frame bench, the test step 4 us after t1, the amplifier's gain at the highest frame vo and the lag printed apart; the circuit is that of run F | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
+| F | the fresh-clone CI run of 2026-12-23 on the same circuit (`.ci/run`, 21 min 45 s on eight cores), with the NMOS clear pair, the test drive beside Ct, the 1.96 um feedback unit and every bench starting from the sequencer's reset levels | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
 | E | the earlier fresh-clone CI run of 2026-12-23 (`.ci/run`), which runs `signoff run` on signoff/lumen.toml and signoff/core.toml, with the model, logic and flow benches | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
 | S | `signoff sim signoff/lumen.toml BENCH --schematic`, 2026-12-23, before the sequencer's reset levels and phase 1 changed | every block as a schematic with estimated wire loads |
 | P | `make plots`, `make frame` and `make records`, 2026-12-23, on the tree of run E | as E |
@@ -172,7 +173,7 @@ With no photodiode on x the amplifier's noise gain is about 5 instead of 13, so 
 
 ## Electrical characteristics
 
-Over tt, slow and fast, with the core extracted (run F) unless named otherwise. Rows marked E are of the earlier run and blocks that did not change. A blank minimum or maximum means the row is specified at one corner.
+Over tt, slow and fast, with the core extracted (runs H and F, which hold the same circuit) unless named otherwise. Run H read every figure that this table gives for run F again, to the digits given. Rows marked E are of the earlier run and blocks that did not change. A blank minimum or maximum means the row is specified at one corner.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -181,12 +182,12 @@ Over tt, slow and fast, with the core extracted (run F) unless named otherwise. 
 | Output noise after CDS, dark | 1 ms | 1.15 mV | 1.34 mV | 1.78 mV | at most 3 mV rms (stretch 2 mV) | F, extracted, .noise estimate |
 | Dark output spread after CDS, sigma | 30 samples, tt | | 2.21 mV | | at most 3 mV | F, extracted |
 | Integral nonlinearity over 0.6 V at out | slow | | | 0.070% | at most 1% | F, extracted |
-| Test-mode step against the unit ratio | step 4 us after t1 | 2.60% | 2.60% | 2.97% | at most 5% | `signoff sim signoff/lumen.toml testmode --corner C --samples 0`, extracted |
-| Test-mode step, one dark photodiode selected against none | step 4 us after t1, 80 us | 0.05% | 0.11% | 0.30% | at most 1% (own) | `signoff sim signoff/lumen.toml testmode_select --corner C`, extracted |
+| Test-mode step against the unit ratio | step 4 us after t1 | 2.60% | 2.60% | 2.97% | at most 5% | H, extracted |
+| Test-mode step, one dark photodiode selected against none | step 4 us after t1, 80 us | 0.05% | 0.11% | 0.30% | at most 1% (own) | H, extracted |
 | Dark signal over 1 ms | fast, 70 C | | | 26.2 mV | at most 100 mV | F, extracted, second 1 ms frame |
 | Phase margin, transfer configuration | | 88.6 deg | 88.7 deg | 88.8 deg | at least 60 deg | F, schematic amplifier |
-| Open-loop gain at the highest frame vo | 1.284, 1.395 and 1.539 V at slow, tt and fast | 82.4 dB | 87.6 dB | 88.6 dB | at least 80 dB | `signoff sim signoff/lumen.toml amp --corner C`, schematic amplifier |
-| Open-loop gain at the highest frame vo, 1.7 V | fast, 1.245 V (1 ms, 5.8 pA) | | | 85.7 dB | at least 80 dB | `signoff sim signoff/lumen.toml amp --corner fast`, schematic amplifier |
+| Open-loop gain at the highest frame vo | 1.284, 1.395 and 1.539 V at slow, tt and fast | 82.4 dB | 87.6 dB | 88.6 dB | at least 80 dB | H, schematic amplifier |
+| Open-loop gain at the highest frame vo, 1.7 V | fast, 1.245 V (1 ms, 5.8 pA) | | | 85.7 dB | at least 80 dB | H, schematic amplifier |
 | Bias start-up after a 10 us supply ramp | | 7.4 ms | 13.2 ms | 15.4 ms | at most 20 ms | E, schematic bias |
 | Sampling switch on resistance, 0 to 1.4 V | | 32 kOhm | 58 kOhm | 248 kOhm | at most 1 MOhm | E, schematic switch |
 | Reset switch leakage into x | vo - x at 1.2 V | 11.5 fA | 24.4 fA | 24.4 fA | at most 150 fA | E, schematic switch |
@@ -196,7 +197,7 @@ Over tt, slow and fast, with the core extracted (run F) unless named otherwise. 
 | Frame gain against iph tint / 10 fF | tt, 1 ms, 5.8 pA | | 0.14% | | at most 5% | F, extracted |
 | Frame settling, phases 3 and 5 doubled | 1 ms, 0.58 and 5.8 pA | 0.006% | 0.036% | 0.051% | at most 0.1% of 0.6 V | F, extracted |
 | Frame settling, phases 3 and 5 doubled | 40 us, 5.8 pA | 0.069% | 0.091% | 0.126% | at most 0.1% of 0.6 V | F, extracted, not met at fast |
-| Frame settling, phases 3 and 5 doubled | 40 us, 58 pA | 0.39% | 1.05% | 2.06% | at most 0.1% of 0.6 V | `signoff sim signoff/lumen.toml frame --corner C --at tint=4e-5 --at iph=5.8e-11`, extracted, not met, in range at every corner |
+| Frame settling, phases 3 and 5 doubled | 40 us, 58 pA | 0.39% | 1.05% | 2.06% | at most 0.1% of 0.6 V | H, extracted, not met, in range at every corner |
 | Dark frame after an overload of 580 pA | 40 us | 0.012% | 0.014% | 0.024% | at most 0.1% of 0.6 V | F, extracted |
 | Real-number model against the transistors | out, photocurrent step | 0.59% | 0.63% | 0.77% | at most 2% of 0.6 V | F, extracted |
 
