@@ -241,7 +241,7 @@ Records too long for CI come from the model (`make records`), with the transisto
 
 ## Limits of use
 
-- The amplifier's range runs from vg (0.35 to 0.47 V over the corners) to the highest vo at which it keeps 80 dB of open-loop gain, which is 1.41 V at ss, 1.7 V, 0 C, 1.36 V at ff, 1.7 V, 70 C, 1.49 to 1.50 V at 1.8 V and 1.56 to 1.61 V at 1.9 V (amplifier bench, crossings.md). Above it the gain falls by about 20 dB in 60 mV. The frame bench judges range in its own run by x over the last quarter of the integration, and a frame is out of range when x falls there by more than vo's rise less 70 dB. Frames in range at 5.8 pA and 1 ms read 81.8 dB or more, frames with little light (0.58 pA) pass on the check's floor of 20 uV of x (x falls 5 to 7 uV there in run H), and a frame driven over the top trips the check (table below). The first cut's fixed headroom of 0.44 V is no longer used, because it marked two 1 ms crossings out of range that the amplifier holds.
+- The amplifier's range runs from vg (0.35 to 0.47 V over the corners) to the highest vo at which it keeps 80 dB of open-loop gain, which is 1.41 V at ss, 1.7 V, 0 C, 1.36 V at ff, 1.7 V, 70 C, 1.49 to 1.50 V at 1.8 V and 1.56 to 1.61 V at 1.9 V (amplifier bench, crossings.md). Above it the gain falls by about 20 dB in 60 mV. The frame bench judges range in its own run by x over the last quarter of the integration, and a frame is out of range when x falls there by more than vo's rise less 70 dB. Frames in range at 5.8 pA and 1 ms read 81.8 dB or more, frames with little light (0.58 pA) pass on the check's floor of 20 uV of x (x falls 4 to 7 uV there in run H), and a frame driven over the top trips the check (table below). The first cut's fixed headroom of 0.44 V is no longer used, because it marked two 1 ms crossings out of range that the amplifier holds.
 
 | Frame and run | vo at t2, doubled run | Gain seen, normal and doubled run | Settling |
 |---|---|---|---|
