@@ -6,7 +6,7 @@ lumen_amp open-loop gain, range and supply current with its bias
 * taken from the frame's own arithmetic, vg + (iph + idark) (2 t3 + tint) / Cfb,
 * with phase 3 doubled as in the frame bench's second run and Cfb the feedback
 * unit at this corner plus the drawn core's wiring. The arithmetic leaves out
-* the ramp lag (s tau, 75 to 112 mV at 58 pA over the corners), so it already
+* the ramp lag (s tau, 96 to 183 mV at 58 pA over the corners), so it already
 * lies above the frames' peaks. The 58 pA, 40 us frame sets the point where it
 * fits under this corner's own 80 dB top; where it does not (1.7 V with
 * typical or low capacitors), the frame bench's range check marks that frame,
@@ -122,7 +122,7 @@ while n < 200
     set glong = $gnow
   end
   destroy
-let next = $vs + 0.01
+  let next = $vs + 0.01
   set vs = "$&next"
   let n = n + 1
   if $vs > $vstop

@@ -83,16 +83,16 @@ repeat 2
     meas tran lead_x_to find v(xdut.xcore.x) at=$&lead_to
     let lead_x_fall = lead_x_from - lead_x_to
   end
-  let x_fall = x_from - x_to - lead_x_fall
+  let x_fall_raw = x_from - x_to
+  let x_fall = x_fall_raw - lead_x_fall
   * The loop's recovery from C1 leaving vo raises x in both runs alike, and
   * can hide a fall of x in a short frame. The doubled run is therefore
   * also judged against the normal run over the same window, where the
   * recovery drops out and what is left is the gain lost with the level.
   if $run = 0
-    let x_fall_raw = x_from - x_to
     set x_fall_normal = "$&x_fall_raw"
   else
-    let x_fall_pair = x_from - x_to - $x_fall_normal
+    let x_fall_pair = x_fall_raw - $x_fall_normal
     if x_fall_pair > x_fall
       let x_fall = x_fall_pair
     end
