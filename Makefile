@@ -33,6 +33,7 @@ frame: all
 unit:
 	tclsh tests/measure_test.tcl
 	tclsh tests/model_test.tcl
+	tclsh tests/start_check_test.tcl
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -12,7 +12,7 @@ vtestsrc vtest_src 0 0.8
 .include held_charge.spice
 
 .control
-save v(xdut.xcore.vo) v(xdut.vbp1) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
+save v(xdut.xcore.vo) v(xdut.vbp1) ibias v(xdut.vbp2) v(xdut.xbias.lg) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
 
 * LEADING FRAMES
 * A frame that follows a frame is the channel's normal state, so each figure

@@ -25,7 +25,7 @@ ilight pd1 0 pwl(0 0 {3.5e-6 + lead_length + 5e-6} 0 {3.5e-6 + lead_length + 6e-
 .include held_charge.spice
 
 .control
-save v(xdut.xcore.vo) v(xdut.xcore.x) v(xdut.vbp1) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
+save v(xdut.xcore.vo) v(xdut.xcore.x) v(xdut.vbp1) ibias v(xdut.vbp2) v(xdut.xbias.lg) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
 * NORMAL AND DOUBLED RUNS
 * Every analysis opens a new plot, so results that outlive a run are kept in
 * shell variables.

@@ -11,7 +11,7 @@ vtestsrc vtest_src 0 0.8
 .include held_charge.spice
 
 .control
-save v(xdut.xcore.vo) v(xdut.vbp1) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd i(vdd)
+save v(xdut.xcore.vo) v(xdut.vbp1) ibias v(xdut.vbp2) v(xdut.xbias.lg) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd i(vdd)
 * Run into the second frame to find its start.
 let idle_end = seq_frame_end + 14e-6
 tran 0.2u $&idle_end 0 0.5u

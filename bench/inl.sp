@@ -14,7 +14,7 @@ vtestsrc vtest_src 0 0.8
 .include held_charge.spice
 
 .control
-save v(xdut.xcore.vo) v(xdut.vbp1) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
+save v(xdut.xcore.vo) v(xdut.vbp1) ibias v(xdut.vbp2) v(xdut.xbias.lg) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
 tran 0.2u $&seq_frame_end 0 0.5u
 .include measure_frame.spice
 let ideal_step = iph * (t2 - t1) / cfb_nominal

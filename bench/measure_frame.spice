@@ -10,18 +10,42 @@
 
 let half = 0.5 * v(vdd)[0]
 
-* The frame must start from the channel's operating point: the bias lines at
-* their level (vdd - vbp1 reads 1.06 to 1.18 V over the corners) and the
-* loop closed by the reset switch (vo reads 0.35 to 0.47 V). Where ngspice
+* The frame must start from the channel's operating point: the bias lines
+* settled on the levels that they follow through their filter resistors, and
+* the loop closed by the reset switch (vo reads 0.35 to 0.47 V). Where ngspice
 * finds no operating point by Newton, gmin or source stepping, it falls back
-* on a transient of microseconds from zero, which leaves the bias unstarted
-* or vo at a rail without any error, and the frame would then read a wrong
-* step. Such a run fails here instead. Each deck saves v(xdut.vbp1) for it.
+* on a transient of microseconds from zero, which leaves the filtered lines
+* where the supply ramp carried them, or vo at a rail, without any error, and
+* the frame would then read a wrong step. Such a run fails here instead.
+* vbp1 follows ibias through M8, and vbp2 (which sets the amplifier's
+* current) follows lg through M34. Each must lie within 4.3 mV of its level,
+* which is kT/q ln 1.2 at 0 C, the gate step that moves a device's current by
+* 20% in weak inversion with a slope factor of 1, the steepest case. The
+* leakage through the filter resistors puts vbp2 2.1 mV under lg at fast.
+* The gaps start at 1 V, so a line that a deck does not save fails too.
+* Every deck saves v(xdut.vbp1), ibias, v(xdut.vbp2) and v(xdut.xbias.lg).
+let start_bias = 0
+let start_vbp1_gap = 1
+let start_vbp2_gap = 1
+let start_vo = 0
 let start_bias = v(vdd)[0] - v(xdut.vbp1)[0]
+let start_vbp1_gap = v(xdut.vbp1)[0] - v(ibias)[0]
+let start_vbp2_gap = v(xdut.vbp2)[0] - v(xdut.xbias.lg)[0]
 let start_vo = v(xdut.xcore.vo)[0]
+let start_vbp1_gap_mv = 1000 * start_vbp1_gap
+let start_vbp2_gap_mv = 1000 * start_vbp2_gap
+echo "start_vbp1_gap_mv = $&start_vbp1_gap_mv"
+echo "start_vbp2_gap_mv = $&start_vbp2_gap_mv"
+echo "start_vo_v = $&start_vo"
+let start_wrong = 0
+if abs(start_vbp1_gap) > 4.3e-3 or abs(start_vbp2_gap) > 4.3e-3
+  let start_wrong = 1
+end
 if start_bias < 0.8 or start_bias > 1.4 or start_vo < 0.15 or start_vo > 0.75
+  let start_wrong = 1
+end
+if start_wrong = 1
   echo "start_bias_v = $&start_bias"
-  echo "start_vo_v = $&start_vo"
   echo "operating_point_wrong = 1"
   quit 1
 end

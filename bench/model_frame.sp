@@ -20,7 +20,7 @@ istep pd1 0 pwl(0 0 {step_at} 0 {step_at + 1n} {iph_next - iph_first})
 .include $ROOT/bench/held_charge.spice
 
 .control
-save v(xdut.xcore.vo) v(xdut.vbp1) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
+save v(xdut.xcore.vo) v(xdut.vbp1) ibias v(xdut.vbp2) v(xdut.xbias.lg) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
 tran 0.2u $&run_end 0 0.5u
 set frame = 0
 repeat $&frames

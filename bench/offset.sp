@@ -13,7 +13,7 @@ vtestsrc vtest_src 0 0.8
 .include held_charge.spice
 
 .control
-save v(xdut.xcore.vo) v(xdut.vbp1) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd vref
+save v(xdut.xcore.vo) v(xdut.vbp1) ibias v(xdut.vbp2) v(xdut.xbias.lg) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd vref
 tran 0.2u $&seq_frame_end 0 0.5u
 .include measure_frame.spice
 meas tran vref_at_result find v(vref) at=$&at_result

@@ -23,7 +23,7 @@ ilight pd1 0 pwl(0 {ibright} {light_off} {ibright} {light_off + 1e-6} 0)
 .include held_charge.spice
 
 .control
-save v(xdut.xcore.vo) v(xdut.vbp1) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
+save v(xdut.xcore.vo) v(xdut.vbp1) ibias v(xdut.vbp2) v(xdut.xbias.lg) v(xdut.cds) out ref1 trk1 trk2 clr rd xfer rst vdd
 
 * SECOND FRAME OF EACH RUN
 set run = 0

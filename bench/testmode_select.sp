@@ -52,7 +52,7 @@ vtestsrc vtest_src 0 pwl(0 0.8 {step_at} 0.8 {step_at+1u} {0.8-step_size})
 .include held_charge.spice
 
 .control
-save v(xdut.xcore.vo) v(xdut.vbp1) v(xdut.cds) out vtest ref1 trk1 trk2 clr rd xfer rst vdd test
+save v(xdut.xcore.vo) v(xdut.vbp1) ibias v(xdut.vbp2) v(xdut.xbias.lg) v(xdut.cds) out vtest ref1 trk1 trk2 clr rd xfer rst vdd test
 
 * NO PHOTODIODE SELECTED
 alterparam chosen=0
