@@ -52,11 +52,27 @@ vleak2a leak2_a 0 0.4
 vleak2b leak2_b 0 1.4
 xleak2 leak2_a leak2_b 0 vdd 0 lumen_sw
 
-* CLR PAIR LEAKAGE
-* The stacked NMOS pair with its midpoint floating, cds at its lowest level
+* CLR PAIR IN THE READ
+* clr opens at 12 us with cds at vref, the transfer takes cds to its level in
+* the read at 15 us, and the read is taken over 15 us from 15.5 us. The
+* midpoint floats from vref and is still far from its DC level at the end of
+* a read, so a DC operating point would give the settled stack's current,
+* which no read sees. The pair's current into cds is therefore averaged in the
+* transient and kept signed (positive into cds). A frame with little light
+* leaves cds some 40 mV under vref, and the 1 ms frame at 5.8 pA leaves it
+* near 0.07 V at fast. Near there the pair's current changes sign, because
+* the outer device's channel feeds cds from the midpoint while the junction
+* of its own diffusion drains it.
+* Nothing here moves before 10 us, so the injection transient below keeps its
+* own time steps.
 vclrref clr_vref 0 0.8
-xclr clr_cds clr_vref 0 0 lumen_clrsw
-vclrcds clr_cds 0 0.03
+vclr clr 0 pwl(0 {vdd} 12u {vdd} 12.001u 0)
+xclrsmall clr_small_a clr_vref clr 0 lumen_clrsw
+vclrsmall clr_small clr_small_a 0
+vclrsmallcds clr_small 0 pwl(0 0.8 15u 0.8 15.1u 0.76)
+xclrfull clr_full_a clr_vref clr 0 lumen_clrsw
+vclrfull clr_full clr_full_a 0
+vclrfullcds clr_full 0 pwl(0 0.8 15u 0.8 15.1u 0.07)
 
 * LUMEN_RSTSW LEAKAGE
 vrstx rst_leak_x 0 0.45
@@ -136,10 +152,6 @@ xpdkit pdkit_k 0 lumen_pd_kit
 op
 let sw_leak = max(abs(i(vleak1b)), abs(i(vleak2b)))*1e15
 echo "sw_leak_fa = $&sw_leak"
-let clr_leak = abs(i(vclrcds))*1e15
-echo "clr_leak_fa = $&clr_leak"
-let clr_mid = v(xclr.mid)
-echo "clr_mid_v = $&clr_mid"
 let rstsw_leak = abs(i(vrstx))*1e15
 echo "rstsw_leak_fa = $&rstsw_leak"
 let rstsw_leak_low = abs(i(vrstxl))*1e15
@@ -179,6 +191,9 @@ let c1_cap = abs(imag(i(vcref)))/(2*pi*1e6)*1e15
 echo "c1_ff = $&c1_cap"
 let c2_cap = abs(imag(i(vccds)))/(2*pi*1e6)*1e15
 echo "c2_ff = $&c2_cap"
+* C2 and C1 in series in the read, which clr's current charges
+let stack_cap = c1_cap * c2_cap / (c1_cap + c2_cap)
+set stack_ff = "$&stack_cap"
 
 tran 1n 10u
 meas tran inj_before find v(inj_b) at=1.9u
@@ -199,5 +214,23 @@ let rstsw_qinj = abs(rst_after - rst_before)*92
 echo "rstsw_qinj_fc = $&rstsw_qinj"
 let rstsw_step = rstsw_qinj/10*1e3
 echo "rstsw_step_mv = $&rstsw_step"
+
+* CLR PAIR IN THE READ
+* Current into cds flows from the pair's terminal through the probe source.
+tran 10n 31u
+meas tran small_current avg i(vclrsmall) from=15.5u to=30.5u
+meas tran full_current avg i(vclrfull) from=15.5u to=30.5u
+meas tran small_mid find v(xclrsmall.mid) at=30.5u
+meas tran full_mid find v(xclrfull.mid) at=30.5u
+let clr_leak_small = -small_current*1e15
+let clr_leak_full = -full_current*1e15
+let clr_drift_small = clr_leak_small * 15e-6 / $stack_ff * 1e6
+let clr_drift_full = clr_leak_full * 15e-6 / $stack_ff * 1e6
+echo "clr_leak_small_fa = $&clr_leak_small"
+echo "clr_drift_small_uv = $&clr_drift_small"
+echo "clr_mid_small_v = $&small_mid"
+echo "clr_leak_full_fa = $&clr_leak_full"
+echo "clr_drift_full_uv = $&clr_drift_full"
+echo "clr_mid_full_v = $&full_mid"
 .endc
 .end
