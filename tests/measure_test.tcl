@@ -93,34 +93,137 @@ file delete [file join $run inl.dat]
 lassign [run_post inl_post.tcl $run] code output
 check "inl post, missing file fails" {$code != 0}
 
+# NETLIST LOOKUP AND JUNCTIONS
+# A core with an nfet from x to pd1, a pfet balancing x from vref with GISL,
+# an nfet on p1, one device elsewhere, and a second subcircuit that also has
+# a node x. Junction currents are in fA, gmin 1 pS.
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+write_text [file join $run cells.spice] [join {
+    "* The cells of bench noise"
+    ".subckt lumen_core x pd1 p1 vo vref vdd vss"
+    "X1 x g1 pd1 vss sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42"
+    "+ as=0.1218 ps=1.42 w=0.42 l=0.5"
+    "X2 vref vref x vdd sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.5"
+    "X3 p1 g3 vo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
+    "X4 x vo sky130_fd_pr__cap_mim_m3_1 l=1.96 w=1.96"
+    "X5 a b c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
+    ".ends"
+    ".subckt other x y vss"
+    "XM1 x y vss vss sky130_fd_pr__nfet_01v8 w=1 l=1"
+    ".ends"
+} "\n"]\n
+set netlist [file join $run cells.spice]
+set device1 m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8
+set device2 m.xdut.xcore.x2.msky130_fd_pr__pfet_01v8
+set device3 m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8
+check "lookup, every fet of the subcircuit" {[llength [measure::fets $netlist lumen_core xdut.xcore]] == 4}
+check "lookup, drains on x" {[measure::devices_at $netlist lumen_core x d xdut.xcore] eq [list $device1]}
+check "lookup, sources on x across a continuation" {[measure::devices_at $netlist lumen_core pd1 s xdut.xcore] eq [list $device1]}
+check "lookup, by gate" {[measure::devices_at $netlist lumen_core vref g xdut.xcore] eq [list $device2]}
+check "lookup, missing subcircuit fails" {[fails {measure::fets $netlist lumen_cor xdut.xcore}]}
+check "lookup, bad terminal fails" {[fails {measure::devices_at $netlist lumen_core x b xdut.xcore}]}
+
+# device ibd ibs vbs vds igidl igisl gbd gbs, with gmin times each junction
+# voltage in the currents as BSIM4 reports them
+set phase4 [list \
+    "$device1 [expr {-100e-15 - 0.4e-12}] [expr {-60e-15 - 0.4e-12}] -0.4 0 0 0 1e-12 1e-12" \
+    "$device2 [expr {-70e-15 - 1.0e-12}] [expr {-80e-15 - 1.4e-12}] -1.4 -0.4 0 20e-15 1e-12 1e-12" \
+    "$device3 [expr {-30e-15 - 0.4e-12}] [expr {-30e-15 - 0.4e-12}] -0.4 0 0 0 1e-12 1e-12" \
+    "m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8 0 0 0 0 0 0 1e-12 1e-12"]
+write_text [file join $run op_phase4.txt] "\n[join $phase4 \n]\n"
+write_text [file join $run op_phase3.txt] "\n[join $phase4 \n]\n"
+set junctions [measure::junctions [file join $run op_phase4.txt] $netlist lumen_core x 1e-12 xdut.xcore]
+check "junctions, two on x" {[llength $junctions] == 2}
+check "junctions, gross is the sum of magnitudes" {[close_to [measure::junction_gross $junctions] 200e-15 1e-9]}
+check "junctions, opposing currents cancel in the net" {abs([measure::junction_net $junctions]) < 1e-27}
+check "junctions, the pfet's GISL flows into the node" {[close_to [dict get [lindex $junctions 1] gidl] 20e-15 1e-9]}
+check "junctions, source side" {[close_to [measure::junction_gross [measure::junctions [file join $run op_phase4.txt] $netlist lumen_core pd1 1e-12 xdut.xcore]] 60e-15 1e-9]}
+check "junctions, wrong gmin fails" {[fails {measure::junctions [file join $run op_phase4.txt] $netlist lumen_core x 1e-15 xdut.xcore}]}
+check "junctions, node without junctions fails" {[fails {measure::junctions [file join $run op_phase4.txt] $netlist lumen_core vo2 1e-12 xdut.xcore}]}
+write_text [file join $run op_short.txt] "$device1 1 2 3\n"
+check "junctions, short row fails" {[fails {measure::junctions [file join $run op_short.txt] $netlist lumen_core x 1e-12 xdut.xcore}]}
+
+write_text [file join $run values.txt] "gmin = 1e-12\npd_dark = 5E-14\n"
+check "values, read" {[dict get [measure::read_values [file join $run values.txt]] pd_dark] == 5e-14}
+write_text [file join $run values.txt] "gmin = 1e-12\nrshot_x = \n"
+check "values, empty value fails" {[fails {measure::read_values [file join $run values.txt]}]}
+
+# NOISE POST
 # White spectra of 1 uV/rtHz from 1 Hz to 1 MHz: each plain integral is
-# 1e-12 * (1e6 - 1), and the CDS weight doubles it.
+# 1e-12 * (1e6 - 1), and the CDS weight doubles it. The photodiode's part
+# is 0.1 uV/rtHz for 50 fA, and the junction sources stand to it as their
+# currents of 200 fA on x and 60 fA on pd1 do.
+set grid [log_grid 1.0 1e6 20]
+set pd 1e-7
+set on_x [expr {$pd * sqrt(4.0)}]
+set on_pd1 [expr {$pd * sqrt(1.2)}]
+set shot [expr {sqrt($pd ** 2 + $on_x ** 2 + $on_pd1 ** 2)}]
 set rows {}
-foreach f [log_grid 1.0 1e6 20] { lappend rows "$f 1e-6 0" }
-write_table [file join $run t1.dat] "frequency total shot" $rows
-write_table [file join $run t2.dat] "frequency total shot" $rows
+foreach f $grid { lappend rows "$f 1e-6 $shot $pd $on_x $on_pd1 2e-7" }
+write_table [file join $run t1.dat] "frequency total shot pd junction_x junction_pd1 clr" $rows
+write_table [file join $run t2.dat] "frequency total shot pd junction_x junction_pd1 clr" $rows
 # The test-mode spectra with a photodiode are twice as large in amplitude.
 set single {}
 set double {}
-foreach f [log_grid 1.0 1e6 20] {
+foreach f $grid {
     lappend single "$f 1e-6"
     lappend double "$f 2e-6"
 }
-foreach name {t2_dc10 clr buf t1_test t2_test} {
+foreach name {t2_dc10 buf hold_bg t1_test t2_test} {
     write_table [file join $run $name.dat] "frequency total" $single
 }
+write_table [file join $run hold_p1.dat] "frequency p1" $single
 foreach name {t1_test_pd t2_test_pd} {
     write_table [file join $run $name.dat] "frequency total" $double
 }
+proc source_ohms {current} {
+    expr {2.0 * 1.380649e-23 * 300.0 / (1.602176634e-19 * $current)}
+}
+set values "gmin = 1e-12\ntemp_k = 300\npd_dark = 5e-14\nbg_gain = 2\ngamma_cds = 0.97\n"
+append values "rshot_x = [source_ohms 200e-15]\nrshot_pd1 = [source_ohms 60e-15]\nrshot_p1 = [source_ohms 30e-15]\n"
+write_text [file join $run bench_values.txt] $values
 lassign [run_post noise_post.tcl 1e-3 $run] code output
 set plain [expr {1e-12 * (1e6 - 1.0)}]
-set cds [measure::cds_power [log_grid 1.0 1e6 20] [lmap f [log_grid 1.0 1e6 20] {expr {1e-6}}] 1e-3]
-set expected [expr {1e3 * sqrt($cds + 2.0 * $plain)}]
+set cds [measure::cds_power $grid [lmap f $grid {expr {1e-6}}] 1e-3]
+set pd_power [expr {1e-2 * $cds}]
+set expected [expr {1e3 * sqrt(2.0 * $cds + 5.0 * $plain)}]
 check "noise post, white spectra" {$code == 0 && abs([figure $output out_mv] / $expected - 1.0) < 1e-3}
 check "noise post, one sample" {abs([figure $output t1_mv] / (1e3 * sqrt($plain)) - 1.0) < 1e-3}
+check "noise post, buffer with its held gate" {abs([figure $output buf_mv] / (1e3 * sqrt(5.0 * $plain)) - 1.0) < 1e-3}
+check "noise post, hold on p1 over tint" {abs([figure $output hold_p1_mv] / (1e3 * sqrt($cds)) - 1.0) < 1e-3}
+check "noise post, clr's part of the end sample" {abs([figure $output clr_mv] / (1e3 * sqrt(0.02 * $cds)) - 1.0) < 1e-3}
+check "noise post, shot noise on x" {abs([figure $output shot_mv] / (1e3 * sqrt(6.2 * $pd_power)) - 1.0) < 1e-3}
+check "noise post, junctions on x" {abs([figure $output shot_junction_x_mv] / (1e3 * sqrt(4.0 * $pd_power)) - 1.0) < 1e-3}
 check "noise post, unchanged DC path" {[figure $output dcpath_change_pct] == 0}
 check "noise post, test mode as the frame" {abs([figure $output test_out_mv] / $expected - 1.0) < 1e-3}
-check "noise post, test mode with a photodiode" {abs([figure $output test_pd_out_mv] / (1e3 * sqrt(4.0 * $cds + 2.0 * $plain)) - 1.0) < 1e-3}
+check "noise post, test mode with a photodiode" {abs([figure $output test_pd_out_mv] / (1e3 * sqrt(5.0 * $cds + 5.0 * $plain)) - 1.0) < 1e-3}
+check "noise post, gross current on x" {abs([figure $output junction_x_fa] - 200.0) < 1e-6}
+check "noise post, net current on x" {abs([figure $output junction_x_net_fa]) < 1e-6}
+check "noise post, one junction line a junction" {[regexp -all -line {^junction on } $output] == 4}
+set at_1pa [expr {1e3 * sqrt(2.0 * $cds + 5.0 * $plain + $pd_power * (1e-12 / 5e-14 - 1.0))}]
+check "noise post, dark current of 1 pA" {abs([figure $output noise_dark_1pa_mv] / $at_1pa - 1.0) < 1e-3}
+check "noise post, dark current of the bench" {abs([figure $output noise_dark_5fa_mv] / [figure $output out_mv] - 1.0) < 0.05}
+
+write_text [file join $run bench_values.txt] [string map [list [source_ohms 200e-15] [source_ohms 100e-15]] $values]
+lassign [run_post noise_post.tcl 1e-3 $run] code output
+check "noise post, source sized off its sum fails" {$code != 0}
+write_text [file join $run bench_values.txt] [string map [list "rshot_x = [source_ohms 200e-15]" "rshot_x = "] $values]
+lassign [run_post noise_post.tcl 1e-3 $run] code output
+check "noise post, source left unsized fails" {$code != 0}
+write_text [file join $run bench_values.txt] $values
+set rows {}
+foreach f $grid { lappend rows "$f 1e-6 $shot $pd 0 $on_pd1 2e-7" }
+write_table [file join $run t2.dat] "frequency total shot pd junction_x junction_pd1 clr" $rows
+lassign [run_post noise_post.tcl 1e-3 $run] code output
+check "noise post, source missing from the circuit fails" {$code != 0}
+write_table [file join $run t2.dat] "frequency total shot pd junction_x junction_pd1 clr" [lmap f $grid {list $f 1e-6 $shot $pd $on_x $on_pd1 2e-7}]
+lassign [run_post noise_post.tcl 1e-3 $run] code output
+check "noise post, whole again" {$code == 0}
 
 write_table [file join $run buf.dat] "frequency total" {"1 1e-6" "10 oops" "100 1e-6"}
 lassign [run_post noise_post.tcl 1e-3 $run] code output
