@@ -24,7 +24,7 @@ btemp tsense 0 v = temper
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vdda vdda 0 dc {vdd} pwl(0 0 10u {vdd})
 vss vss 0 0
-iref ibias 0 10n
+iref ibias 0 dc 10n pwl(0 10n 1m 10n 1.01m 10n)    $ three points, as the late start-up case alters them
 
 xbias ibias vbp1 vbp2 vbn2 vdd vss lumen_bias
 xamp x vo vbp1 vbp2 vbn2 vdda vss lumen_amp
@@ -63,6 +63,7 @@ set vgs = "$&vg"
 set ivdds = "$&ivdd"
 echo "ivdd_na = $&ivdd"
 echo "iamp_na = $&iamp"
+set iamp_op = "$&iamp"
 let vbp1_v = v(vbp1)
 let vbp2_v = v(vbp2)
 let vbn2_v = v(vbn2)
@@ -142,22 +143,66 @@ echo "gain_db = $gtop"
 echo "vo_top_v = $vtop"
 echo "vo_bottom_v = $vbot"
 
-* start-up from a 10 us supply ramp, unity feedback
-alter vset dc = $vgs
-alter rfb = 1k
-alter cin = 1f
-* The start-up is stiff, femtofarads against milliseconds, and trapezoidal
-* integration stalled at slow without the wire estimates, so Gear is used.
-option method=gear
-tran 10u 40m 0 20u
-let iamp_t = -i(vdda) * 1e9
-meas tran vbp1_start_v find v(vbp1) at=40m
-meas tran iamp_start_na avg iamp_t from=39m to=40m
-let ten = 0.9 * iamp_start_na
-meas tran t_start when iamp_t = ten cross=1
-meas tran vbp1_early find v(vbp1) at=20u
-meas tran iamp_early find iamp_t at=20u
-let start_ms = t_start * 1e3
-echo "start_ms = $&start_ms"
+* START-UP, UNITY FEEDBACK
+* Three power-up cases, each timed from vdd starting to rise: a 10 us ramp
+* with the bench current present, a 1 ms ramp, and a 10 us ramp with the
+* bench current enabled 1 ms later. A case has started at the last time the
+* amplifier's current lies outside 10% of its level at 39 to 40 ms, so a
+* current that crosses 90% and falls back does not count. A case whose run
+* ends early, or whose level at 40 ms is more than 2% from the operating
+* point's, reads 1000 ms.
+set vdds = "$&vdd_c"
+set start_worst = 0
+foreach case 1 2 3
+  destroy all
+  * Each case starts from the parsed circuit, so no source keeps an earlier
+  * case's waveform.
+  reset
+  alter vset dc = $vgs
+  alter vgref dc = $vgs
+  alter rfb = 1k
+  alter cin = 1f
+  * The start-up is stiff, femtofarads against milliseconds, and trapezoidal
+  * integration stalled at slow without the wire estimates, so Gear is used.
+  option method=gear
+  set start_name = start_fast_ramp_ms
+  set level_name = level_fast_ramp_na
+  if $case = 2
+    set start_name = start_slow_ramp_ms
+    set level_name = level_slow_ramp_na
+    alter @vdd[pwl] = [ 0 0 1m $vdds ]
+    alter @vdda[pwl] = [ 0 0 1m $vdds ]
+  end
+  if $case = 3
+    set start_name = start_late_ref_ms
+    set level_name = level_late_ref_na
+    alter @iref[pwl] = [ 0 0 1m 0 1.01m 10n ]
+  end
+  set case_ms = 1000
+  tran 10u 40m 0 20u
+  let iamp_t = -i(vdda) * 1e9
+  let t_end = vecmax(time)
+  meas tran $level_name avg iamp_t from=39m to=40m
+  let iamp_final = $level_name
+  let level_error = abs(iamp_final / $iamp_op - 1)
+  if t_end >= 39.99m
+    if level_error < 0.02
+      let outside = abs(iamp_t / iamp_final - 1) gt 0.1
+      let t_start = vecmax(time * outside) * 1e3
+      set case_ms = "$&t_start"
+    end
+  end
+  echo "$start_name = $case_ms"
+  if $case = 1
+    meas tran vbp1_start_v find v(vbp1) at=40m
+    echo "iamp_start_na = $&iamp_final"
+    meas tran vbp1_early find v(vbp1) at=20u
+    meas tran iamp_early find iamp_t at=20u
+  end
+  if $case_ms > $start_worst
+    set start_worst = $case_ms
+  end
+end
+echo "start_ms = $start_worst"
 .endc
 .end

@@ -242,8 +242,44 @@ C {devices/capa.sym} 1200 2000 0 0 {name=Cw1 m=1 value=1f footprint=1206 device=
 C {devices/lab_pin.sym} 1200 1970 0 0 {name=l_Cw1_p lab=vbp1}
 C {devices/lab_pin.sym} 1200 2030 0 0 {name=l_Cw1_m lab=vdd}
 T {estimated wire} 1260 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=M39 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l_M39_d lab=vbp1}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l_M39_g lab=vbp1}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l_M39_s lab=ibias}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l_M39_b lab=vss}
+T {slew diode for vbp1 where no pulse comes, 2 um keeps it under 1% of M8's conductance and 0.25 pA of junction at ff 70 C} 60 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2000 0 0 {name=M40 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 1970 0 1 {name=l_M40_d lab=vbp1}
+C {devices/lab_pin.sym} 380 2000 0 0 {name=l_M40_g lab=start}
+C {devices/lab_pin.sym} 420 2030 0 1 {name=l_M40_s lab=ibias}
+C {devices/lab_pin.sym} 420 2000 0 1 {name=l_M40_b lab=vss}
+T {start-up switch across M8, smallest drain on vbp1} 460 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2000 0 0 {name=M41 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 1970 0 1 {name=l_M41_d lab=vbp2}
+C {devices/lab_pin.sym} 780 2000 0 0 {name=l_M41_g lab=start}
+C {devices/lab_pin.sym} 820 2030 0 1 {name=l_M41_s lab=lg}
+C {devices/lab_pin.sym} 820 2000 0 1 {name=l_M41_b lab=vss}
+T {start-up switch across M34, smallest drain on vbp2} 860 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=Ct model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2170 0 1 {name=l_Ct_top lab=start}
+C {devices/lab_pin.sym} 0 2230 0 1 {name=l_Ct_bottom lab=vdd}
+T {about 100 fF, lifts start with vdd} 60 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=M42 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2170 0 1 {name=l_M42_d lab=start}
+C {devices/lab_pin.sym} 380 2200 0 0 {name=l_M42_g lab=e}
+C {devices/lab_pin.sym} 420 2230 0 1 {name=l_M42_s lab=vss}
+C {devices/lab_pin.sym} 420 2200 0 1 {name=l_M42_b lab=vss}
+T {12 to 17 pA from e, drains start 4 to 5 ms after e rises} 460 2190 0 0 0.2 0.2 {}
 T {vbp1 is the reference stack's gate, filtered, for the buffer and the cascodes.
 vbp2 is the gate of the amplifier's load, which runs in moderate inversion, so its
 own branch copies the load at half current behind a filter with its corner near
 50 Hz. M38 pulls vbp2 down from vdd at start-up and carries nothing once vbp2
-equals lg.} 0 2100 0 0 0.2 0.2 {}
+equals lg.
+A supply ramp carries both filtered lines up with vdd, and each filter resistor
+passes back down only its saturated current (M8 about 40 pA, M34 about 10 pA).
+Without the switches vbp1 took 6 to 8 ms, and vbp2, left some 230 mV above lg
+where M38 stops, held the amplifier's start to 13 to 19 ms. Ct lifts start with
+vdd, which closes M40 and M41 across the filter resistors until M42 has drained
+it. In steady state start sits at vss, so both switches are off with their
+gates 0.5 V or more below their sources. M38 and M39 pull the lines down where
+no pulse comes.} 0 2300 0 0 0.2 0.2 {}
