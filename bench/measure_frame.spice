@@ -21,7 +21,8 @@ let half = 0.5 * v(vdd)[0]
 * current) follows lg through M34. Each must lie within 4.3 mV of its level,
 * which is kT/q ln 1.2 at 0 C, the gate step that moves a device's current by
 * 20% in weak inversion with a slope factor of 1, the steepest case. The
-* leakage through the filter resistors puts vbp2 2.1 mV under lg at fast.
+* junction leakage on vbp2, mostly M38's drain, drops 2.3 mV across M34 at
+* fast.
 * The gaps start at 1 V, so a line that a deck does not save fails too.
 * Every deck saves v(xdut.vbp1), ibias, v(xdut.vbp2) and v(xdut.xbias.lg).
 let start_bias = 0
