@@ -11,10 +11,10 @@ configuration did not hold. U1 to U8 come from a review of the drawn
 core and the full channel, which read its netlists, layout script,
 benches and failure notes and simulated nothing. V1 and V2 come from a
 review of the conversion closed on the extracted core, which worked its
-figures from the fresh-clone CI run and ran copies of its benches. V3
-to V8 of that review, and W1 to W5 from the review of the modes plan,
-are open. They are entered with the fix that the review suggests and
-are listed in signoff/pending until they are built. The table keeps
+figures from the fresh-clone CI run and ran copies of its benches, and
+V4 to V8 of that review are built. V3, and W1 to W5 from the review of
+the modes plan, are open. They are entered with the fix that the review
+suggests and are listed in signoff/pending until they are built. The table keeps
 the findings that held, each with the case that breaks the plan, its
 severity, what was changed and the bench that covers it. Severity is
 *blocks* (a row cannot be met as planned) or *margin* (the row is met with
@@ -130,7 +130,7 @@ covering benches are in the README's table of results.
        the inner switch, so the stack gives no benefit.
      - margin
      - The clr midpoint floats, and the switches' NMOS are standard-Vt.
-     - switch bench (clr_leak_fa) at fast; frame bench at fast
+     - switch bench (clr_leak_small_fa, clr_leak_full_fa) at fast; frame bench at fast
    * - S3
      - The idle row holds the buffer off only. A channel at 39 nA passes
        it while the average with the read breaks 75 nW.
@@ -350,7 +350,7 @@ covering benches are in the README's table of results.
        and slow against 0.955 at fast. The follower's gate-drain overlap is
        kept, because the offset does not allow a smaller follower.
      - the core's testmode run at every corner (core_test_step,
-       stack_gain); switch bench at fast (clr_leak_fa)
+       stack_gain); switch bench at fast (clr_leak_small_fa)
    * - V1
      - At 40 us the doubled phase 3 moved the result by 6.3, 2.4 and
        12.4 mV at tt, slow and fast (58 pA), read as a level term of 16 to
@@ -399,36 +399,62 @@ covering benches are in the README's table of results.
      - vbp1 has no start-up aid, and from a 1 ms supply ramp or a late
        bench current the start-up keeps under 1 ms of margin at fs.
      - margin
-     - Open. A slew device on vbp1 that is off in steady state, and
-       start-up runs from a 1 ms ramp and a late bench current at every
-       corner.
-     - not yet built (signoff/pending)
+     - vbp2 set the time, not vbp1: M38 stops about 230 mV above lg and
+       M34's saturated 10 to 13 pA carried the rest (doc/failures.md). A
+       power-on pulse from a 100 fF MIM capacitor on the node start closes
+       low-Vt switches across M8 and M34 for 4 to 5 ms, and M39, a low-Vt
+       diode 2/0.5, slews vbp1 where no pulse comes. All three are off in
+       steady state. The start-up is 1.25 to 1.33 ms from a 10 us ramp, a
+       1 ms ramp and a bench current 1 ms late.
+     - amp bench at every corner (start_ms, the longest of
+       start_fast_ramp_ms, start_slow_ramp_ms and start_late_ref_ms);
+       make crossings with fs at 1.7 V and 0 C
    * - V5
      - The frames' start check passes a bias that has only partly started
        (vo down to 0.15 V, vbp2 not read).
      - margin
-     - Open. The check reads the amplifier's current, or vbp1 and vbp2,
-       within about 20% in the same run.
-     - not yet built (signoff/pending)
+     - The check holds vbp1 within 4.3 mV of ibias and vbp2 within 4.3 mV
+       of lg, the levels they follow through their filter resistors in the
+       same run (kT/q ln 1.2 at 0 C, 20% of a device's current in weak
+       inversion).
+     - every frame bench (start_vbp1_gap_mv, start_vbp2_gap_mv);
+       tests/start_check_test.tcl, a frame deck with vbp2 forced 0.3 V
+       high stops with operating_point_wrong
    * - V6
      - The switch bench reads 68.9 fA for the clr pair at fast while the
        frame's read change is -0.02 mV.
      - margin
-     - Open. Find which bench is wrong and correct it.
-     - not yet built (signoff/pending)
+     - The switch bench was wrong: it read the DC current with the pair's
+       midpoint settled at 0.068 V, a state that no read reaches, as a
+       magnitude. It now reads the signed current into cds over a 15 us
+       read from clr opening, -71.9 fA at fast (-25 uV on cds), against
+       73.1 fA and -24 uV probed in a copy of the frame at fast. The
+       review's 21 mV was 24 uV.
+     - switch bench at every corner (clr_leak_small_fa,
+       clr_drift_small_uv, clr_leak_full_fa); frame bench at fast
+       (read_change_mv)
    * - V7
      - The noise bench leaves the junction leakage on x silent, because
        BSIM4 gives junctions no shot noise (about 1.0 pA gross at fast).
      - margin
-     - Open. A shot-noise source from the sum of the magnitudes of the
-       junction currents on x and p1, itemised.
-     - not yet built (signoff/pending)
+     - Noise-only sources on x, pd1 and p1 of 2 q times the sum of the
+       magnitudes of the junction and GIDL currents on each, read in the
+       same run and itemised (752, 274 and 166 fA at fast). The noise at
+       fast is 2.33 mV, within 3 mV, and the stretch of 2 mV is missed
+       there (signoff/pending). The datasheet gives the noise against the
+       photodiode's dark current.
+     - noise bench at every corner (junction_x_fa, junction_pd1_fa,
+       shot_junction_x_mv, shot_junction_pd1_mv, noise_dark_*_mv)
    * - V8
      - Three sampled noise terms are taken at the wrong node (0.1 mV or
        less each).
      - margin
-     - Open. Each sample is taken as the charge it leaves.
-     - not yet built (signoff/pending)
+     - The C1 sample is v(p1, r1), the end sample is cds less gamma p2
+       with gamma read from the stack, and the buffer's hold is sampled
+       with its own switch. The clr sample returns with a weight of 1,
+       not 1.9, because p2 takes the opposite charge back while trk2 is
+       closed, and the former bench counted it twice.
+     - noise bench at fast (t1_mv, t2_mv, clr_mv, buf_mv, buf_hold_mv)
    * - W1
      - A fraction of vdd cannot place the clip threshold 50 to 150 mV
        under the amplifier's top, which moves one for one with vdd.

@@ -134,6 +134,18 @@ The rest of the change is the sampling level term, which is 7.4, 2.8 and 11.7 mV
 
 tint_trim shortens the integration by whole clocks, to take out the extra integration tlag (about 5 us, half a percent at 1 ms and 12% at 40 us) or a system's own gain error. One clock is 0.1% of a 1 ms frame.
 
+### Power-up
+
+The bias starts by itself once vdd and the reference current are present. vbp1 and vbp2 are filtered by pseudo-resistors of some gigaohms, and a supply ramp carries both lines up with vdd. A 100 fF MIM capacitor lifts the bias's node start with vdd, which closes two low-Vt switches across the two filter resistors until a 0.5/20 NMOS fed from the bias current drains start 4 to 5 ms after the bias current flows. The bias settles in about 0.3 ms within that pulse. A low-Vt diode from vbp1 to ibias, like the one from vbp2 to lg, slews vbp1 where no pulse comes. All three devices are off in steady state.
+
+| Start-up to within 10% of the amplifier's current, from vdd starting to rise (run I, amplifier bench) | slow | tt | fast |
+|---|---|---|---|
+| 10 us supply ramp, reference current present | 0.28 ms | 0.26 ms | 0.24 ms |
+| 1 ms supply ramp, reference current present | 0.77 ms | 0.68 ms | 0.64 ms |
+| 10 us supply ramp, reference current 1 ms late | 1.33 ms | 1.30 ms | 1.25 ms |
+
+The crossings read 1.25 to 1.33 ms in the worst case (crossings.md). A slower ramp lifts start less. On copies of the amplifier bench at slow, a 5 ms ramp started in 3.7 ms and a 20 ms ramp in 14.8 ms, against 15.7 and 24.1 ms without the pulse. The frames must not start before the bias has settled, and the first frame after power-up should be discarded.
+
 ## Photodiode select
 
 Each photodiode reaches x through an NMOS pass gate (lumen_sel), and an unselected photodiode is parked at vref by a second NMOS. The specification names a transmission gate. The select is an NMOS pass instead, because x sits at vg (0.35 to 0.47 V) and pd stays under 0.9 V, so the PMOS half of a transmission gate would never conduct and would only add leakage: with its gate at vdd it gave 46 fA of GIDL and 66 fA from its p+ drain into x at fast (the first cut's cell, failures.md). The NMOS's n+ drains take current out of x and pd, so the cell carries a p+ drain facing each of them, gates at vref, which never conducts and returns the same junction current.
@@ -179,7 +191,7 @@ Over tt, slow and fast, with the core extracted (runs H and F, which hold the sa
 |---|---|---|---|---|---|---|
 | Supply current, buffer off | tt, 27 C | | 31.1 nA | | at most 40 nA | F, extracted |
 | Average power over a frame with its read | tt, 1 ms | | 71.8 nW | | at most 75 nW | F, extracted |
-| Output noise after CDS, dark | 1 ms | 1.15 mV | 1.34 mV | 1.78 mV | at most 3 mV rms (stretch 2 mV) | F, extracted, .noise estimate |
+| Output noise after CDS, dark | 1 ms | 1.09 mV | 1.32 mV | 2.33 mV | at most 3 mV rms (stretch 2 mV, missed at fast) | I, extracted, .noise estimate with the junctions' shot noise |
 | Dark output spread after CDS, sigma | 30 samples, tt | | 2.21 mV | | at most 3 mV | F, extracted |
 | Integral nonlinearity over 0.6 V at out | slow | | | 0.070% | at most 1% | F, extracted |
 | Test-mode step against the unit ratio | step 4 us after t1 | 2.60% | 2.60% | 2.97% | at most 5% | H, extracted |
@@ -188,7 +200,8 @@ Over tt, slow and fast, with the core extracted (runs H and F, which hold the sa
 | Phase margin, transfer configuration | | 88.6 deg | 88.7 deg | 88.8 deg | at least 60 deg | F, schematic amplifier |
 | Open-loop gain at the highest frame vo | 1.284, 1.395 and 1.539 V at slow, tt and fast | 82.4 dB | 87.6 dB | 88.6 dB | at least 80 dB | H, schematic amplifier |
 | Open-loop gain at the highest frame vo, 1.7 V | fast, 1.245 V (1 ms, 5.8 pA) | | | 85.7 dB | at least 80 dB | H, schematic amplifier |
-| Bias start-up after a 10 us supply ramp | | 7.4 ms | 13.2 ms | 15.4 ms | at most 20 ms | E, schematic bias |
+| Bias start-up, longest of a 10 us ramp, a 1 ms ramp and the reference current 1 ms late | from vdd starting to rise | 1.25 ms | 1.30 ms | 1.33 ms | at most 20 ms (own) | I, schematic bias |
+| Clear pair's current out of cds over a read | 15 us from clr opening, cds at 0.76 V | 0.017 fA | 0.65 fA | 71.9 fA | | I, schematic clear pair |
 | Sampling switch on resistance, 0 to 1.4 V | | 32 kOhm | 58 kOhm | 248 kOhm | at most 1 MOhm | E, schematic switch |
 | Reset switch leakage into x | vo - x at 1.2 V | 11.5 fA | 24.4 fA | 24.4 fA | at most 150 fA | E, schematic switch |
 | Select leakage into x | x at 0.35 V | | 0.09 fA | 5.4 fA | at most 30 fA | E, schematic select (71 fA at fast without the balance, C) |
@@ -254,7 +267,7 @@ Records too long for CI come from the model (`make records`), with the transisto
 | tt, 40 us, 75 pA, over the top (`signoff sim signoff/lumen.toml frame --corner tt --at tint=4e-5 --at iph=7.5e-11`) | 1.566 V | x rises, and 50.0 dB against the normal run | range (100) |
 
 In a 40 us frame x still moves over the last quarter as the loop settles from t1. Its rise as the loop recovers from C1 leaving vo is the same in both runs, so the doubled run is also judged against the normal run over the same window, and its fall from the charge that ref1 and trk1 leave at t1 is the same in the dark leading frame, whose fall over the same window the bench takes off from the normal run's. The settling of the 40 us frames at 58 pA is the loop's lag, not the range.
-- The result stays on the C1-C2 stack until the next frame, so out can be read at any time while rd is high. Between frames the stack's charge leaks at the rate of the off switches on p1, p2 and cds.
+- The result stays on the C1-C2 stack until the next frame, so out can be read at any time while rd is high. Between frames the stack's charge leaks at the rate of the off switches on p1, p2 and cds. The clear pair draws 72 fA out of cds at fast with cds near vref, which moves the result by 25 uV over a 15 us read, and feeds 4.5 fA into cds at 0.07 V, the level of the 1 ms, 5.8 pA frame (switch bench, run I).
 - The bench photodiode leaks 5 fA at 27 C, doubling every 8 C, which is an assumption, because no reference gives a measured dark current for this kit's photodiode. With it and the switches the model gives the dark signal in the table below (fast parameters, `make records` on the tree of run E). The dark bench reads 26.2 mV over 1 ms at fast and 70 C in the second of two 1 ms frames (run F). Every bench starts from an operating point with the controls at the sequencer's reset levels, so vo sits at vg from the start. Before that, vo started on its rail, vg drifted down for about 3 ms after the first reset, and the first 1 ms frame read about a third of the leakage (7.1 mV in run E). The core bench's settled frames rise 24.7 mV at fast (222 fA, run C). Even so, every integration that the register allows (up to 2.047 ms) keeps the dark signal under 10% of full scale. The kit's own photodiode model leaks about 58 fA at 27 C and gives 319 mV over 1 ms at fast and 70 C (run E), which would limit the integration at 70 C to about 0.19 ms for the same share.
 
 | Temperature | Dark signal at out per ms (model, fast) | Longest integration for 60 mV of dark signal |
@@ -269,17 +282,39 @@ Below 50 C the model's dark signal with the fast parameters reads up to 4.4 mV b
 
 ## Noise budget
 
-The output noise after CDS is the amplifier's noise sampled at t1 and t2, weighted by 4 sin^2(pi f tint), plus the single samples of the clr switch on cds and of the buffer at the read. The amplifier term contains the input device, the load, the bias mirror and the shot noise of everything that leaks onto x.
+The output noise after CDS is the amplifier's noise sampled at t1 and t2, weighted by 4 sin^2(pi f tint), plus the buffer's noise at the read and the kT/C of the buffer's hold. Each sample is taken as the charge that it leaves: the start sample across C1 (p1 less r1), and the end sample as cds less gamma p2, where gamma (0.967 to 0.975) is read from the stack with the buffer on. The clr switch's sample on cds lies within the end sample, because p2 takes the opposite charge back while trk2 is closed.
 
-| Source (mV rms, 1 ms, dark, run E, before the 1.96 um unit; run F gives totals of 1.15, 1.34 and 1.78 mV) | slow | tt | fast |
+ngspice's BSIM4 gives the drain and source junctions no shot noise, so the noise bench adds a noise-only source of 2 q times the sum of the magnitudes of the junction and gate-induced currents of every device on x, on the selected photodiode's line pd1 and on p1, read at the operating point of the same run. The select cells' n+ and p+ junctions balance each other in the mean but add in noise, so the gross currents are far above the net.
+
+| Source (mV rms, 1 ms, dark, run I) | slow | tt | fast |
 |---|---|---|---|
-| Amplifier and x through CDS | 1.057 | 1.243 | 1.639 |
-| of which shot noise on x | 0.021 | 0.082 | 0.632 |
-| clr sample on cds | 0.230 | 0.214 | 0.207 |
-| Buffer at the read | 0.112 | 0.119 | 0.140 |
-| Total | 1.088 | 1.267 | 1.658 |
+| Amplifier and x through CDS | 1.076 | 1.297 | 2.313 |
+| of which the bench photodiode's shot noise | 0.023 | 0.090 | 0.695 |
+| of which the junctions on x | 0.057 | 0.172 | 1.324 |
+| of which the junctions on pd1 | 0.008 | 0.062 | 0.799 |
+| clr sample, within the end sample | 0.062 | 0.062 | 0.065 |
+| C1 held on p1's junctions | 0.001 | 0.004 | 0.048 |
+| Buffer at the read, with its hold | 0.191 | 0.214 | 0.267 |
+| Total | 1.093 | 1.315 | 2.329 |
 
-The shot noise grows with the leakage on x and dominates the rise at fast and 70 C.
+| Gross junction current (fA, run I) | slow | tt | fast |
+|---|---|---|---|
+| on x (net) | 2.9 (2.7) | 18.2 (11.4) | 752 (-6.6) |
+| on pd1 (net) | 0.05 (-0.01) | 2.4 (-0.2) | 274 (-11.0) |
+| on p1 | 0.03 | 1.5 | 166 |
+| bench photodiode's dark current | 0.48 | 5.0 | 207.5 |
+
+At fast and 70 C the shot noise of the junctions on x and pd1 is the largest term, and the noise misses the 2 mV stretch there. The gross current on x comes from the four select cells (71 fA in each n+ and 66 fA in each balancing p+ junction at fast) and the reset switch (95 fA in its NMOS, 66 fA in its PMOS and 44 fA of gate-induced leakage). The diffusions are already at the kit's minimum, and leaving out the balancing PMOS would break the select's own leakage row (71 fA against 30 fA at fast).
+
+The bench photodiode's dark current is an assumption (Limits of use), so the noise is given against the photodiode's dark current at each corner. The photodiode's shot term scales with its current, and the table takes the bench's itemised terms with that term scaled.
+
+| Photodiode dark current | 5 fA | 30 fA | 100 fA | 300 fA | 1 pA | 3 pA | 10 pA |
+|---|---|---|---|---|---|---|---|
+| slow (mV rms, run I) | 1.10 | 1.11 | 1.14 | 1.24 | 1.52 | 2.14 | 3.53 |
+| tt | 1.31 | 1.33 | 1.37 | 1.48 | 1.83 | 2.56 | 4.22 |
+| fast | 2.23 | 2.24 | 2.27 | 2.37 | 2.70 | 3.45 | 5.32 |
+
+A photodiode that leaks more than about 1.7 pA at fast and 70 C, or about 4.5 pA at tt, takes the noise over 3 mV.
 
 ![Output noise density at fast](noise_fast.png)
 

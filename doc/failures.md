@@ -289,3 +289,21 @@ With tau = 8.8 us + 0.061 us per fF of C1 + C2 at fast, a residue of 0.4 mV at s
 - **amp_gain at ff 1.9 V 0 C was tested above its own top.** The bench tested vg + 1.2 V (1.635 V), above that crossing's 80 dB top of 1.61 V, and read 76.8 dB. The test point now follows the frame arithmetic at each corner, with the feedback unit read at that corner.
 - **The 1 ms frame at 0.58 pA sat on the range check's floor.** In the fresh-clone CI run of this tree x fell by 5.0 uV over the last quarter of the 1 ms frame at 0.58 pA at tt while vo rose 14.7 mV at 0.49 V, far below the top (range_gain_db 69.4), and the frame passed only because the check allows 5 uV whatever vo does. The floor is now 20 uV. The frames driven over the top lose 105 uV (ff 1.7 V 70 C, 58 pA) and 126 uV (tt, 75 pA) over the same window, so they still trip.
 
+
+## Start-up from a real power-up
+
+- **The start-up was set by vbp2, not by vbp1.** A supply ramp carries vbp1 and vbp2 up with vdd, and each filter resistor then passes back down only its saturated current. Copies of the amplifier bench with vbp1's connections split by 0 V sources showed that M8 carried all of vbp1's charge (0.30 pC), at 36 to 49 pA rather than 7 pA, because M7 runs at 2.4 nA and the narrow M8 at about a fiftieth of it. The filter's MOS capacitors are depleted near vdd, so vbp1 holds an effective 0.38 pF over its swing, not 1.7 pF. vbp1 reached its level in 6.6 ms at slow and 8.2 ms at fs 1.8 V 27 C. The 15 to 19 ms came from vbp2, where the diode M38 stops about 230 mV above lg and M34's saturated 10 to 13 pA carried the rest. From a 1 ms ramp and from a bench current 1 ms late, the start-up read 15.2 and 16.4 ms at slow and up to 19.3 ms at fs (1.7 V, 0 C and 1.8 V, 27 C).
+- **A stronger diode cannot fix it.** M38's conductance at zero bias is already 6% of M34's at ff 70 C, and any diode's hand-over point trades against that conductance, and a diode on vbp1 alone gains nothing while vbp2 sets the time. This was worked from the measured conductances, not simulated. The bias now makes a power-on pulse: a 100 fF MIM capacitor lifts the node start with vdd and closes two low-Vt switches across M8 and M34 (M40, M41) until M42 (0.5/20 from e) drains start 4 to 5 ms later, while the bias settles in about 0.3 ms. M39, a low-Vt diode 2/0.5 from vbp1 to ibias, slews vbp1 where no pulse comes. The amplifier bench now times three power-up cases from time zero, and the start-up is 1.25 to 1.33 ms over the CI corners and all eight crossings.
+- **An 8/0.5 slew diode stopped the 1 ms ramp at fast 1.7 V.** With M39 at 8/0.5 and M40 together, ngspice stopped with "timestep too small" at 4.9 ns, while the ideal 10 nA bench current pulled ibias to -0.3 V with vdd near zero. Any smaller M39, or either device alone, ran clean, and 2/0.5 runs clean at every corner run. The bench reads such a case as 1000 ms rather than as started.
+- **The first start criterion took the first crossing of 90%.** A current that crosses 90% and falls back read as started (a 12 nA bump at 60 us read 0.06 ms on the former bias). The bench now takes the last time the current lies outside 10% of its level at 39 to 40 ms, and a run that ends early or settles more than 2% off the operating point's current reads 1000 ms.
+- **A comparison assigned with let wrote a file.** In ngspice `let x = a > b` redirects the output to a file named b, so the first maximum over the three cases silently took the last case. The bench compares inside if.
+
+## Start check, clear leakage and noise
+
+- **The frames' start check passed a bias that had only partly started.** It read vdd - vbp1 between 0.8 and 1.4 V and vo between 0.15 and 0.75 V, and at fast vo at 0.15 V means the amplifier runs near a hundred-and-sixtieth of its current. vbp2 was not read. The check now holds vbp1 within 4.3 mV of ibias and vbp2 within 4.3 mV of lg, the levels that they follow through their filter resistors in the same run. 4.3 mV is kT/q ln 1.2 at 0 C. A frame deck with vbp2 forced 0.3 V high now stops with operating_point_wrong while vo sits at 0.222 V, inside the old window (tests/start_check_test.tcl).
+- **The switch bench read the clr pair's leakage in a state that no read reaches.** It printed the magnitude of the DC current with cds at 0.03 V and the pair's midpoint settled at 0.068 V, 68.9 fA at fast, while in a read the midpoint floats down from vref and still sits near 0.24 V after 15 us, and at small steps the pair drains cds rather than feeding it. The bench now opens clr with cds at vref, steps cds to its read level and averages the pair's signed current over 15 us. At fast it reads -71.9 fA with cds at 0.76 V, which moves cds by -25.1 uV over the read, and a copy of the frame at fast with a probe in series with the pair read 73.1 fA and -24 uV. The former figure on C1 and C2 in series would also have moved cds by about 24 uV, not 21 mV. Building the read from the real sampling switches picked up their leakage at levels of the bench's choosing (-0.09 and -0.88 mV), and a read inside the bench's first transient moved the injection figures through the time step, so the bench drives the pair alone, in a transient of its own. Its deepest level is 0.07 V, where the 1 ms, 5.8 pA frame at fast leaves cds, because 0.03 V read +206 fA against that frame's read change of -0.017 mV.
+- **The noise bench left the junction leakage on x silent.** ngspice's BSIM4 gives the drain and source junctions no shot noise, so the only current noise on x was the bench photodiode's. The bench now adds noise-only sources on x, pd1 and p1 of 2 q times the sum of the magnitudes of the junction and GIDL currents of every device on that node, read in the same run. At fast that is 752 fA on x and 274 fA on pd1 against 6.6 and 11.0 fA net, and the noise at fast rises from 1.78 to 2.33 mV, over the 2 mV stretch. The reset PMOS adds 44.3 fA of gate-induced source leakage at fast.
+- **The clr sample was counted twice.** V8 of the design review gave the clr sample a weight of about 1.9, for charge left on cds alone. clr opens while trk2 is still closed, so p2 takes the opposite charge back, and an ideal stack in a transient returns an offset on cds at clr opening with a weight of 1.000. The end sample v(p2, cds) already held it, and the separate clr term (0.21 mV at fast) counted it again. The end sample is now cds less gamma p2, with gamma read from the stack with the buffer on (0.971, 0.975 and 0.967 at tt, slow and fast), and the C1 sample is v(p1, r1).
+- **The buffer's hold lost its kT/C.** The bench-only noiseless path on the current source's gate removed the hold's own switch noise. A noisy path of 1e9, 1e8 and 1e7 Ohm read 0.207, 0.194 and 0.168 mV and never settled, so the gate's sample is now taken with its own switch closed and multiplied by the gain from that gate to out in the read (1.69 to 1.95). The buffer term at fast is 0.27 mV against 0.15 mV.
+- **A failed look-up gave the noise source an empty size without an error.** A Tcl look-up that failed left ngspice an empty value, and `set gmin = ...` in a control section set the simulator's own gmin. The deck reads gmin from its option, and the post fails the run when a source's size disagrees with its own sums or with the photodiode's spectrum.
+- **The junctions on x cannot shrink enough for the stretch.** The stretch needs x and pd1 under about 414 fA gross at fast, while their five and two n+ diffusions alone carry 521 fA. On copies of the extracted netlist the noise at fast read 2.24 mV with the select drains on x shared in pairs, 2.14 mV with the balancing PMOS on x shared too and 2.04 mV with pd1's pairs shared (`signoff sim signoff/lumen.toml noise --corner fast`, netlists edited). Each is a change to the drawn core that was not made, and none reaches 2 mV. The stretch stays in signoff/pending.
