@@ -6,7 +6,7 @@ set logscale xy
 set format x "10^{%L}"
 set format y "10^{%L}"
 set xlabel "frequency (Hz)"
-set ylabel "V/sqrt(Hz) at cds"
+set ylabel "V/sqrt(Hz), cds - gamma p2"
 set key top right
 set grid
 set title sprintf("Output noise density at %s, end sample (.noise estimate, core extracted)", corner)
@@ -19,4 +19,4 @@ set yrange [1e-10:1e-3]
 
 plot input using 1:2 with lines title "total, one sample", \
      input using 1:($2*cds($1)) with lines title "total after CDS (weighting envelope)", \
-     input using 1:($3*cds($1)) with lines title "shot noise on x after CDS"
+     input using 1:($3*cds($1)) with lines title "shot noise on x (photodiode and junctions) after CDS"
