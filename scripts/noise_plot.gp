@@ -19,4 +19,4 @@ set yrange [1e-10:1e-3]
 
 plot input using 1:2 with lines title "total, one sample", \
      input using 1:($2*cds($1)) with lines title "total after CDS (weighting envelope)", \
-     input using 1:($3*cds($1)) with lines title "shot noise on x (photodiode and junctions) after CDS"
+     input using 1:($3*cds($1)) with lines title "shot noise on x and pd1 (photodiode and junctions) after CDS"
