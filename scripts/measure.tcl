@@ -7,13 +7,18 @@ namespace eval measure {
 # TABLE READING
 # A table is a header line of column names and rows of numbers. Anything
 # else is an error, because a half-read table would give a wrong figure.
-proc measure::read_table {path} {
+proc measure::read_lines {path} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
     set handle [open $path r]
     set lines [split [string trim [read $handle]] "\n"]
     close $handle
+    return $lines
+}
+
+proc measure::read_table {path} {
+    set lines [measure::read_lines $path]
     if {[llength $lines] < 3} {
         error "$path: fewer than two rows"
     }
@@ -232,12 +237,7 @@ proc measure::junction_net {junctions} {
 # VALUE FILES
 # Lines "name = number" as a dict. Any other line is an error.
 proc measure::read_values {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] "\n"]
-    close $handle
+    set lines [measure::read_lines $path]
     set values [dict create]
     set row 0
     foreach line $lines {
