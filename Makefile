@@ -112,10 +112,11 @@ CORE_LEAVES := lumen_amp lumen_rstsw lumen_sel lumen_sw lumen_clrsw lumen_caps
 
 layout: build/layout/lumen_core.gds build/layout/lumen_core.spice
 
-build/layout/lumen_core.gds: layout/lumen_core.tcl
+# Each drawn block is one Magic script on the shared drawing primitives.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lumen_core.tcl >build/layout/magic.log 2>&1 </dev/null
-	@grep -q '^drc_count = ' build/layout/magic.log && test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl >build/layout/$*.magic.log 2>&1 </dev/null
+	@grep -q '^drc_count = ' build/layout/$*.magic.log && test -f $@ || { tail -20 build/layout/$*.magic.log; exit 1; }
 
 build/layout/lumen_core.spice: spice/lumen_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
 	@mkdir -p build/layout

@@ -128,53 +128,8 @@ set feedback_gap 2.0                 ;# room for the grounded wall between Cfb a
 set c2_gap 4.5                       ;# keeps C2's plate and strap clear of C1 and its straps
 
 # DRAWING PRIMITIVES
-drc off
-units microns
-snap internal
-load lumen_core -force
-box values 0 0 0 0
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
-}
-
-proc via1 {x y} { square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13 }
-proc via2 {x y} { square m2 $x $y 0.185; square m3 $x $y 0.19; square via2 $x $y 0.14 }
-
-proc vwire {layer x y1 y2 {half 0.1}} { rect $layer [expr {$x-$half}] $y1 [expr {$x+$half}] $y2 }
-proc hwire {layer y x1 x2 {half 0.1}} { rect $layer $x1 [expr {$y-$half}] $x2 [expr {$y+$half}] }
-
-# Copies of one size reuse the first generated cell, because the MIM
-# generator returns no new instance for a size it has already made.
-set generated [dict create]
-proc place {inst type x y args} {
-    global generated
-    set key "$type $args"
-    if {[dict exists $generated $key]} {
-        set def [dict get $generated $key]
-    } else {
-        magic::gencell sky130::$type $inst {*}$args
-        set def [instance list celldef $inst]
-        if {$def eq ""} { error "no cell generated for $inst" }
-        dict set generated $key $def
-        select cell $inst
-        delete
-    }
-    getcell $def child 0 0 parent $x $y
-    identify $inst
-    select clear
-}
-
-proc pin_label {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] draw.tcl]
+open_cell lumen_core
 
 # TRACK LOOK-UP
 set track_of [dict create]
@@ -690,12 +645,5 @@ foreach net {p1 p2} {
 }
 
 # OUTPUT
-select top cell
-drc on
-drc check
-drc catchup
-puts "drc_count = [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "drc: $why [lrange $boxes 0 3]" }
-file mkdir build/layout
-gds write build/layout/lumen_core.gds
+write_cell lumen_core
 quit -noprompt
