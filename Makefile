@@ -103,14 +103,16 @@ build/crossings/%.log:
 	mv $@.part $@
 
 # LAYOUT
-# The drawn core and the netlist it is matched against: the core's own
-# level and the leaf cells it holds.
+# Every drawn block (layout/lumen_*.tcl), and the netlist that the core is
+# matched against: the core's own level and the leaf cells it holds.
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := lumen_amp lumen_rstsw lumen_sel lumen_sw lumen_clrsw lumen_caps
 
 .PHONY: layout plot
 
-layout: build/layout/lumen_core.gds build/layout/lumen_core.spice
+DRAWN       := $(basename $(notdir $(wildcard layout/lumen_*.tcl)))
+
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/lumen_core.spice
 
 # Each drawn block is one Magic script on the shared drawing primitives.
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
