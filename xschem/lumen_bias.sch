@@ -238,10 +238,6 @@ C {devices/lab_pin.sym} 380 1800 0 0 {name=l_M38_g lab=vbp2}
 C {devices/lab_pin.sym} 420 1830 0 1 {name=l_M38_s lab=lg}
 C {devices/lab_pin.sym} 420 1800 0 1 {name=l_M38_b lab=vss}
 T {start-up slew diode, idle at zero Vds} 460 1790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 2000 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 1970 0 0 {name=l_Cw1_p lab=vbp1}
-C {devices/lab_pin.sym} 1200 2030 0 0 {name=l_Cw1_m lab=vdd}
-T {estimated wire} 1260 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=M39 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l_M39_d lab=vbp1}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l_M39_g lab=vbp1}
