@@ -24,7 +24,8 @@ Every figure names its run and says whether it comes from the extracted layout, 
 
 | Run | Command | Netlist |
 |---|---|---|
-| H | the fresh-clone CI run of 2026-12-24 on the tree of this datasheet (`.ci/run` with an empty HOME, 18 min 33 s on eight cores), with the range judged by x in the frame bench, the test step 4 us after t1, the amplifier's gain at the highest frame vo and the lag printed apart; the circuit is that of run F | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
+| I | the fresh-clone CI run of 2026-12-24 after the start-up, start-check and noise work (`.ci/run` with an empty HOME, 20 min 3 s on eight cores), with the bias's start-up devices, the start-up from three power-up cases, the start check on vbp1 and vbp2, the clear pair read in a read and the noise with the junctions' shot noise | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
+| H | the earlier fresh-clone CI run of 2026-12-24 (`.ci/run` with an empty HOME, 18 min 33 s on eight cores), with the range judged by x in the frame bench, the test step 4 us after t1, the amplifier's gain at the highest frame vo and the lag printed apart; the circuit is that of run F | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
 | F | the fresh-clone CI run of 2026-12-23 on the same circuit (`.ci/run`, 21 min 45 s on eight cores), with the NMOS clear pair, the test drive beside Ct, the 1.96 um feedback unit and every bench starting from the sequencer's reset levels | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
 | E | the earlier fresh-clone CI run of 2026-12-23 (`.ci/run`), which runs `signoff run` on signoff/lumen.toml and signoff/core.toml, with the model, logic and flow benches | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
 | S | `signoff sim signoff/lumen.toml BENCH --schematic`, 2026-12-23, before the sequencer's reset levels and phase 1 changed | every block as a schematic with estimated wire loads |
@@ -175,24 +176,24 @@ The test drive's cell stands beside Ct, and no photodiode line runs beside the d
 
 With no photodiode on x the amplifier's noise gain is about 5 instead of 13, so test mode reads the amplifier's noise low. A production tester that holds one dark photodiode selected in test mode reads the noise of a normal frame.
 
-| Output noise after CDS, 1 ms, test mode (run C, `signoff sim signoff/lumen.toml noise --corner fast`) | fast |
+| Output noise after CDS, 1 ms, test mode (run I, noise bench) | fast |
 |---|---|
-| No photodiode selected, as the sequencer runs test mode | 0.91 mV rms |
-| Dark pd1 selected | 1.66 mV rms |
-| Normal frame, dark pd1 selected | 1.66 mV rms |
+| No photodiode selected, as the sequencer runs test mode | 1.64 mV rms |
+| Dark pd1 selected | 2.34 mV rms |
+| Normal frame, dark pd1 selected | 2.34 mV rms |
 
 ![Test-mode frame at tt](testmode_tt.png)
 
 ## Electrical characteristics
 
-Over tt, slow and fast, with the core extracted (runs H and F, which hold the same circuit) unless named otherwise. Run H read every figure that this table gives for run F again, to the digits given. Rows marked E are of the earlier run and blocks that did not change. A blank minimum or maximum means the row is specified at one corner.
+Over tt, slow and fast, with the core extracted unless named otherwise. Run I holds the bias with its start-up devices and the reworked noise and switch benches. Rows marked I changed in it; every other row read the same in run I to the digits given and keeps the run that first gave it (runs H and F hold the circuit before the start-up devices). Rows marked E are of the earlier run and blocks that did not change. A blank minimum or maximum means the row is specified at one corner.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Limit | Source |
 |---|---|---|---|---|---|---|
 | Supply current, buffer off | tt, 27 C | | 31.1 nA | | at most 40 nA | F, extracted |
 | Average power over a frame with its read | tt, 1 ms | | 71.8 nW | | at most 75 nW | F, extracted |
-| Output noise after CDS, dark | 1 ms | 1.09 mV | 1.32 mV | 2.33 mV | at most 3 mV rms (stretch 2 mV, missed at fast) | I, extracted, .noise estimate with the junctions' shot noise |
-| Dark output spread after CDS, sigma | 30 samples, tt | | 2.21 mV | | at most 3 mV | F, extracted |
+| Output noise after CDS, dark | 1 ms | 1.10 mV | 1.32 mV | 2.34 mV | at most 3 mV rms (stretch 2 mV, missed at fast) | I, extracted, .noise estimate with the junctions' shot noise |
+| Dark output spread after CDS, sigma | 30 samples, tt | | 2.58 mV | | at most 3 mV | I, extracted (2.21 mV in F with other mismatch draws for the buffer, What was not verified) |
 | Integral nonlinearity over 0.6 V at out | slow | | | 0.070% | at most 1% | F, extracted |
 | Test-mode step against the unit ratio | step 4 us after t1 | 2.60% | 2.60% | 2.97% | at most 5% | H, extracted |
 | Test-mode step, one dark photodiode selected against none | step 4 us after t1, 80 us | 0.05% | 0.11% | 0.30% | at most 1% (own) | H, extracted |
@@ -208,11 +209,11 @@ Over tt, slow and fast, with the core extracted (runs H and F, which hold the sa
 | Buffer current-source headroom | cds 0.05 to 0.85 V | 0.25 V | 0.47 V | 0.73 V | at least 0.1 V | E, schematic buffer |
 | Buffer current while reading | | 0.20 uA | 0.23 uA | 0.27 uA | | E, schematic buffer |
 | Frame gain against iph tint / 10 fF | tt, 1 ms, 5.8 pA | | 0.14% | | at most 5% | F, extracted |
-| Frame settling, phases 3 and 5 doubled | 1 ms, 0.58 and 5.8 pA | 0.006% | 0.036% | 0.051% | at most 0.1% of 0.6 V | F, extracted |
-| Frame settling, phases 3 and 5 doubled | 40 us, 5.8 pA | 0.069% | 0.091% | 0.126% | at most 0.1% of 0.6 V | F, extracted, not met at fast |
-| Frame settling, phases 3 and 5 doubled | 40 us, 58 pA | 0.39% | 1.05% | 2.06% | at most 0.1% of 0.6 V | H, extracted, not met, in range at every corner |
+| Frame settling, phases 3 and 5 doubled | 1 ms, 0.58 and 5.8 pA | 0.006% | 0.036% | 0.050% | at most 0.1% of 0.6 V | I, extracted |
+| Frame settling, phases 3 and 5 doubled | 40 us, 5.8 pA | 0.069% | 0.091% | 0.125% | at most 0.1% of 0.6 V | I, extracted, not met at fast |
+| Frame settling, phases 3 and 5 doubled | 40 us, 58 pA | 0.39% | 1.05% | 2.05% | at most 0.1% of 0.6 V | I, extracted, not met, in range at every corner |
 | Dark frame after an overload of 580 pA | 40 us | 0.012% | 0.014% | 0.024% | at most 0.1% of 0.6 V | F, extracted |
-| Real-number model against the transistors | out, photocurrent step | 0.59% | 0.63% | 0.77% | at most 2% of 0.6 V | F, extracted |
+| Real-number model against the transistors | out, photocurrent step | 0.59% | 0.65% | 0.76% | at most 2% of 0.6 V | I, extracted |
 
 The rows that are not met are listed with their analysis and attempts in signoff/pending and in failures.md.
 
@@ -288,19 +289,19 @@ ngspice's BSIM4 gives the drain and source junctions no shot noise, so the noise
 
 | Source (mV rms, 1 ms, dark, run I) | slow | tt | fast |
 |---|---|---|---|
-| Amplifier and x through CDS | 1.076 | 1.297 | 2.313 |
-| of which the bench photodiode's shot noise | 0.023 | 0.090 | 0.695 |
-| of which the junctions on x | 0.057 | 0.172 | 1.324 |
-| of which the junctions on pd1 | 0.008 | 0.062 | 0.799 |
+| Amplifier and x through CDS | 1.080 | 1.303 | 2.321 |
+| of which the bench photodiode's shot noise | 0.023 | 0.090 | 0.696 |
+| of which the junctions on x | 0.057 | 0.171 | 1.324 |
+| of which the junctions on pd1 | 0.009 | 0.062 | 0.799 |
 | clr sample, within the end sample | 0.062 | 0.062 | 0.065 |
 | C1 held on p1's junctions | 0.001 | 0.004 | 0.048 |
-| Buffer at the read, with its hold | 0.191 | 0.214 | 0.267 |
-| Total | 1.093 | 1.315 | 2.329 |
+| Buffer at the read, with its hold | 0.190 | 0.213 | 0.267 |
+| Total | 1.097 | 1.320 | 2.337 |
 
 | Gross junction current (fA, run I) | slow | tt | fast |
 |---|---|---|---|
-| on x (net) | 2.9 (2.7) | 18.2 (11.4) | 752 (-6.6) |
-| on pd1 (net) | 0.05 (-0.01) | 2.4 (-0.2) | 274 (-11.0) |
+| on x (net) | 2.9 (2.8) | 18.1 (11.2) | 751 (-7.0) |
+| on pd1 (net) | 0.07 (0.01) | 2.4 (-0.2) | 274 (-11.0) |
 | on p1 | 0.03 | 1.5 | 166 |
 | bench photodiode's dark current | 0.48 | 5.0 | 207.5 |
 
@@ -310,9 +311,9 @@ The bench photodiode's dark current is an assumption (Limits of use), so the noi
 
 | Photodiode dark current | 5 fA | 30 fA | 100 fA | 300 fA | 1 pA | 3 pA | 10 pA |
 |---|---|---|---|---|---|---|---|
-| slow (mV rms, run I) | 1.10 | 1.11 | 1.14 | 1.24 | 1.52 | 2.14 | 3.53 |
-| tt | 1.31 | 1.33 | 1.37 | 1.48 | 1.83 | 2.56 | 4.22 |
-| fast | 2.23 | 2.24 | 2.27 | 2.37 | 2.70 | 3.45 | 5.32 |
+| slow (mV rms, run I) | 1.10 | 1.11 | 1.15 | 1.24 | 1.53 | 2.14 | 3.53 |
+| tt | 1.32 | 1.34 | 1.38 | 1.49 | 1.83 | 2.56 | 4.23 |
+| fast | 2.23 | 2.25 | 2.28 | 2.38 | 2.70 | 3.46 | 5.32 |
 
 A photodiode that leaks more than about 1.7 pA at fast and 70 C, or about 4.5 pA at tt, takes the noise over 3 mV.
 
@@ -324,7 +325,7 @@ A photodiode that leaks more than about 1.7 pA at fast and 70 C, or about 4.5 pA
 - The drawn core is extracted for capacitance only. Wire resistance and inductance are not extracted.
 - The bias, the buffer and the sequencer are not drawn. Their wire loads are estimates.
 - The photodiode is a bench model with an assumed dark current.
-- Mismatch was run at tt only, with 30 fixed-seed samples.
+- Mismatch was run at tt only, with 30 fixed-seed samples. A sigma of 30 samples moves with the draws. Adding the bias's four start-up devices changed the buffer's draws, and the dark spread read 2.58 mV in run I against 2.207 mV with the former bias on the same seeds (offset bench on a copy of the run I tree with the former bias schematic), while the spread of cds alone stayed at 0.47 mV, so the follower's offset sets the figure.
 - The crossings outside CI were run once on the tree of run F (crossings.md) and are not part of CI. There the 1 ms frame at 5.8 pA at ff, 1.7 V, 70 C and at ss with low passives was marked out of range by the first cut's headroom. Judged by x they are in range and settle to 0.090% and 0.038% (Limits of use).
 - The routed sequencer is not matched against its layout, because the stock flow's layout-versus-netlist step fails as installed. Its wire parasitics are the kit's nominal rules scaled by 1.1 and 0.9, not maximum and minimum rule sets, and its clock power was not computed.
 - The model's records (transfer, dark signal and trim) are checked against the transistors only at the points shown on their plots. The model has no dependence on the length of phase 3, because its lag term is measured at t3 = 60 clocks.
