@@ -112,13 +112,19 @@ CORE_LEAVES := lumen_amp lumen_rstsw lumen_sel lumen_sw lumen_clrsw lumen_caps
 
 DRAWN       := $(basename $(notdir $(wildcard layout/lumen_*.tcl)))
 
-layout: $(DRAWN:%=build/layout/%.gds) build/layout/lumen_core.spice
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/lumen_core.spice build/layout/lumen_buf.spice
 
 # Each drawn block is one Magic script on the shared drawing primitives.
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl >build/layout/$*.magic.log 2>&1 </dev/null
 	@grep -q '^drc_count = ' build/layout/$*.magic.log && test -f $@ || { tail -20 build/layout/$*.magic.log; exit 1; }
+
+# The channel's decks still take the buffer's schematic with its estimated
+# wire loads, so the drawn buffer is matched against it without them.
+build/layout/lumen_buf.spice: build/netlist/lumen_buf.spice
+	@mkdir -p build/layout
+	grep -v '^Cw' $< >$@
 
 build/layout/lumen_core.spice: spice/lumen_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
 	@mkdir -p build/layout

@@ -35,6 +35,13 @@ xbias ibias vbp1 vbp2 vbn2 vdd vss lumen_bias
 * have an operating point.
 rbg x1.bg vbp1 1e11 noisy=0
 
+* With rd low the shield, its hold and the two NAND stacks float, and the
+* first operating point then fell back on a transient at slow, which left
+* the bias unstarted. Bench-only paths of 1e12 give them a level.
+rshield shield vss 1e12 noisy=0
+rsampn x1.sampn vss 1e12 noisy=0
+rnandn x1.nandn vss 1e12 noisy=0
+
 .ic v(out)=0.25
 
 .control
@@ -42,7 +49,16 @@ set num_threads=1
 option gmin=1e-15 reltol=1e-5 vntol=1e-9
 
 * OFF CURRENT
+* An operating point that fell back on a transient leaves vbp1 off the level
+* that it follows, so such a run stops here.
 op
+let start_gap = v(vbp1) - v(ibias)
+if abs(start_gap) > 4.3e-3
+  let start_gap_mv = 1000 * start_gap
+  echo "start_vbp1_gap_mv = $&start_gap_mv"
+  echo "operating_point_wrong = 1"
+  quit 1
+end
 let vsupply = v(vdd)
 set vsupply = "$&vsupply"
 let off_na = i(vsense) * 1e9

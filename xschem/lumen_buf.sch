@@ -56,6 +56,22 @@ C {devices/lab_pin.sym} 980 300 0 0 {name=l138 lab=rd}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l140 lab=vss}
 T {minimum inverter} 1060 280 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 450 0 0 {name=Cw1 m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 420 0 0 {name=l141 lab=cds}
+C {devices/lab_pin.sym} 0 480 0 0 {name=l142 lab=shield}
+T {estimated wire, over the shield} 30 440 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 450 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 300 420 0 0 {name=l143 lab=src}
+C {devices/lab_pin.sym} 300 480 0 0 {name=l144 lab=vss}
+T {estimated wire} 330 440 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 450 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 600 420 0 0 {name=l145 lab=vbp1}
+C {devices/lab_pin.sym} 600 480 0 0 {name=l146 lab=vdd}
+T {estimated wire} 630 440 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 450 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 900 420 0 0 {name=l147 lab=out}
+C {devices/lab_pin.sym} 900 480 0 0 {name=l148 lab=vss}
+T {estimated wire} 930 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M40 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l_M40_s lab=cs}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l_M40_g lab=rdb}
