@@ -51,6 +51,32 @@ proc pin_label {name layer x1 y1 x2 y2} {
     port make
 }
 
+# TRACK RUNS
+# A net's run on its metal3 track, checked against the runs already on that
+# track. Neighbouring pads of one net are filled across, to leave no notch.
+set track_runs [dict create]
+proc track_extent {xs} {
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $x1 + 1.0)}]
+    return [list $x1 $x2]
+}
+
+proc track_run {net xs index y x1 x2} {
+    global track_runs
+    if {[dict exists $track_runs $index]} {
+        foreach span [dict get $track_runs $index] {
+            lassign $span other a b
+            if {$x1 < $b + 0.3 && $x2 > $a - 0.3} { error "nets $net and $other overlap on track $index" }
+        }
+    }
+    dict lappend track_runs $index [list $net $x1 $x2]
+    hwire m3 $y $x1 $x2 0.15
+    set sorted [lsort -real $xs]
+    foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
+        if {$b - $a < 1.0} { hwire m3 $y [expr {$a - 0.19}] [expr {$b + 0.19}] 0.19 }
+    }
+}
+
 # The top cell is checked in Magic and written to build/layout.
 proc write_cell {name} {
     select top cell

@@ -263,27 +263,11 @@ foreach device $order {
 # TRACKS
 # Every net runs on its track from its first to its last stub, and a port
 # on to its edge.
-set used [dict create]
 dict for {net xs} $pins {
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
-    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $x1 + 1.0)}]
+    lassign [track_extent $xs] x1 x2
     if {$net in $left_ports} { set x1 $left }
     if {$net in $right_ports} { set x2 $right }
-    set index [dict get $track_of $net]
-    if {[dict exists $used $index]} {
-        foreach span [dict get $used $index] {
-            lassign $span other a b
-            if {$x1 < $b + 0.3 && $x2 > $a - 0.3} { error "nets $net and $other overlap on track $index" }
-        }
-    }
-    dict lappend used $index [list $net $x1 $x2]
-    hwire m3 [track_y $net] $x1 $x2 0.15
-
-    # Neighbouring pads of one net are filled across, to leave no notch.
-    set sorted [lsort -real $xs]
-    foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
-        if {$b - $a < 1.0} { hwire m3 [track_y $net] [expr {$a - 0.19}] [expr {$b + 0.19}] 0.19 }
-    }
+    track_run $net $xs [dict get $track_of $net] [track_y $net] $x1 $x2
 }
 
 # SUPPLY RAILS, TIES AND WELL
