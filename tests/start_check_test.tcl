@@ -31,12 +31,14 @@ proc make_copy {folder forced} {
 # DECK
 # The frame deck with its includes read in place, after the typical corner's
 # models, the bias and buffer netlists and the core's netlist from the layout
-# build. Its transient is cut to 2 us, because the check reads time zero, so
-# every run stops at the check or at the frame's missing edges.
+# build. Its transient is cut to 0.8 us, because the check reads time zero,
+# so every run stops at the check or at the frame's missing edges. The
+# controls first move at 1 us, where the forced deck, whose amplifier runs
+# starved, stopped ngspice with a time step too small.
 proc make_deck {folder} {
   global env cells
   set body [model::expand [file join $folder bench frame.sp]]
-  if {![regsub {tran 0\.2u \$&run_end 0 0\.5u} $body {tran 0.2u 2u 0 0.5u} body]} {
+  if {![regsub {tran 0\.2u \$&run_end 0 0\.5u} $body {tran 0.2u 0.8u 0 0.2u} body]} {
     error "no transient line in the frame deck"
   }
   set lines [lrange [split $body "\n"] 1 end]
@@ -120,5 +122,6 @@ check "forced vo stays inside the vo window, so vbp2 alone stops it" {[figure $f
 check "forced run stops at the check" {[figure $forced operating_point_wrong] eq "1"}
 check "forced run stops before the frame's edges" {[figure $forced frame_events_missing] eq ""}
 
-file delete -force $base
+# KEEP_START_CHECK keeps the two runs' folders for reading.
+if {![info exists env(KEEP_START_CHECK)]} { file delete -force $base }
 finish start_check
