@@ -14,7 +14,15 @@ dibble-lumen reads four 20 um x 20 um photodiodes through one capacitive transim
  ibias --[lumen_bias]-- vbp1 vbp2 vbn2                  shield under C2, on the buffer's source
 ```
 
-The amplifier is a cascoded common-source stage with its NMOS input in weak inversion at 10 nA and a cascoded PMOS load in strong inversion. Each capacitor is sampled by the switch on its fixed plate (ref1 for C1, clr for C2), so the level at which vo is sampled does not enter the result. The unselected photodiodes are parked at vref. The core (amplifier, reset switch, selects, test drive, sampling switches and capacitors) is drawn in Magic and occupies 8493 um2 (run F); the bias and the buffer are schematics.
+The amplifier is a cascoded common-source stage with its NMOS input in weak inversion at 10 nA and a cascoded PMOS load in strong inversion. Each capacitor is sampled by the switch on its fixed plate (ref1 for C1, clr for C2), so the level at which vo is sampled does not enter the result. The unselected photodiodes are parked at vref. The core (amplifier, reset switch, selects, test drive, sampling switches and capacitors) is drawn in Magic and occupies 8493 um2 (run F). The bias and the buffer are drawn as blocks of their own, each DRC clean in Magic and KLayout and matched in LVS (`signoff run signoff/lumen_bias.toml` and `signoff/lumen_buf.toml`, 2026-12-24). The channel's figures (run J) hold the drawn core and bias, extracted, with the buffer as a schematic with estimated wire loads, because the drawn buffer loads cds with 1.1 fF more and the test step then misses at fast (What was not verified). The three blocks are not yet assembled into one macro.
+
+| Block | Size | Ports on its edge |
+|---|---|---|
+| lumen_core | 8493 um2 | as the core's layout shows |
+| lumen_bias | 96.1 um x 37.6 um, 3609 um2 | ibias on the left (metal3), vbn2, vbp1 and vbp2 on the right (metal3), vdd and vss rails along the top and bottom (metal1) |
+| lumen_buf | 53.5 um x 26.9 um, 1440 um2 | cds on the bottom onto the follower's gate (metal2), shield on the left, out, rd, xfer, vbp1 and clr on the right (metal3), vdd and vss rails along the top and bottom |
+
+The drawn bias starts in 1.30, 1.33 and 1.26 ms at tt, slow and fast (its own row, bias_start_drawn), and carries 22.5 fF of wiring on vbp1 and 24.9 fF on vbp2 against about 1 pF of filter capacitance. The drawn buffer keeps 0.47, 0.25 and 0.73 V of current-source headroom at tt, slow and fast (buffer_headroom_drawn), and its follower gain is 0.992, 0.984 and 0.992.
 
 ![Layout of the drawn core](lumen_core.png)
 
@@ -24,6 +32,7 @@ Every figure names its run and says whether it comes from the extracted layout, 
 
 | Run | Command | Netlist |
 |---|---|---|
+| J | the fresh-clone CI run of 2026-12-24 on the tree of this datasheet (`.ci/run` with an empty HOME, 25 min 30 s on eight cores), with the bias drawn and extracted in every deck, the buffer drawn in its own configuration and the buffer bench's floating nodes given a level | drawn core and bias extracted (capacitance only), buffer as a schematic; the model in Icarus; the sequencer through the OpenROAD flow |
 | I | the fresh-clone CI run of 2026-12-24 after the start-up, start-check and noise work (`.ci/run` with an empty HOME, 20 min 3 s on eight cores), with the bias's start-up devices, the start-up from three power-up cases, the start check on vbp1 and vbp2, the clear pair read in a read and the noise with the junctions' shot noise | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
 | H | the earlier fresh-clone CI run of 2026-12-24 (`.ci/run` with an empty HOME, 18 min 33 s on eight cores), with the range judged by x in the frame bench, the test step 4 us after t1, the amplifier's gain at the highest frame vo and the lag printed apart; the circuit is that of run F | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
 | F | the fresh-clone CI run of 2026-12-23 on the same circuit (`.ci/run`, 21 min 45 s on eight cores), with the NMOS clear pair, the test drive beside Ct, the 1.96 um feedback unit and every bench starting from the sequencer's reset levels | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
@@ -139,13 +148,13 @@ tint_trim shortens the integration by whole clocks, to take out the extra integr
 
 The bias starts by itself once vdd and the reference current are present. vbp1 and vbp2 are filtered by pseudo-resistors of some gigaohms, and a supply ramp carries both lines up with vdd. A 100 fF MIM capacitor lifts the bias's node start with vdd, which closes two low-Vt switches across the two filter resistors until a 0.5/20 NMOS fed from the bias current drains start 4 to 5 ms after the bias current flows. The bias settles in about 0.3 ms within that pulse. A low-Vt diode from vbp1 to ibias, like the one from vbp2 to lg, slews vbp1 where no pulse comes. All three devices are off in steady state.
 
-| Start-up to within 10% of the amplifier's current, from vdd starting to rise (run I, amplifier bench) | slow | tt | fast |
+| Start-up to within 10% of the amplifier's current, from vdd starting to rise (run J, amplifier bench, bias extracted) | slow | tt | fast |
 |---|---|---|---|
-| 10 us supply ramp, reference current present | 0.28 ms | 0.26 ms | 0.24 ms |
-| 1 ms supply ramp, reference current present | 0.77 ms | 0.68 ms | 0.64 ms |
-| 10 us supply ramp, reference current 1 ms late | 1.33 ms | 1.30 ms | 1.25 ms |
+| 10 us supply ramp, reference current present | 0.27 ms | 0.25 ms | 0.23 ms |
+| 1 ms supply ramp, reference current present | 0.78 ms | 0.68 ms | 0.61 ms |
+| 10 us supply ramp, reference current 1 ms late | 1.33 ms | 1.30 ms | 1.26 ms |
 
-The crossings read 1.25 to 1.33 ms in the worst case (crossings.md). A slower ramp lifts start less. On copies of the amplifier bench at slow, a 5 ms ramp started in 3.7 ms and a 20 ms ramp in 14.8 ms, against 15.7 and 24.1 ms without the pulse. The frames must not start before the bias has settled, and the first frame after power-up should be discarded.
+The crossings, on the bias's schematic, read 1.26 to 1.33 ms in the worst case (crossings.md). A slower ramp lifts start less. On copies of the amplifier bench at slow, a 5 ms ramp started in 3.7 ms and a 20 ms ramp in 14.8 ms, against 15.7 and 24.1 ms without the pulse. The frames must not start before the bias has settled, and the first frame after power-up should be discarded.
 
 ## Photodiode select
 
@@ -176,44 +185,44 @@ The test drive's cell stands beside Ct, and no photodiode line runs beside the d
 
 With no photodiode on x the amplifier's noise gain is about 5 instead of 13, so test mode reads the amplifier's noise low. A production tester that holds one dark photodiode selected in test mode reads the noise of a normal frame.
 
-| Output noise after CDS, 1 ms, test mode (run I, noise bench) | fast |
+| Output noise after CDS, 1 ms, test mode (run J, noise bench) | fast |
 |---|---|
 | No photodiode selected, as the sequencer runs test mode | 1.64 mV rms |
-| Dark pd1 selected | 2.34 mV rms |
-| Normal frame, dark pd1 selected | 2.34 mV rms |
+| Dark pd1 selected | 2.33 mV rms |
+| Normal frame, dark pd1 selected | 2.33 mV rms |
 
 ![Test-mode frame at tt](testmode_tt.png)
 
 ## Electrical characteristics
 
-Over tt, slow and fast, with the core extracted unless named otherwise. Run I holds the bias with its start-up devices and the reworked noise and switch benches. Rows marked I changed in it; every other row read the same in run I to the digits given and keeps the run that first gave it (runs H and F hold the circuit before the start-up devices). Rows marked E are of the earlier run and blocks that did not change. A blank minimum or maximum means the row is specified at one corner.
+Over tt, slow and fast, with the core and the bias extracted unless named otherwise. Run J holds the drawn bias, run I the bias with its start-up devices as a schematic and the reworked noise and switch benches. Rows marked J or I changed in that run; every other row read the same in runs I and J to the digits given and keeps the run that first gave it (runs H and F hold the circuit before the start-up devices). Rows marked E are of the earlier run and blocks that did not change. A blank minimum or maximum means the row is specified at one corner.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Supply current, buffer off | tt, 27 C | | 31.1 nA | | at most 40 nA | F, extracted |
-| Average power over a frame with its read | tt, 1 ms | | 71.8 nW | | at most 75 nW | F, extracted |
-| Output noise after CDS, dark | 1 ms | 1.10 mV | 1.32 mV | 2.34 mV | at most 3 mV rms (stretch 2 mV, missed at fast) | I, extracted, .noise estimate with the junctions' shot noise |
-| Dark output spread after CDS, sigma | 30 samples, tt | | 2.58 mV | | at most 3 mV | I, extracted (2.21 mV in F with other mismatch draws for the buffer, What was not verified) |
-| Integral nonlinearity over 0.6 V at out | slow | | | 0.070% | at most 1% | F, extracted |
+| Supply current, buffer off | tt, 27 C | | 31.0 nA | | at most 40 nA | J, extracted |
+| Average power over a frame with its read | tt, 1 ms | | 71.6 nW | | at most 75 nW | J, extracted |
+| Output noise after CDS, dark | 1 ms | 1.10 mV | 1.32 mV | 2.33 mV | at most 3 mV rms (stretch 2 mV, missed at fast) | J, extracted, .noise estimate with the junctions' shot noise |
+| Dark output spread after CDS, sigma | 30 samples, tt | | 2.28 mV | | at most 3 mV | J, extracted (2.58 mV in I and 2.21 mV in F with other mismatch draws for the buffer, What was not verified) |
+| Integral nonlinearity over 0.6 V at out | slow | | | 0.071% | at most 1% | J, extracted |
 | Test-mode step against the unit ratio | step 4 us after t1 | 2.60% | 2.60% | 2.97% | at most 5% | H, extracted |
-| Test-mode step, one dark photodiode selected against none | step 4 us after t1, 80 us | 0.05% | 0.11% | 0.30% | at most 1% (own) | H, extracted |
+| Test-mode step, one dark photodiode selected against none | step 4 us after t1, 80 us | 0.05% | 0.11% | 0.31% | at most 1% (own) | J, extracted |
 | Dark signal over 1 ms | fast, 70 C | | | 26.2 mV | at most 100 mV | F, extracted, second 1 ms frame |
 | Phase margin, transfer configuration | | 88.6 deg | 88.7 deg | 88.8 deg | at least 60 deg | F, schematic amplifier |
 | Open-loop gain at the highest frame vo | 1.284, 1.395 and 1.539 V at slow, tt and fast | 82.4 dB | 87.6 dB | 88.6 dB | at least 80 dB | H, schematic amplifier |
 | Open-loop gain at the highest frame vo, 1.7 V | fast, 1.245 V (1 ms, 5.8 pA) | | | 85.7 dB | at least 80 dB | H, schematic amplifier |
-| Bias start-up, longest of a 10 us ramp, a 1 ms ramp and the reference current 1 ms late | from vdd starting to rise | 1.25 ms | 1.30 ms | 1.33 ms | at most 20 ms (own) | I, schematic bias |
+| Bias start-up, longest of a 10 us ramp, a 1 ms ramp and the reference current 1 ms late | from vdd starting to rise | 1.26 ms | 1.30 ms | 1.33 ms | at most 20 ms (own) | J, extracted bias |
 | Clear pair's current out of cds over a read | 15 us from clr opening, cds at 0.76 V | 0.017 fA | 0.65 fA | 71.9 fA | | I, schematic clear pair |
 | Sampling switch on resistance, 0 to 1.4 V | | 32 kOhm | 58 kOhm | 248 kOhm | at most 1 MOhm | E, schematic switch |
 | Reset switch leakage into x | vo - x at 1.2 V | 11.5 fA | 24.4 fA | 24.4 fA | at most 150 fA | E, schematic switch |
 | Select leakage into x | x at 0.35 V | | 0.09 fA | 5.4 fA | at most 30 fA | E, schematic select (71 fA at fast without the balance, C) |
-| Buffer current-source headroom | cds 0.05 to 0.85 V | 0.25 V | 0.47 V | 0.73 V | at least 0.1 V | E, schematic buffer |
+| Buffer current-source headroom | cds 0.05 to 0.85 V | 0.25 V | 0.48 V | 0.73 V | at least 0.1 V | J, schematic buffer, extracted bias |
 | Buffer current while reading | | 0.20 uA | 0.23 uA | 0.27 uA | | E, schematic buffer |
 | Frame gain against iph tint / 10 fF | tt, 1 ms, 5.8 pA | | 0.14% | | at most 5% | F, extracted |
-| Frame settling, phases 3 and 5 doubled | 1 ms, 0.58 and 5.8 pA | 0.006% | 0.036% | 0.050% | at most 0.1% of 0.6 V | I, extracted |
-| Frame settling, phases 3 and 5 doubled | 40 us, 5.8 pA | 0.069% | 0.091% | 0.125% | at most 0.1% of 0.6 V | I, extracted, not met at fast |
-| Frame settling, phases 3 and 5 doubled | 40 us, 58 pA | 0.39% | 1.05% | 2.05% | at most 0.1% of 0.6 V | I, extracted, not met, in range at every corner |
+| Frame settling, phases 3 and 5 doubled | 1 ms, 0.58 and 5.8 pA | 0.006% | 0.037% | 0.050% | at most 0.1% of 0.6 V | J, extracted |
+| Frame settling, phases 3 and 5 doubled | 40 us, 5.8 pA | 0.071% | 0.092% | 0.127% | at most 0.1% of 0.6 V | J, extracted, not met at fast |
+| Frame settling, phases 3 and 5 doubled | 40 us, 58 pA | 0.40% | 1.06% | 2.06% | at most 0.1% of 0.6 V | J, extracted, not met, in range at every corner |
 | Dark frame after an overload of 580 pA | 40 us | 0.012% | 0.014% | 0.024% | at most 0.1% of 0.6 V | F, extracted |
-| Real-number model against the transistors | out, photocurrent step | 0.59% | 0.65% | 0.76% | at most 2% of 0.6 V | I, extracted |
+| Real-number model against the transistors | out, photocurrent step | 0.55% | 0.60% | 0.77% | at most 2% of 0.6 V | J, extracted |
 
 The rows that are not met are listed with their analysis and attempts in signoff/pending and in failures.md.
 
@@ -287,21 +296,21 @@ The output noise after CDS is the amplifier's noise sampled at t1 and t2, weight
 
 ngspice's BSIM4 gives the drain and source junctions no shot noise, so the noise bench adds a noise-only source of 2 q times the sum of the magnitudes of the junction and gate-induced currents of every device on x, on the selected photodiode's line pd1 and on p1, read at the operating point of the same run. The select cells' n+ and p+ junctions balance each other in the mean but add in noise, so the gross currents are far above the net.
 
-| Source (mV rms, 1 ms, dark, run I) | slow | tt | fast |
+| Source (mV rms, 1 ms, dark, run J) | slow | tt | fast |
 |---|---|---|---|
-| Amplifier and x through CDS | 1.080 | 1.303 | 2.321 |
+| Amplifier and x through CDS | 1.079 | 1.301 | 2.317 |
 | of which the bench photodiode's shot noise | 0.023 | 0.090 | 0.696 |
 | of which the junctions on x | 0.057 | 0.171 | 1.324 |
-| of which the junctions on pd1 | 0.009 | 0.062 | 0.799 |
+| of which the junctions on pd1 | 0.008 | 0.062 | 0.799 |
 | clr sample, within the end sample | 0.062 | 0.062 | 0.065 |
 | C1 held on p1's junctions | 0.001 | 0.004 | 0.048 |
-| Buffer at the read, with its hold | 0.190 | 0.213 | 0.267 |
-| Total | 1.097 | 1.320 | 2.337 |
+| Buffer at the read, with its hold | 0.190 | 0.214 | 0.267 |
+| Total | 1.096 | 1.319 | 2.333 |
 
-| Gross junction current (fA, run I) | slow | tt | fast |
+| Gross junction current (fA, run J) | slow | tt | fast |
 |---|---|---|---|
-| on x (net) | 2.9 (2.8) | 18.1 (11.2) | 751 (-7.0) |
-| on pd1 (net) | 0.07 (0.01) | 2.4 (-0.2) | 274 (-11.0) |
+| on x (net) | 2.9 (2.7) | 18.1 (11.2) | 751 (-7.0) |
+| on pd1 (net) | 0.05 (-0.01) | 2.4 (-0.2) | 274 (-11.0) |
 | on p1 | 0.03 | 1.5 | 166 |
 | bench photodiode's dark current | 0.48 | 5.0 | 207.5 |
 
@@ -311,9 +320,9 @@ The bench photodiode's dark current is an assumption (Limits of use), so the noi
 
 | Photodiode dark current | 5 fA | 30 fA | 100 fA | 300 fA | 1 pA | 3 pA | 10 pA |
 |---|---|---|---|---|---|---|---|
-| slow (mV rms, run I) | 1.10 | 1.11 | 1.15 | 1.24 | 1.53 | 2.14 | 3.53 |
-| tt | 1.32 | 1.34 | 1.38 | 1.49 | 1.83 | 2.56 | 4.23 |
-| fast | 2.23 | 2.25 | 2.28 | 2.38 | 2.70 | 3.46 | 5.32 |
+| slow (mV rms, run J) | 1.10 | 1.11 | 1.15 | 1.24 | 1.53 | 2.14 | 3.53 |
+| tt | 1.32 | 1.33 | 1.38 | 1.49 | 1.83 | 2.56 | 4.23 |
+| fast | 2.23 | 2.24 | 2.28 | 2.38 | 2.70 | 3.46 | 5.32 |
 
 A photodiode that leaks more than about 1.7 pA at fast and 70 C, or about 4.5 pA at tt, takes the noise over 3 mV.
 
@@ -323,10 +332,10 @@ A photodiode that leaks more than about 1.7 pA at fast and 70 C, or about 4.5 pA
 
 - Noise is an estimate from .noise in each phase's static state. No transient noise run was made.
 - The drawn core is extracted for capacitance only. Wire resistance and inductance are not extracted.
-- The bias, the buffer and the sequencer are not drawn. Their wire loads are estimates.
+- The bias and the buffer are drawn but not assembled with the core, so the wiring between the three blocks is not extracted and no LEF abstract of the channel exists. The buffer in the channel's figures is its schematic with estimated wire loads. The drawn buffer loads cds with 1.59 fF at tt against 0.49 fF, which takes the stack gain at fast from 0.970 to 0.946 and the test step at fast to 5.41% against its 5% limit (signoff/pending). The sequencer is not drawn as part of the channel.
 - The photodiode is a bench model with an assumed dark current.
-- Mismatch was run at tt only, with 30 fixed-seed samples. A sigma of 30 samples moves with the draws. Adding the bias's four start-up devices changed the buffer's draws, and the dark spread read 2.58 mV in run I against 2.207 mV with the former bias on the same seeds (offset bench on a copy of the run I tree with the former bias schematic), while the spread of cds alone stayed at 0.47 mV, so the follower's offset sets the figure.
-- The crossings outside CI were run once on the tree of run F (crossings.md) and are not part of CI. There the 1 ms frame at 5.8 pA at ff, 1.7 V, 70 C and at ss with low passives was marked out of range by the first cut's headroom. Judged by x they are in range and settle to 0.090% and 0.038% (Limits of use).
+- Mismatch was run at tt only, with 30 fixed-seed samples. A sigma of 30 samples moves with the draws. Adding the bias's four start-up devices changed the buffer's draws, and the dark spread read 2.58 mV in run I and 2.28 mV in run J, with the bias drawn, against 2.207 mV with the former bias on the same seeds (offset bench on a copy of the run I tree with the former bias schematic), while the spread of cds alone stayed at 0.47 mV, so the follower's offset sets the figure.
+- The crossings outside CI were last run on the tree of run I, with the bias as a schematic (crossings.md), and are not part of CI. They run the frame at 1 ms and 5.8 pA only.
 - The routed sequencer is not matched against its layout, because the stock flow's layout-versus-netlist step fails as installed. Its wire parasitics are the kit's nominal rules scaled by 1.1 and 0.9, not maximum and minimum rule sets, and its clock power was not computed.
 - The model's records (transfer, dark signal and trim) are checked against the transistors only at the points shown on their plots. The model has no dependence on the length of phase 3, because its lag term is measured at t3 = 60 clocks.
 - The benches start from an operating point with the controls at the sequencer's reset levels. A supply that ramps with the controls at other levels was run only by the bias start-up bench, and the first frames after such a start are not characterised.

@@ -307,3 +307,14 @@ With tau = 8.8 us + 0.061 us per fF of C1 + C2 at fast, a residue of 0.4 mV at s
 - **The buffer's hold lost its kT/C.** The bench-only noiseless path on the current source's gate removed the hold's own switch noise. A noisy path of 1e9, 1e8 and 1e7 Ohm read 0.207, 0.194 and 0.168 mV and never settled, so the gate's sample is now taken with its own switch closed and multiplied by the gain from that gate to out in the read (1.69 to 1.95). The buffer term at fast is 0.27 mV against 0.15 mV.
 - **A failed look-up gave the noise source an empty size without an error.** A Tcl look-up that failed left ngspice an empty value, and `set gmin = ...` in a control section set the simulator's own gmin. The deck reads gmin from its option, and the post fails the run when a source's size disagrees with its own sums or with the photodiode's spectrum.
 - **The junctions on x cannot shrink enough for the stretch.** The stretch needs x and pd1 under about 414 fA gross at fast, while their five and two n+ diffusions alone carry 521 fA. On copies of the extracted netlist the noise at fast read 2.24 mV with the select drains on x shared in pairs, 2.14 mV with the balancing PMOS on x shared too and 2.04 mV with pd1's pairs shared (`signoff sim signoff/lumen.toml noise --corner fast`, netlists edited). Each is a change to the drawn core that was not made, and none reaches 2 mV. The stretch stays in signoff/pending.
+
+## Drawing the bias and the buffer
+
+- **Two channel tracks of the bias clashed.** A stub rising from the NMOS row to a track above one that a PMOS stub drops to met it on metal2 (vbp1 against gl, vbp2 against lg), and the script, which checks every metal2 piece, stopped. The rows' lines now take the lower tracks (e, vbp2, vbp1, lg, gl, gr, ibias, vbn2, then m1 with start).
+- **A bias dummy copied the wrong device.** The dummy closing the M21 and M22 row copied M33 (8/1) instead of M21 (8/2). LVS passed, because shorted dummies are dropped. Each dummy now copies the device before it.
+- **M5 drawn as 2 um units trims the amplifier's current.** Eight units of M6's width keep the 8:1 split of M5 and M6, but m1 falls by 32 mV at slow and the amplifier's current by 0.2 to 0.7% against one 16 um device (10.091 against 10.162 nA at slow, a copy of the extracted run with one 16 um M5). The units were kept.
+- **The follower's own n-well was not painted.** A loop variable overwrote the drawing procedure's x, and Magic reported 12 errors of well spacing, width and tap enclosure. Two stubs of one net 0.35 um apart also put their via2 cuts too close. Both were fixed in the buffer's script.
+- **The drawn buffer loads cds with 1.1 fF more than its schematic.** Its input capacitance is 1.59, 1.63 and 1.61 fF at tt, slow and fast against 0.49 to 0.51 fF. The kit's models give the gate no fringe capacitance (cf = 0), and Magic extracts 79 aF per um of width between the follower's gate edge and its drain, 0.65 fF for the 8 um follower. Another 0.40 fF lies from cds to the substrate. A first cut with cds on a 3 um metal2 wire read 2.03 fF. Bringing cds in from the bottom edge onto the gate contact with no wire, and extending the follower's well 1.3 um below it, gave 1.59 fF. Less contact coverage on the drain did not change the fringe (0.633 to 0.626 fF). bg ran beside the nets that follow cds and cost follower gain (0.9910). On the top track with vbp1 under it, bg gives 0.9922 against 0.9936 in the schematic.
+- **The test step misses at fast with the drawn buffer.** With the drawn buffer in the channel's decks the stack gain at fast falls from 0.970 to 0.946, and the test step reads 5.41% against 5%. One attempt was simulated on a copy of the tree: C1 and C2 larger by 39% (halves of C1 5.72 um, C2 8.13 um). It gave 4.02% at fast and 3.55% at tt, and the noise at fast fell to 2.24 mV. But the 1 ms frame's settling rose to 0.173% at fast and 0.123% at tt against 0.1%, because phase 3's lag grows with C1 + C2 (lag_change_mv 1.10 and 0.80 against 0.38 and 0.29). The attempt was not kept. A second attempt kept the follower's 25.6 um2 of gate at 4/6.4 um, which halves its gate-edge fringe. Its input capacitance fell to 1.33, 1.37 and 1.28 fF at tt, slow and fast, but its source-gate voltage rose by 97 mV at tt, the current source's headroom at slow fell to 0.165 V and the follower's smallest gain at slow to 0.935 (`signoff run signoff/lumen_buf.toml` on a copy of the tree). A third attempt extended the follower's well to 3 um below its gate contact and made C1 and C2 larger by 15% (halves of C1 5.20 um, C2 7.40 um). With the drawn buffer in the channel's decks the test step read 4.56% at fast and 4.05% at tt, and the 1 ms frame settled to 0.096% at fast and 0.067% at tt, which leaves 0.44% and 0.004% of margin before the top's wiring adds to cds. The slow corner was not run, and the buffer bench's first operating point on that extracted buffer fell back on a transient at tt and stopped at the new check. Neither attempt was kept. The channel's decks take the buffer's schematic with its wire estimates, and the drawn buffer is listed in signoff/pending.
+- **The buffer bench's first operating point fell back on a transient at slow.** With rd low, the shield, its hold and the two NAND stacks float. Gmin and source stepping failed, ngspice fell back on a transient and left the bias unstarted, and buf_settle_us read 20.6 us against 4.2 us converged (run I). The extracted buffer failed the same way at tt. Bench-only paths of 1e12 now give those nodes a level. The bench stops with operating_point_wrong when vbp1 lies more than 4.3 mV off ibias after the first operating point, and a copy without the paths stops there (230.8 mV).
+- **The start check's forced deck stopped on a time step too small.** With the bias's wire estimate gone from its schematic, the frame deck with vbp2 forced 0.3 V high stopped at 1 us, where the controls first move, with its amplifier starved, and the test counted the stop as a crash. The check reads time zero, so the test now cuts the deck at 0.8 us.
