@@ -75,18 +75,8 @@ alterparam s_trk1=0
 alterparam s_rd=1
 reset
 op
-echo "" > op_phase4.txt
-foreach fet $fets
-  let ibd = @{$fet}[ibd]
-  let ibs = @{$fet}[ibs]
-  let vbs = @{$fet}[vbs]
-  let vds = @{$fet}[vds]
-  let igidl = @{$fet}[igidl]
-  let igisl = @{$fet}[igisl]
-  let gbd = @{$fet}[gbd]
-  let gbs = @{$fet}[gbs]
-  echo "$fet $&ibd $&ibs $&vbs $&vds $&igidl $&igisl $&gbd $&gbs" >> op_phase4.txt
-end
+set op_file = op_phase4.txt
+.include junction_points.spice
 let temp_k = @r.xshotx.rshot[temp] + 273.15
 set junction_x = `echo "$tcl; puts [measure::junction_gross [measure::junctions op_phase4.txt cells.spice lumen_core x $gmin xdut.xcore]]" | tclsh`
 set junction_pd1 = `echo "$tcl; puts [measure::junction_gross [measure::junctions op_phase4.txt cells.spice lumen_core pd1 $gmin xdut.xcore]]" | tclsh`
@@ -110,18 +100,8 @@ alterparam s_trk1=1
 alterparam s_rd=0
 reset
 op
-echo "" > op_phase3.txt
-foreach fet $fets
-  let ibd = @{$fet}[ibd]
-  let ibs = @{$fet}[ibs]
-  let vbs = @{$fet}[vbs]
-  let vds = @{$fet}[vds]
-  let igidl = @{$fet}[igidl]
-  let igisl = @{$fet}[igisl]
-  let gbd = @{$fet}[gbd]
-  let gbs = @{$fet}[gbs]
-  echo "$fet $&ibd $&ibs $&vbs $&vds $&igidl $&igisl $&gbd $&gbs" >> op_phase3.txt
-end
+set op_file = op_phase3.txt
+.include junction_points.spice
 set junction_p1 = `echo "$tcl; puts [measure::junction_gross [measure::junctions op_phase3.txt cells.spice lumen_core p1 $gmin xdut.xcore]]" | tclsh`
 let rshot_p1 = 2 * 1.380649e-23 * (@r.xshotx.rshot[temp] + 273.15) / (1.602176634e-19 * $junction_p1)
 set p1_source = "$&rshot_p1"

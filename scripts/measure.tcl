@@ -101,12 +101,7 @@ proc measure::plain_power {frequencies densities} {
 # drain, gate, source and body nodes. An extracted netlist renumbers its
 # devices, so a bench finds them by their terminals.
 proc measure::fets {path subckt prefix} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [string map {"\r" ""} [read $handle]]
-    close $handle
+    set text [string map {"\r" ""} [join [read_lines $path] "\n"]]
     regsub -all {\n\+} $text " " text
 
     set inside 0
@@ -164,26 +159,19 @@ proc measure::devices_at {path subckt node terminal prefix} {
 # bias is gmin to within a few parts in a thousand. Each entry holds the
 # device, its terminal, and the diode and GIDL currents into the node.
 proc measure::junctions {table netlist subckt node gmin prefix} {
-    if {![file readable $table]} {
-        error "cannot read $table"
-    }
-    set handle [open $table r]
     set points [dict create]
-    foreach line [split [string trim [read $handle]] "\n"] {
+    foreach line [read_lines $table] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[llength $words] != 9} {
-            close $handle
             error "$table: '$line' is not a device and eight numbers"
         }
         foreach value [lrange $words 1 end] {
             if {![string is double -strict $value]} {
-                close $handle
                 error "$table: '$value' is not a number"
             }
         }
         dict set points [lindex $words 0] [lrange $words 1 end]
     }
-    close $handle
 
     set node [string tolower $node]
     set found {}
