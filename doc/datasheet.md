@@ -110,7 +110,7 @@ The sequencer is checked by a self-checking testbench around the channel model i
 |---|---|---|---|---|---|---|---|---|---|
 | Level in reset | 1 | 0000 | 1 | 0 | 1 | 1 | 0 | 0 | 0 |
 
-These are the levels of phase 1 after the read. vo is held at vg, C2 is cleared and the buffer is off, so that its current source follows the bias line and the first frame after reset starts as every later one does.
+These are the levels of phase 1 after the read. vo is held at vg, C2 is cleared and the buffer is off, so that its current source follows the bias line and the first frame after reset starts as every later one does, once the bias's start pulse has ended (Power-up).
 
 The sequencer is hardened on sky130_fd_sc_hd by the kit's stock OpenROAD flow (flow/run.tcl) at its 1 MHz clock. It takes 585 cells after synthesis (70 flip-flops) and 5371 um2 of cells at 50% utilisation in a 111 um square. Timing is checked with a 5% derate at the slow Liberty corners (ss, 1.60 V, -40 C and 100 C) and the fast ones (ff, 1.95 V, -40 C and 100 C), which bound 1.7 to 1.9 V over 0 to 70 C, because the cells do not agree on which temperature is slower. The wire parasitics are the kit's nominal extraction rules scaled by 1.1 and 0.9. The flow's own layout-versus-netlist step fails as installed and was not run, so the routed netlist is not matched against its layout.
 
@@ -154,7 +154,7 @@ The bias starts by itself once vdd and the reference current are present. vbp1 a
 | 1 ms supply ramp, reference current present | 0.78 ms | 0.68 ms | 0.61 ms |
 | 10 us supply ramp, reference current 1 ms late | 1.33 ms | 1.30 ms | 1.26 ms |
 
-The crossings, on the bias's schematic, read 1.26 to 1.33 ms in the worst case (crossings.md). A slower ramp lifts start less. On copies of the amplifier bench at slow, a 5 ms ramp started in 3.7 ms and a 20 ms ramp in 14.8 ms, against 15.7 and 24.1 ms without the pulse. The frames must not start before the bias has settled, and the first frame after power-up should be discarded.
+The crossings, on the bias's schematic, read 1.26 to 1.33 ms in the worst case (crossings.md). A slower ramp lifts start less. On copies of the amplifier bench at slow, a 5 ms ramp started in 3.7 ms and a 20 ms ramp in 14.8 ms, against 15.7 and 24.1 ms without the pulse. Frames that run inside the start pulse fail the 1 ms settling row at slow, so every frame is discarded until the pulse has ended, 4 to 5 ms after the bias current flows.
 
 ## Photodiode select
 
@@ -338,4 +338,4 @@ A photodiode that leaks more than about 1.7 pA at fast and 70 C, or about 4.5 pA
 - The crossings outside CI were last run on the tree of run I, with the bias as a schematic (crossings.md), and are not part of CI. They run the frame at 1 ms and 5.8 pA only.
 - The routed sequencer is not matched against its layout, because the stock flow's layout-versus-netlist step fails as installed. Its wire parasitics are the kit's nominal rules scaled by 1.1 and 0.9, not maximum and minimum rule sets, and its clock power was not computed.
 - The model's records (transfer, dark signal and trim) are checked against the transistors only at the points shown on their plots. The model has no dependence on the length of phase 3, because its lag term is measured at t3 = 60 clocks.
-- The benches start from an operating point with the controls at the sequencer's reset levels. A supply that ramps with the controls at other levels was run only by the bias start-up bench, and the first frames after such a start are not characterised.
+- The benches start from an operating point with the controls at the sequencer's reset levels. A supply that ramps with the controls at other levels was run only by the bias start-up bench, and no bench runs a frame inside the bias's start pulse.
