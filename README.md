@@ -20,7 +20,7 @@ The leaf cells are xschem schematics in xschem/, the core and channel are SPICE 
 
 The channel is simulated at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 70 C, passives low). Every figure holds the drawn core as Magic extracts it (capacitance only) with the bias, the buffer and the sequencer around it as schematics, which is what CI judges. Each figure is the worst over the corners that the row names, with where it falls and, in brackets, the range over the corners. Nothing here is signed off.
 
-Runs: J is the fresh-clone CI run of 2026-12-24 on this tree (`.ci/run` with an empty HOME, 25 min 30 s on eight cores), with the bias drawn and extracted in every deck. It ran `signoff run` on signoff/lumen.toml (SIGNOFF OPEN, 32 of 33 rows met, the failing row frame_settle_short on the pending list, faults 3 of 3 caught), signoff/core.toml, signoff/lumen_bias.toml and signoff/lumen_buf.toml (each SIGNOFF PASS: DRC, LVS and the block's own row), and the script tests (measure 70, model 44 and start check 12, all passed). K, the fresh-clone CI run of this tree after the noise bench's two operating-point tables came to share one included file, read every figure of J again in 26 min 23 s, with the same verdicts and tests. I is the fresh-clone CI run of 2026-12-24 before the bias and the buffer were drawn, with the bias's start-up devices, the start check and the noise bench's junction shot noise (20 min 3 s).
+Runs: J is the fresh-clone CI run of 2026-12-24 on this tree (`.ci/run` with an empty HOME, 25 min 30 s on eight cores), with the bias drawn and extracted in every deck. It ran `signoff run` on signoff/lumen.toml (SIGNOFF OPEN, 32 of 33 rows met, the failing row frame_settle_short on the pending list, faults 3 of 3 caught), signoff/core.toml, signoff/lumen_bias.toml and signoff/lumen_buf.toml (each SIGNOFF PASS: DRC, LVS and the block's own row), and the script tests (measure 70, model 44 and start check 12, all passed). K, the fresh-clone CI run of this tree after the noise bench's two operating-point tables came to share one included file, read every figure of J again in 26 min 23 s, with the same verdicts and tests. L, the fresh-clone CI run after a change to the datasheet's power-up text alone, read every figure of J again in 30 min 5 s, with the same verdicts and tests (its spec stage took 1516 s against 1280 s in K, on the same decks). I is the fresh-clone CI run of 2026-12-24 before the bias and the buffer were drawn, with the bias's start-up devices, the start check and the noise bench's junction shot noise (20 min 3 s).
 
 | Row | Limit | Before (I) | This tree (J) | Met |
 |---|---|---|---|---|

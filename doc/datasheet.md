@@ -32,7 +32,7 @@ Every figure names its run and says whether it comes from the extracted layout, 
 
 | Run | Command | Netlist |
 |---|---|---|
-| J | the fresh-clone CI run of 2026-12-24 (`.ci/run` with an empty HOME, 25 min 30 s on eight cores; run K on the tree of this datasheet, after a change to the noise bench's bookkeeping alone, read every figure again in 26 min 23 s), with the bias drawn and extracted in every deck, the buffer drawn in its own configuration and the buffer bench's floating nodes given a level | drawn core and bias extracted (capacitance only), buffer as a schematic; the model in Icarus; the sequencer through the OpenROAD flow |
+| J | the fresh-clone CI run of 2026-12-24 (`.ci/run` with an empty HOME, 25 min 30 s on eight cores; run K, after a change to the noise bench's bookkeeping alone, read every figure again in 26 min 23 s, and run L on the tree of this datasheet, after a change to this datasheet's power-up text alone, in 30 min 5 s), with the bias drawn and extracted in every deck, the buffer drawn in its own configuration and the buffer bench's floating nodes given a level | drawn core and bias extracted (capacitance only), buffer as a schematic; the model in Icarus; the sequencer through the OpenROAD flow |
 | I | the fresh-clone CI run of 2026-12-24 after the start-up, start-check and noise work (`.ci/run` with an empty HOME, 20 min 3 s on eight cores), with the bias's start-up devices, the start-up from three power-up cases, the start check on vbp1 and vbp2, the clear pair read in a read and the noise with the junctions' shot noise | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
 | H | the earlier fresh-clone CI run of 2026-12-24 (`.ci/run` with an empty HOME, 18 min 33 s on eight cores), with the range judged by x in the frame bench, the test step 4 us after t1, the amplifier's gain at the highest frame vo and the lag printed apart; the circuit is that of run F | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
 | F | the fresh-clone CI run of 2026-12-23 on the same circuit (`.ci/run`, 21 min 45 s on eight cores), with the NMOS clear pair, the test drive beside Ct, the 1.96 um feedback unit and every bench starting from the sequencer's reset levels | drawn core extracted (capacitance only), bias and buffer as schematics; the model in Icarus; the sequencer through the OpenROAD flow |
